@@ -1,0 +1,26 @@
+* butterfly curves of colslice row 0 under read bias
+* Two copies of the column break the cell's loop from either side within one
+* sweep: copy A has Q0 forced and QB0 recorded, copy B has QB0 forced and Q0
+* recorded. BL, BLB and WL0 sit at VDD, every other word line at ground.
+
+
+VDD vpwr 0 {vdd}
+VSS vgnd 0 0
+VSWEEP forced 0 0
+
+XA vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 forced qb_a vpwr vgnd colslice
+XB vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b forced_b vpwr vgnd colslice
+EB forced_b 0 forced 0 1
+
+.dc VSWEEP 0 {vdd} 0.001
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata butterfly_a.dat v(qb_a)
+wrdata butterfly_b.dat v(q_b)
+.endc
+
+.end

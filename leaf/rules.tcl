@@ -1,0 +1,40 @@
+# SKY130 LOGIC RULES USED BY THE LEAVES (um)
+namespace eval leaf {
+    variable rules {
+        grid               0.005
+        licon              0.17
+        licon_to_gate      0.055
+        diff_over_licon    0.06
+        diff_overhang      0.25
+        diff_spacing       0.27
+        tap_over_licon_end 0.12
+        poly_width         0.15
+        poly_spacing       0.21
+        poly_endcap        0.13
+        poly_to_diff       0.075
+        polycont_to_diff   0.19
+        polycont_to_pdiff  0.235
+        poly_over_licon    0.05
+        poly_over_licon_end 0.08
+        li_width           0.17
+        li_spacing         0.17
+        li_over_licon_end  0.08
+        mcon               0.17
+        m1_over_mcon       0.03
+        m1_over_mcon_end   0.06
+        m1_width           0.14
+        m1_spacing         0.14
+        via1               0.26
+        via1_end           0.03
+        m2_width           0.14
+        m2_spacing         0.14
+        via2               0.28
+        via2_end           0.045
+        m3_width           0.30
+        m3_over_via2       0.03
+        m3_spacing         0.30
+        nwell_over_pdiff   0.18
+        ndiff_to_nwell     0.34
+        nwell_width        0.84
+    }
+}
