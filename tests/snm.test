@@ -283,8 +283,8 @@ test snm-5.3 {a sweep written in falling order gives the same read SNM} -body {
     close $source
     set path [file join $scratch falling_b.dat]
     set channel [open $path w]
-    puts $channel [lindex $lines 0]
-    puts $channel [join [lreverse [lrange $lines 1 end]] \n]
+    puts $channel [join [lrange $lines 0 1] \n]
+    puts $channel [join [lreverse [lrange $lines 2 end]] \n]
     close $channel
     set rising [mim::snm::from_files [file join $cases good_a.dat] [file join $cases good_b.dat]]
     set falling [mim::snm::from_files [file join $cases good_a.dat] $path]
@@ -297,7 +297,7 @@ test snm-5.4 {a file without column names is accepted} -body {
     close $source
     set path [file join $scratch bare_a.dat]
     set channel [open $path w]
-    puts $channel [join [lrange $lines 1 end] \n]
+    puts $channel [join [lrange $lines 2 end] \n]
     close $channel
     llength [mim::snm::read_curve $path]
 } -result 241
@@ -309,12 +309,12 @@ test snm-5.5 {a missing file names its path} -body {
 
 test snm-5.6 {a word among the numbers names the file and line} -body {
     set path [file join $cases garbled.dat]
-    fault {mim::snm::read_curve $path} "$path line 7:*abc*"
+    fault {mim::snm::read_curve $path} "$path line 8:*abc*"
 } -result {1 {MIM SNM FORMAT} 1}
 
 test snm-5.7 {a single column is refused} -body {
     set path [file join $cases one_column.dat]
-    fault {mim::snm::read_curve $path} "$path line 2:*"
+    fault {mim::snm::read_curve $path} "$path line 3:*"
 } -result {1 {MIM SNM COLUMNS} 1}
 
 test snm-5.8 {an empty file is refused} -body {
@@ -324,7 +324,7 @@ test snm-5.8 {an empty file is refused} -body {
 
 test snm-5.9 {a NaN voltage is refused} -body {
     set path [file join $cases nan.dat]
-    fault {mim::snm::read_curve $path} "$path line 12:*-nan*"
+    fault {mim::snm::read_curve $path} "$path line 13:*-nan*"
 } -result {1 {MIM SNM NONFINITE} 1}
 
 test snm-5.10 {an infinite voltage is refused} -body {
@@ -335,7 +335,7 @@ test snm-5.10 {an infinite voltage is refused} -body {
     set channel [open $path w]
     puts -nonewline $channel [string map {" 1.19998900e+00 " " inf "} $text]
     close $channel
-    fault {mim::snm::read_curve $path} "$path line 2:*inf*"
+    fault {mim::snm::read_curve $path} "$path line 3:*inf*"
 } -result {1 {MIM SNM NONFINITE} 1}
 
 test snm-5.11 {fewer than 10 points are refused} -body {
@@ -345,7 +345,7 @@ test snm-5.11 {fewer than 10 points are refused} -body {
 
 test snm-5.12 {a repeated forced voltage is refused} -body {
     set path [file join $cases not_monotonic.dat]
-    fault {mim::snm::read_curve $path} "$path line 14:*monotonic*"
+    fault {mim::snm::read_curve $path} "$path line 15:*monotonic*"
 } -result {1 {MIM SNM MONOTONIC} 1}
 
 test snm-5.13 {every bad file fails from_files instead of giving a figure} -body {
@@ -355,6 +355,19 @@ test snm-5.13 {every bad file fails from_files instead of giving a figure} -body
         list [catch {mim::snm::from_files $good $path}] [catch {mim::snm::from_files $path $good}]
     }
 } -result {{1 1} {1 1} {1 1} {1 1} {1 1} {1 1} {1 1}}
+
+test snm-5.14 {a comment line ahead of the column names changes nothing} -body {
+    set source [open [file join $cases good_a.dat] r]
+    set lines [split [string trimright [read $source] \n] \n]
+    close $source
+    set path [file join $scratch uncommented_a.dat]
+    set channel [open $path w]
+    puts $channel [join [lrange $lines 1 end] \n]
+    close $channel
+    set commented [mim::snm::read_curve [file join $cases good_a.dat]]
+    list [string match #* [lindex $lines 0]] [llength $commented] \
+        [expr {$commented eq [mim::snm::read_curve $path]}]
+} -result {1 241 1}
 
 # POST SCRIPT
 
@@ -368,7 +381,7 @@ test snm-6.1 {the post script prints the read SNM of a good run} -body {
 test snm-6.2 {the post script fails on a garbled curve and prints no figure} -body {
     set folder [run_folder garbled [file join $cases good_a.dat] [file join $cases garbled.dat]]
     lassign [run_post $folder] status output errors
-    list $status [string match *read_snm_mv* $output] [string match *line\ 7* $errors]
+    list $status [string match *read_snm_mv* $output] [string match *line\ 8* $errors]
 } -result {1 0 1}
 
 test snm-6.3 {the post script fails without SIGNOFF_DIR} -body {

@@ -12,7 +12,8 @@ namespace eval mim::snm {
 # CURVE FILES
 
 # One ngspice wrdata table, written with wr_vecnames and wr_singlescale.
-# Returns {forced recorded} pairs in file order.
+# Returns {forced recorded} pairs in file order. Lines starting with # are
+# skipped. ngspice never writes them, but generated test curves carry one.
 proc mim::snm::read_curve {path} {
     variable min_points
 
@@ -35,7 +36,7 @@ proc mim::snm::read_curve {path} {
     foreach line [split $text \n] {
         incr number
         set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
+        if {![llength $fields] || [string index [lindex $fields 0] 0] eq "#"} {
             continue
         }
 

@@ -1,0 +1,42 @@
+# mimcolumnsizer
+
+We design `colbuf16x12`, a 16-word by 12-bit single-port SRAM macro that buffers the words of a two-step column ADC for an image sensor. It is drawn on SKY130 for 1.2 V with our own bitcell and periphery. The Tcl package `mim` sizes it (`mimsize`), places its hand-drawn leaves in Magic (`mimtile`) and writes its views (`mimviews`). A StrongARM comparator from the same latch generator is the second proof block.
+
+The design is described in doc/, starting with the design review table (doc/design_review.rst) and the run budget (doc/run_budget.md).
+
+## Set-up
+
+On a fresh machine with the tools below:
+
+    make          # sizes, leaves, colslice and the views
+    make test     # tcltest, then signoff on every configuration, then signoff/pending
+
+`make test` builds what it needs first. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| tclsh 8.6 with tcllib | the `mim` package and its tests (tcltest) |
+| Magic 8.3 | leaf layouts, tiling, GDS and LEF |
+| netgen | LVS, inside signoff |
+| ngspice 45 with the kit's combined models | every simulation |
+| KLayout | DRC, inside signoff |
+| Icarus Verilog | the behavioural model's pattern run |
+| `signoff` | the project's sign-off |
+| SKY130 (`$PDK_ROOT/sky130A`) | the process kit |
+
+`signoff` is the sign-off command of this machine, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason, and no release is cut while that list holds a row.
+
+## Layout of the repository
+
+| folder | holds |
+|---|---|
+| tcl/mim/ | the Tcl package |
+| bin/ | shell wrappers for make |
+| sizes/ | sizing results read by leaves and schematics |
+| leaf/ | one Magic Tcl script per leaf, with its schematic procedure |
+| bench/ | ngspice decks for signoff and their post scripts |
+| signoff/ | configurations, copies of the locked limits, pending list |
+| doc/ | design notes |
+| tests/ | tcltest files, our own cases, fixtures and fault patches |
