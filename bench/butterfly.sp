@@ -1,13 +1,13 @@
 * butterfly curves of colslice row 0 under read bias
-* Two copies of the column break the cell's loop from either side within one
-* sweep: copy A has Q0 forced and QB0 recorded, copy B has QB0 forced and Q0
-* recorded. BL, BLB and WL0 sit at VDD, every other word line at ground.
+* Two copies of the column let one sweep break the loop from both sides. Copy A
+* has Q0 forced and QB0 recorded, copy B has QB0 forced and Q0 recorded.
 
-
+* SUPPLIES AND FORCING
 VDD vpwr 0 {vdd}
 VSS vgnd 0 0
 VSWEEP forced 0 0
 
+* BL, BLB AND WL0 AT VDD, OTHER WORD LINES LOW
 XA vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 forced qb_a vpwr vgnd colslice
 XB vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b forced_b vpwr vgnd colslice
 EB forced_b 0 forced 0 1

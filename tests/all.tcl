@@ -1,11 +1,12 @@
 package require tcltest
 tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1
 tcltest::configure {*}$argv
+
+# Counts survive from file to file in one process, so the hook keeps the largest.
 set failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
-    upvar #0 failed failed
-    incr failed $numTests(Failed)
+    set ::failed [expr {max($::failed, $numTests(Failed))}]
 }
 tcltest::runAllTests
 if {$failed} {

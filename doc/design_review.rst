@@ -1,0 +1,64 @@
+Design review table
+===================
+
+We keep one row for each finding of the design review of the column buffer plan. A row names the case that fails, how bad it is, what we changed or why we changed nothing, and the test or signoff run that covers it. Where the covering part is not built yet, the row names the part that will add it, and signoff/pending holds a row for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 8 26 38
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR-1
+     - A read leaves Q[0] = 1, then a write of another word with D[0] = 0 passes the driven bitline to the sense amplifier, and Q[0] falls during the write.
+     - high
+     - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read, and the isolation devices stay off for the whole write.
+     - Not built yet. The column periphery adds the isolation and SAE gating, and the macro adds the pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge).
+   * - DR-2
+     - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
+     - high
+     - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 120 to 250 mV.
+     - Not built yet. The replica and the pattern bench add ``bl_split_mv`` at 10 corner temperatures and a tcltest of the predicted split against one ngspice run.
+   * - DR-3
+     - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
+     - high
+     - A command fault runs our own ``make offset-budget``. The saoffset bench searches a signed range of plus and minus VDD/2 and voids a run that finds no flip.
+     - Not built yet. The sense amplifier adds the [[fault]] and a tcltest of offset-budget with a case just past the limit and a garbled record.
+   * - DR-4
+     - A cell ratio of 1 keeps a wide read SNM, so the cell-ratio fault cannot break the read SNM rows. Halving a marginal write driver may leave 240.3 mV.
+     - high
+     - We do not weaken the cell. The cell-ratio fault stays in and is listed as a miss, and it holds the release, which conflicts with the specification. The write driver is sized last to the least width that meets 240 mV plus a guard band.
+     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. On the extracted colslice the planted cell still gives 183.6 mV at sf and 0 C and 249.6 mV at tt and 27 C (clean cell 226.4 mV and 290.9 mV), in the signoff run of commit 8f1d0c2 on 2026-12-19. Both stay on the pending list. The driver fault comes with the write driver.
+   * - DR-5
+     - At fs and 85 C an undriven BLB is discharged by the cell, and Q0 crosses VDD/2 at a level set by the pull-up to access ratio without a flip.
+     - medium
+     - The writetrip bench holds PCH_B high and BLB at VDD through its port, and takes the trip where Q0 and QB0 cross.
+     - Not built yet. The writetrip bench of the column periphery adds one point against an ideal source on BL with no driver.
+   * - DR-6
+     - In a clean CI run ``make`` would write the datasheet before any signoff run has made its figures.
+     - medium
+     - ``make datasheet`` runs after signoff and reads report.json and values.csv of the run that it names. The datasheet is not a [[rebuilt]] view.
+     - Not built yet. The views part adds a tcltest that holds the datasheet's figures to those of its run.
+   * - DR-7
+     - The plan's CI budget assumed 8 s of library loading per ngspice run and about 570 Liberty arc runs.
+     - high
+     - Every part measures its real cost when it lands. If the Liberty arcs do not fit they move to ``make release`` after a design review, with a pending row.
+     - ``.ci/run`` prints the time of each step, and doc/run_budget.md holds the measured figures. We measured 0.3 s of start-up for one ngspice run on the combined models, far below the 8 s that the plan assumed.
+   * - DR-8
+     - The kit's mismatch constant applies to each device, so a pair has sqrt(2) times it, and the comparator needs twice the area first planned.
+     - medium
+     - ``mimsize`` uses sqrt(2) times the kit constant for a pair and adds the PMOS pair.
+     - Not built yet. ``mimsize senseamp`` adds a tcltest of the hand offset sigma against the 40-sample Monte Carlo, tight enough to catch sqrt(2).
+   * - DR-9
+     - About 48 um of off ``pfet_01v8_lvt`` leak 28 uA at fs and 85 C, over the 25 uA stretch bound.
+     - medium
+     - Devices that rest off and are not on the read edge use L = 0.5 um or standard Vt, and each leaf keeps a leakage line.
+     - Not built yet. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures. The bitcell uses standard Vt throughout.
+   * - DR-10
+     - At tt the bitline keeps falling for about 0.95 ns after the replica trips, which costs 0.47 pJ of restore over 13 bitlines.
+     - medium
+     - The word line is ended from the replica detector directly, in parallel with SAE.
+     - Not built yet. The energy bench of the macro adds ``energy_read`` at tt, and ``bl_split_mv`` is held within 120 to 250 mV.

@@ -8,10 +8,10 @@ The design is described in doc/, starting with the design review table (doc/desi
 
 On a fresh machine with the tools below:
 
-    make          # sizes, leaves, colslice and the views
+    make          # the leaves and colslice, with its GDS and LEF
     make test     # tcltest, then signoff on every configuration, then signoff/pending
 
-`make test` builds what it needs first. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+`make test` builds what it needs first. The macro, the comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
 
 ## Tools
 
@@ -38,5 +38,6 @@ On a fresh machine with the tools below:
 | leaf/ | one Magic Tcl script per leaf, with its schematic procedure |
 | bench/ | ngspice decks for signoff and their post scripts |
 | signoff/ | configurations, copies of the locked limits, pending list |
+| lef/ | committed LEF views |
 | doc/ | design notes |
 | tests/ | tcltest files, our own cases, fixtures and fault patches |
