@@ -31,7 +31,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A cell ratio of 1 keeps a wide read SNM, so the cell-ratio fault cannot break the read SNM rows. Halving a marginal write driver may leave 240.3 mV.
      - high
      - We do not weaken the cell. The cell-ratio fault stays in and is listed as a miss, and it holds the release, which conflicts with the specification. The write driver is sized last to the least width that meets 240 mV plus a guard band.
-     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. On the extracted colslice the planted cell still gives 183.6 mV at sf and 0 C and 249.6 mV at tt and 27 C (clean cell 226.4 mV and 290.9 mV), in the signoff run of commit 8f1d0c2 on 2026-12-19. Both stay on the pending list. The driver fault comes with the write driver.
+     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. On the extracted colslice the planted cell still gives 183.6 mV at sf and 0 C and 249.6 mV at tt and 27 C (clean cell 226.4 mV and 290.9 mV), in run B of doc/run_budget.md. Both stay on the pending list. The driver fault comes with the write driver.
    * - DR-5
      - At fs and 85 C an undriven BLB is discharged by the cell, and Q0 crosses VDD/2 at a level set by the pull-up to access ratio without a flip.
      - medium

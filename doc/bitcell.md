@@ -29,7 +29,7 @@ colslice brings out BL, BLB, WL0 to WL15, Q0 and QB0 of row 0, VPWR and VGND. BL
 
 ## Tap rows
 
-`mimtile column` places a tap row below row 0, after row 7 and above row 15. Each tap row ties the substrate to VGND and the nwell strip to VPWR. With 1.81 um rows, no device is more than about 8 um from a tap.
+`mimtile column` places a tap row below row 0, after row 7 and above row 15. Each tap row ties the substrate to VGND and the nwell strip to VPWR. With 1.81 um rows, no device is more than about 7.3 um from a tap.
 
 ## Read margin
 
