@@ -1,5 +1,4 @@
 SHELL := /bin/bash
-export PDK_ROOT ?= /opt/pdk
 
 LEAVES := bitcell taprow
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
