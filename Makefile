@@ -4,9 +4,27 @@ LEAVES := bitcell taprow
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
 
-.PHONY: all leaves colslice test signoff pending clean
+CORNERS := tt ss ff sf fs
+TEMPS := 0 27 85
 
-all: leaves colslice
+.PHONY: all sizes models leaves colslice test signoff pending clean
+
+all: build/models/alpha.tsv build/sizes/bitcell.tcl leaves colslice
+
+# SIZES
+# The committed tables and sizes are rebuilt under build/ for signoff to
+# compare. make sizes writes new ones in place.
+build/models/alpha.tsv: tcl/mim/model.tcl tcl/mim/spice.tcl
+	bin/mimsize model -corners '$(CORNERS)' -temp '$(TEMPS)' -out build/models -work build/mimsize/model
+
+build/sizes/bitcell.tcl: tests/cases/models/alpha.tsv $(TCL) leaf/bitcell.tcl
+	bin/mimsize bitcell -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)' -out $@
+
+sizes: models
+	bin/mimsize bitcell -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)'
+
+models:
+	bin/mimsize model -corners '$(CORNERS)' -temp '$(TEMPS)'
 
 # LEAVES
 leaves: $(LEAF_MAG)

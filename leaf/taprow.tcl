@@ -1,7 +1,13 @@
 namespace eval leaf::taprow {
     variable ports {BL BLB VPWR VGND}
-    variable height 1.0
-    variable tap_offset 0.44    ;# keeps the substrate tap clear of the bitline contacts
+}
+
+# The bitline contacts of the rows on either side reach into the tap row, so it
+# is tall enough to keep the substrate tap a diffusion space from both.
+proc leaf::taprow::height {} {
+    foreach {key value} $::leaf::rules { set $key $value }
+    set contact_reach [expr {$licon / 2.0 + $diff_over_licon}]
+    return [mim::draw::snap [expr {2 * ($contact_reach + $diff_spacing + $contact_reach)}]]
 }
 
 # The tap row carries the column's metal2 tracks and nwell through, and ties
@@ -11,8 +17,7 @@ proc leaf::taprow::schematic {sizes} {
 }
 
 proc leaf::taprow::layout {sizes} {
-    variable height
-    variable tap_offset
+    set height [height]
     foreach {key value} $::leaf::rules { set $key $value }
     mim::leaf::load_script bitcell
     set cell [leaf::bitcell::plan [mim::leaf::sizes bitcell]]
@@ -26,18 +31,18 @@ proc leaf::taprow::layout {sizes} {
     set tap_half_y [expr {$half + $diff_over_licon}]
     set li_end [expr {$half + $li_over_licon_end}]
     set via_half [expr {$via1 / 2.0}]
-    set m1_end [expr {$mcon / 2.0 + $m1_over_mcon_end}]
 
     # Wells
     rect nwell $nwell_left 0 $width $height
 
     # Substrate tap to VGND
-    set ptap_x [expr {$vgnd_x - $tap_offset}]
+    set ptap_x $vgnd_x
     rect psd [expr {$ptap_x - $tap_half_x}] [expr {$mid - $tap_half_y}] [expr {$ptap_x + $tap_half_x}] [expr {$mid + $tap_half_y}]
     cut psc $licon $ptap_x $mid
     rect li [expr {$ptap_x - $li_end}] [expr {$mid - $half}] [expr {$ptap_x + $li_end}] [expr {$mid + $half}]
     cut mcon $mcon $ptap_x $mid
-    rect m1 [expr {$ptap_x - $m1_end}] [expr {$mid - $via_half}] [expr {$vgnd_x + $via_half + $via1_end}] [expr {$mid + $via_half}]
+    set pad [expr {$via_half + $via1_end}]
+    rect m1 [expr {$ptap_x - $pad}] [expr {$mid - $pad}] [expr {$ptap_x + $pad}] [expr {$mid + $pad}]
     cut via1 $via1 $vgnd_x $mid
 
     # Well tap to VPWR

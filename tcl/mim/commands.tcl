@@ -26,3 +26,22 @@ proc ::mimtile {args} {
         }
     }
 }
+
+proc ::mimsize {args} {
+    set usage "usage: mimsize model ?options? | mimsize bitcell ?options?"
+    if {[llength $args] < 1} {
+        return -code error -errorcode {MIM USAGE} $usage
+    }
+    set arguments [lassign $args command]
+    switch -- $command {
+        model {
+            return [mim::model::run {*}$arguments]
+        }
+        bitcell {
+            return [mim::bitcell::size {*}$arguments]
+        }
+        default {
+            return -code error -errorcode {MIM USAGE} "mimsize: unknown command '$command'\n$usage"
+        }
+    }
+}

@@ -105,7 +105,7 @@ proc mim::tile::column {args} {
     set cell [leaf::bitcell::plan [mim::leaf::sizes bitcell]]
     set cell_height [dict get $cell height]
     set width [dict get $cell width]
-    set plan [column_plan $rows $tap_every $cell_height $::leaf::taprow::height]
+    set plan [column_plan $rows $tap_every $cell_height [::leaf::taprow::height]]
     file mkdir $out
     column_schematic $rows $leaves [file join $out $name.spice]
 
@@ -129,7 +129,7 @@ proc mim::tile::column {args} {
     set via_half [expr {[dict get $::leaf::rules via1] / 2.0}]
     set m1_half [expr {[dict get $::leaf::rules mcon] / 2.0 + [dict get $::leaf::rules m1_over_mcon]}]
     set m3_half [expr {[dict get $::leaf::rules via2] / 2.0 + [dict get $::leaf::rules m3_over_via2]}]
-    set tap_height $::leaf::taprow::height
+    set tap_height [::leaf::taprow::height]
     set pins {}
     foreach {port track} {BL bl_x BLB blb_x} {
         set x [dict get $cell $track]
