@@ -31,7 +31,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A cell ratio of 1 keeps a wide read SNM, so the cell-ratio fault cannot break the read SNM rows. Halving a marginal write driver may leave 240.3 mV.
      - high
      - We do not weaken the cell. The cell-ratio fault stays in and is listed as a miss, and it holds the release, which conflicts with the specification. The write driver is sized last to the least width that meets 240 mV plus a guard band.
-     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. On the extracted colslice the planted cell still gives 183.6 mV at sf and 0 C and 249.6 mV at tt and 27 C (clean cell 226.4 mV and 290.9 mV), in run B of doc/run_budget.md. Both stay on the pending list. The driver fault comes with the write driver.
+     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. With the cell that ``mimsize bitcell`` sized (access 0.58 um, pull-up L 0.30 um), ``signoff sim ... butterfly --schematic`` on the planted copy gives 159.3 mV at sf and 0 C and 215.0 mV at tt and 27 C, against 187.1 mV and 240.8 mV for the clean cell. The fault runs of run B in doc/run_budget.md give the same figures on the extracted colslice. Both faults stay on the pending list. The driver fault comes with the write driver.
    * - DR-5
      - At fs and 85 C an undriven BLB is discharged by the cell, and Q0 crosses VDD/2 at a level set by the pull-up to access ratio without a flip.
      - medium
@@ -46,7 +46,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - The plan's CI budget assumed 8 s of library loading per ngspice run and about 570 Liberty arc runs.
      - high
      - Every part measures its real cost when it lands. If the Liberty arcs do not fit they move to ``make release`` after a design review, with a pending row.
-     - ``.ci/run`` prints the time of each step, and doc/run_budget.md holds the measured figures. We measured 0.3 s of start-up for one ngspice run on the combined models, far below the 8 s that the plan assumed.
+     - ``.ci/run`` prints the time of each step, and doc/run_budget.md holds the measured figures. ngspice takes about 9 s to read a ``.lib`` call into the combined library, which matches the plan, but 0.3 s for the same corner written out as includes. signoff and ``mimsize`` both use the includes.
    * - DR-8
      - The kit's mismatch constant applies to each device, so a pair has sqrt(2) times it, and the comparator needs twice the area first planned.
      - medium
