@@ -52,3 +52,12 @@ Run A gives the same steps on two cores in the CI table below.
 The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. `mimsize bitcell` stays well under its goal of 2 minutes on one core. Its Tcl hand step and the bisection run one after another, so more cores help it less than they help `mimsize model`.
 
 ## CI
+
+| step | time on two cores, run A (s) |
+|---|---|
+| install packages and check tools | 1 |
+| make (model tables, bitcell sizing, leaves, colslice) | 39 |
+| make test (tcltest, then signoff with spec 72 s and faults 148 s) | 231 |
+| whole `.ci/run` | 271 |
+
+Run A used commit 2e2ba09, whose design is that of commit 2af1fd1.
