@@ -60,4 +60,4 @@ The plan assumed about 8 s of library loading per ngspice run, which is what a `
 | make test (tcltest, then signoff with spec 72 s and faults 148 s) | 231 |
 | whole `.ci/run` | 271 |
 
-Run A used commit 2e2ba09, whose design is that of commit 2af1fd1.
+Run A used commit 1218c1d, whose design is that of commit 2af1fd1. Its 114 tcltest cases took 10 s.
