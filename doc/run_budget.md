@@ -6,7 +6,7 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 
 | run | what | where |
 |---|---|---|
-| A | `.ci/run` on a clean clone with an empty HOME, at the commit that adds this table | two cores (`taskset -c 0,1`), 2026-12-19 |
+| A | `.ci/run` on a clean clone with an empty HOME, at commit 1218c1d | two cores (`taskset -c 0,1`), 2026-12-19 |
 | B | `signoff run signoff/colbuf16x12.toml -v` on the tree of commit 2af1fd1 | eight cores, 2026-12-19 |
 | C | `ngspice -b` on the butterfly deck that signoff wrote for tt and 27 C at commit d094cd7, three timed runs after one warm-up, median quoted | one pinned core, 2026-12-19 |
 | D | `ngspice -b` on a deck with one `nfet_01v8` and an operating point, with the tt section of the combined library written out as includes, timed as run C | one pinned core, 2026-12-19 |
