@@ -28,7 +28,7 @@ proc ::mimtile {args} {
 }
 
 proc ::mimsize {args} {
-    set usage "usage: mimsize model ?options? | mimsize bitcell ?options?"
+    set usage "usage: mimsize model|bitcell|senseamp|writedriver ?options?"
     if {[llength $args] < 1} {
         return -code error -errorcode {MIM USAGE} $usage
     }
@@ -39,6 +39,12 @@ proc ::mimsize {args} {
         }
         bitcell {
             return [mim::bitcell::size {*}$arguments]
+        }
+        senseamp {
+            return [mim::senseamp::size {*}$arguments]
+        }
+        writedriver {
+            return [mim::writedriver::size {*}$arguments]
         }
         default {
             return -code error -errorcode {MIM USAGE} "mimsize: unknown command '$command'\n$usage"

@@ -70,9 +70,20 @@ proc mim::spice::models {} {
 # Lines that put a deck at one corner and temperature. The corner's section of
 # the combined library is written out as its own includes, because ngspice
 # takes about 9 s to read a .lib call into the whole file and 0.3 s for these.
-proc mim::spice::header {corner temp} {
+# With MISMATCH set, the kit's mismatch terms are switched on, and each SEED
+# gives one sample.
+proc mim::spice::header {corner temp {mismatch 0} {sample_seed ""}} {
     variable seed
-    return [join [list [corner_lines $corner] ".temp $temp" ".option seed=$seed"] \n]
+    if {$sample_seed eq ""} {
+        set sample_seed $seed
+    }
+    set lines [corner_lines $corner]
+    if {$mismatch} {
+        if {![regsub -line {^\.param MC_MM_SWITCH=0$} $lines {.param MC_MM_SWITCH=1} lines]} {
+            fail KIT "the $corner section of the combined library sets no MC_MM_SWITCH"
+        }
+    }
+    return [join [list $lines ".temp $temp" ".option seed=$sample_seed"] \n]
 }
 
 proc mim::spice::corner_lines {corner} {
