@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 
-LEAVES := bitcell taprow
+LEAVES := bitcell taprow precharge writedriver senseamp
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
 
@@ -29,7 +29,7 @@ models:
 # LEAVES
 leaves: $(LEAF_MAG)
 
-build/leaf/%.mag: leaf/%.tcl leaf/rules.tcl $(wildcard sizes/*.tcl) $(TCL)
+build/leaf/%.mag: $(wildcard leaf/*.tcl) $(wildcard sizes/*.tcl) $(TCL)
 	bin/mimtile leaf $* -out build/leaf
 
 # COLUMN

@@ -7,9 +7,11 @@ VDD vpwr 0 {vdd}
 VSS vgnd 0 0
 VSWEEP forced 0 0
 
-* BL, BLB AND WL0 AT VDD, OTHER WORD LINES LOW
-XA vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 forced qb_a vpwr vgnd colslice
-XB vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b forced_b vpwr vgnd colslice
+* BL, BLB AND WL0 AT VDD, OTHER WORD LINES LOW, PERIPHERY IDLE
+XA vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 forced qb_a
++ vpwr 0 0 0 vpwr 0 sao_a saob_a vpwr vgnd colslice
+XB vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b forced_b
++ vpwr 0 0 0 vpwr 0 sao_b saob_b vpwr vgnd colslice
 EB forced_b 0 forced 0 1
 
 .dc VSWEEP 0 {vdd} 0.001

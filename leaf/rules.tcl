@@ -4,6 +4,8 @@ namespace eval leaf {
         grid               0.005
         licon              0.17
         licon_to_gate      0.055
+        licon_spacing      0.17
+        series_gate_spacing 0.28
         diff_over_licon    0.06
         diff_overhang      0.25
         diff_spacing       0.27

@@ -1,6 +1,5 @@
-# hand sizes for the precharge and equaliser
+# hand sizes for the precharge and equaliser, drawn in one strip of one width
 return {
-    precharge_w 1.0
-    equalizer_w 0.5
-    length      0.35
+    width   1.0
+    length  0.35
 }

@@ -73,24 +73,57 @@ test tile-2.5 {an unknown leaf script fails} -body {
     removeDirectory leafout
 } -returnCodes error -match glob -result {*leaf nosuch: no script*}
 
+test tile-2.6 {a missing periphery leaf names the file it looked for} -setup {
+    set folder [makeDirectory noperiphery]
+    foreach name {bitcell taprow} {
+        foreach suffix {mag spice} {
+            close [open [file join $folder $name.$suffix] w]
+        }
+    }
+} -body {
+    mimtile column -leaves $folder
+} -cleanup {
+    removeDirectory noperiphery
+} -returnCodes error -match glob -result {*leaf senseamp has no */noperiphery/senseamp.mag*}
+
+test tile-2.7 {port labels of a leaf come out in um} -setup {
+    set folder [makeDirectory labels]
+    set path [file join $folder leaf.mag]
+    set channel [open $path w]
+    puts $channel "magic\ntech sky130A\nmagscale 1 2\n<< labels >>\nrlabel metal3 0 29 647 97 0 SAE\nport 4 nsew signal input\nrlabel metal1 170 1214 216 1294 0 SAO"
+    close $channel
+} -body {
+    mim::tile::leaf_pins $path
+} -cleanup {
+    removeDirectory labels
+} -result {{SAE metal3 0.0 0.145 3.235 0.485} {SAO metal1 0.85 6.07 1.08 6.47}}
+
 # SCHEMATIC
 test tile-3.1 {the column schematic brings out row 0 and every word line} -setup {
     set folder [makeDirectory schematic]
-    set channel [open [file join $folder bitcell.spice] w]
-    puts $channel ".subckt bitcell BL BLB WL Q QB VPWR VGND\n.ends bitcell"
-    close $channel
+    foreach {leaf ports} {
+        bitcell {BL BLB WL Q QB VPWR VGND}
+        senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
+        writedriver {BL BLB WEN D WGND VPWR VGND}
+        precharge {BL BLB PCH_B VPWR VGND}
+    } {
+        set channel [open [file join $folder $leaf.spice] w]
+        puts $channel ".subckt $leaf $ports\n.ends $leaf"
+        close $channel
+    }
 } -body {
     set path [file join $folder colslice.spice]
     set ports [mim::tile::column_schematic 16 $folder $path]
     set channel [open $path]
     set text [read $channel]
     close $channel
-    list [llength $ports] [lindex $ports 2] [lindex $ports end-3] \
+    list [llength $ports] [lindex $ports 2] [lrange $ports 18 end] \
         [regexp -all -line {^Xrow[0-9]+ } $text] \
-        [regexp -line {^Xrow0 BL BLB WL0 Q0 QB0 VPWR VGND bitcell$} $text]
+        [regexp -line {^Xrow0 BL BLB WL0 Q0 QB0 VPWR VGND bitcell$} $text] \
+        [regexp -line {^Xwritedriver BL BLB WEN D WGND VPWR VGND writedriver$} $text]
 } -cleanup {
     removeDirectory schematic
-} -result {22 WL0 Q0 16 1}
+} -result {30 WL0 {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB VPWR VGND} 16 1 1}
 
 # WRAPPER
 test tile-4.1 {the wrapper fails on a wrong row count with the message} -constraints magic -body {

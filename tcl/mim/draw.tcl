@@ -1,6 +1,6 @@
 namespace eval mim::draw {
     variable grid 0.005
-    namespace export rect cut pin snap fixed_box
+    namespace export rect cut pin snap fixed_box strip polycont stack rule
 }
 
 # Round up to the manufacturing grid, in um.
@@ -55,4 +55,130 @@ proc mim::draw::mend_fixed_box {path} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# DEVICES AND STACKS
+# Rule values come from the leaves' table.
+proc mim::draw::rule {name} {
+    return [dict get $::leaf::rules $name]
+}
+
+# A horizontal diffusion strip of DEVICE (nfet, pfet, nfetlvt or pfetlvt) whose lower left corner
+# is X Y and whose height is WIDTH, the device width. TERMINALS names the
+# diffusion regions left to right, one more than LENGTHS, the gate lengths. A
+# region named "" is a series node with no contact. Returns the x of each
+# region's contact column, the gate spans and the strip's right edge.
+proc mim::draw::strip {device x y width terminals lengths} {
+    set type [dict get {nfet ndiff pfet pdiff nfetlvt ndiff pfetlvt pdiff} $device]
+    if {[llength $terminals] != [llength $lengths] + 1} {
+        return -code error "strip: [llength $terminals] regions for [llength $lengths] gates"
+    }
+    set licon [rule licon]
+    set enclosure [rule diff_over_licon]
+    set to_gate [rule licon_to_gate]
+    set series [rule series_gate_spacing]
+    set contact [dict create pdiff pdc ndiff ndc]
+    set cut [dict get $contact $type]
+
+    set columns {}
+    set gates {}
+    set edge $x
+    foreach terminal $terminals length [concat $lengths {{}}] index [lsearch -all $terminals *] {
+        if {$terminal ne ""} {
+            set centre [expr {$edge + ($index == 0 ? $enclosure : $to_gate) + $licon / 2.0}]
+            lappend columns $terminal $centre
+            set edge [expr {$centre + $licon / 2.0}]
+            if {$length ne ""} {
+                set edge [expr {$edge + $to_gate}]
+            }
+        } elseif {$index == 0 || $index == [llength $terminals] - 1} {
+            return -code error "strip: the end regions must be contacted"
+        } else {
+            set edge [expr {$edge + $series}]
+        }
+        if {$length ne ""} {
+            lappend gates [list $edge [expr {$edge + $length}]]
+            set edge [expr {$edge + $length}]
+        }
+    }
+    if {[lindex $terminals end] ne ""} {
+        set edge [expr {$edge + $enclosure}]
+    }
+    rect $type $x $y $edge [expr {$y + $width}]
+
+    # Gates over the diffusion
+    set endcap [rule poly_endcap]
+    foreach gate $gates {
+        rect poly [lindex $gate 0] [expr {$y - $endcap}] [lindex $gate 1] [expr {$y + $width + $endcap}]
+        rect $device [lindex $gate 0] $y [lindex $gate 1] [expr {$y + $width}]
+    }
+
+    # Contact columns
+    set pitch [expr {$licon + [rule licon_spacing]}]
+    set count [expr {max(1, int(floor(($width - 2 * $enclosure - $licon) / $pitch + 1e-9)) + 1)}]
+    set span [expr {($count - 1) * $pitch}]
+    set first [expr {$y + $width / 2.0 - $span / 2.0}]
+    set li_end [rule li_over_licon_end]
+    foreach {terminal centre} $columns {
+        for {set index 0} {$index < $count} {incr index} {
+            cut $cut $licon $centre [expr {$first + $index * $pitch}]
+        }
+        rect li [expr {$centre - $licon / 2.0}] [expr {$first - $licon / 2.0 - $li_end}] \
+            [expr {$centre + $licon / 2.0}] [expr {$first + $span + $licon / 2.0 + $li_end}]
+    }
+    return [dict create columns $columns gates $gates right $edge bottom $y top [expr {$y + $width}]]
+}
+
+# A poly contact centred on X Y with its poly pad, long in DIRECTION, and an li pad.
+proc mim::draw::polycont {x y {direction horizontal}} {
+    set half [expr {[rule licon] / 2.0}]
+    set side [expr {$half + [rule poly_over_licon]}]
+    set end [expr {$half + [rule poly_over_licon_end]}]
+    set li_end [expr {$half + [rule li_over_licon_end]}]
+    if {$direction eq "horizontal"} {
+        rect poly [expr {$x - $end}] [expr {$y - $side}] [expr {$x + $end}] [expr {$y + $side}]
+        rect li [expr {$x - $li_end}] [expr {$y - $half}] [expr {$x + $li_end}] [expr {$y + $half}]
+    } else {
+        rect poly [expr {$x - $side}] [expr {$y - $end}] [expr {$x + $side}] [expr {$y + $end}]
+        rect li [expr {$x - $half}] [expr {$y - $li_end}] [expr {$x + $half}] [expr {$y + $li_end}]
+    }
+    cut pc [rule licon] $x $y
+}
+
+# Vias from li up to TOP (m1, m2 or m3) centred on X Y, with pads that meet
+# each via's enclosure along DIRECTION.
+proc mim::draw::stack {x y top {direction horizontal}} {
+    set mcon [rule mcon]
+    set via1 [rule via1]
+    set via2 [rule via2]
+    cut mcon $mcon $x $y
+    set half [expr {$via1 / 2.0}]
+    set long [expr {$half + [rule via1_end]}]
+    if {$direction eq "horizontal"} {
+        rect m1 [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
+    } else {
+        rect m1 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+    }
+    if {$top eq "m1"} {
+        return
+    }
+    cut via1 $via1 $x $y
+    if {$top eq "m2"} {
+        if {$direction eq "horizontal"} {
+            rect m2 [expr {$x - $long}] [expr {$y - $half}] [expr {$x + $long}] [expr {$y + $half}]
+        } else {
+            rect m2 [expr {$x - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]
+        }
+        return
+    }
+    set half2 [expr {$via2 / 2.0}]
+    set long2 [expr {$half2 + [rule via2_end]}]
+    if {$direction eq "horizontal"} {
+        rect m2 [expr {$x - $long2}] [expr {$y - $half2}] [expr {$x + $long2}] [expr {$y + $half2}]
+    } else {
+        rect m2 [expr {$x - $half2}] [expr {$y - $long2}] [expr {$x + $half2}] [expr {$y + $long2}]
+    }
+    cut via2 $via2 $x $y
+    set m3_half [expr {$half2 + [rule m3_over_via2]}]
+    rect m3 [expr {$x - $m3_half}] [expr {$y - $m3_half}] [expr {$x + $m3_half}] [expr {$y + $m3_half}]
 }

@@ -1,5 +1,11 @@
 namespace eval mim::tile {
     namespace export column
+    # periphery leaves from the bottom up, with their nets in port order
+    variable periphery_nets {
+        senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
+        writedriver {BL BLB WEN D WGND VPWR VGND}
+        precharge {BL BLB PCH_B VPWR VGND}
+    }
 }
 
 proc mim::tile::fail {message} {
@@ -22,10 +28,11 @@ proc mim::tile::options {command defaults arguments} {
 }
 
 # COLUMN PLAN
-# Rows alternate in orientation so that neighbours share their bitline
-# contacts. A tap row sits below the first row, after every TAP_EVERY rows,
-# and above the last.
-proc mim::tile::column_plan {rows tap_every cell_height tap_height} {
+# PERIPHERY lists {leaf height} from the bottom up, below the array. Rows
+# alternate in orientation so that neighbours share their bitline contacts. A
+# tap row sits below the first row, after every TAP_EVERY rows, and above the
+# last.
+proc mim::tile::column_plan {rows tap_every cell_height tap_height {periphery {}}} {
     if {![string is integer -strict $rows] || $rows < 2} {
         fail "column: -rows must be a whole number of at least 2, got '$rows'"
     }
@@ -40,6 +47,11 @@ proc mim::tile::column_plan {rows tap_every cell_height tap_height} {
     }
     set places {}
     set y 0.0
+    foreach leaf $periphery {
+        lassign $leaf name height
+        lappend places [list $name $name $y 0]
+        set y [expr {$y + $height}]
+    }
     for {set row 0} {$row < $rows} {incr row} {
         if {$row % $tap_every == 0} {
             lappend places [list taprow tap[expr {$row / $tap_every}] $y 0]
@@ -64,17 +76,24 @@ proc mim::tile::find_leaves {folder names} {
     }
 }
 
-proc mim::tile::column_schematic {rows leaves path} {
+proc mim::tile::column_ports {rows} {
     set ports {BL BLB}
     for {set row 0} {$row < $rows} {incr row} {
         lappend ports WL$row
     }
-    lappend ports Q0 QB0 VPWR VGND
+    return [concat $ports {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB VPWR VGND}]
+}
+
+proc mim::tile::column_schematic {rows leaves path} {
+    variable periphery_nets
+    set ports [column_ports $rows]
     set lines [list "* colslice, written by mimtile column"]
-    set channel [open [file join $leaves bitcell.spice]]
-    lappend lines [string trim [read $channel]]
-    close $channel
-    lappend lines "" ".subckt colslice [join $ports]"
+    foreach leaf [concat bitcell [dict keys $periphery_nets]] {
+        set channel [open [file join $leaves $leaf.spice]]
+        lappend lines [string trim [read $channel]] ""
+        close $channel
+    }
+    lappend lines ".subckt colslice [join $ports]"
     for {set row 0} {$row < $rows} {incr row} {
         if {$row == 0} {
             set nodes {Q0 QB0}
@@ -83,6 +102,9 @@ proc mim::tile::column_schematic {rows leaves path} {
         }
         lappend lines "Xrow$row BL BLB WL$row [join $nodes] VPWR VGND bitcell"
     }
+    dict for {leaf nets} $periphery_nets {
+        lappend lines "X$leaf [join $nets] $leaf"
+    }
     lappend lines ".ends colslice"
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -90,12 +112,28 @@ proc mim::tile::column_schematic {rows leaves path} {
     return $ports
 }
 
+# Port labels of a saved leaf, as {name layer x1 y1 x2 y2} in um.
+proc mim::tile::leaf_pins {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
+    set pins {}
+    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        lappend pins [list $name $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
+    }
+    return $pins
+}
+
 # COLUMN
 proc mim::tile::column {args} {
+    variable periphery_nets
     set options [options column {rows 16 tap_every 8 leaves build/leaf out build/colslice name colslice} $args]
     dict with options {}
     column_plan $rows $tap_every 1.0 1.0
-    find_leaves $leaves {bitcell taprow}
+    set periphery [dict keys $periphery_nets]
+    find_leaves $leaves [concat bitcell taprow $periphery]
     if {[info commands ::getcell] eq ""} {
         fail "column: the layout must be placed inside Magic (bin/mimtile runs it there)"
     }
@@ -105,7 +143,21 @@ proc mim::tile::column {args} {
     set cell [leaf::bitcell::plan [mim::leaf::sizes bitcell]]
     set cell_height [dict get $cell height]
     set width [dict get $cell width]
-    set plan [column_plan $rows $tap_every $cell_height [::leaf::taprow::height]]
+    set stack {}
+    set leaf_pins {}
+    foreach leaf $periphery {
+        set path [file join $leaves $leaf.mag]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        if {![regexp {string mim_size [0-9.]+ ([0-9.]+)} $text -> leaf_height]} {
+            fail "column: leaf $leaf has no size in $path"
+        }
+        lappend stack [list $leaf $leaf_height]
+        dict set leaf_pins $leaf [leaf_pins $path]
+    }
+    set tap_height [::leaf::taprow::height]
+    set plan [column_plan $rows $tap_every $cell_height $tap_height $stack]
     file mkdir $out
     column_schematic $rows $leaves [file join $out $name.spice]
 
@@ -129,34 +181,42 @@ proc mim::tile::column {args} {
     set via_half [expr {[dict get $::leaf::rules via1] / 2.0}]
     set m1_half [expr {[dict get $::leaf::rules mcon] / 2.0 + [dict get $::leaf::rules m1_over_mcon]}]
     set m3_half [expr {[dict get $::leaf::rules via2] / 2.0 + [dict get $::leaf::rules m3_over_via2]}]
-    set tap_height [::leaf::taprow::height]
-    set pins {}
-    foreach {port track} {BL bl_x BLB blb_x} {
-        set x [dict get $cell $track]
-        lappend pins [list $port m2 [expr {$x - $via_half}] 0 [expr {$x + $via_half}] $tap_height inout signal]
-    }
+    set found {}
     foreach place [dict get $plan places] {
         lassign $place leaf instance y
-        if {$leaf ne "bitcell"} {
-            continue
-        }
-        set row [string range $instance 3 end]
-        set mid [expr {$y + [dict get $cell vgnd_mid]}]
-        lappend pins [list WL$row m3 0 [expr {$mid - $m3_half}] $via_half [expr {$mid + $m3_half}] input signal]
-        if {$row == 0} {
-            set x [dict get $cell pcontact_x]
-            set q_mid [expr {$y + [dict get $cell q_mid]}]
-            set qb_mid [expr {$y + $cell_height - [dict get $cell q_mid]}]
-            lappend pins [list Q0 m1 [expr {$x - 0.2}] [expr {$q_mid - $m1_half}] $x [expr {$q_mid + $m1_half}] inout signal]
-            lappend pins [list QB0 m1 [expr {$x - 0.2}] [expr {$qb_mid - $m1_half}] $x [expr {$qb_mid + $m1_half}] inout signal]
+        if {$leaf eq "taprow" && $instance eq "tap0"} {
+            foreach track {bl_x blb_x vpwr_x vgnd_x} port {BL BLB VPWR VGND} {
+                set x [dict get $cell $track]
+                dict set found $port [list m2 [expr {$x - $via_half}] $y [expr {$x + $via_half}] [expr {$y + $tap_height}]]
+            }
+        } elseif {$leaf eq "bitcell"} {
+            set row [string range $instance 3 end]
+            set mid [expr {$y + [dict get $cell vgnd_mid]}]
+            dict set found WL$row [list m3 0 [expr {$mid - $m3_half}] $via_half [expr {$mid + $m3_half}]]
+            if {$row == 0} {
+                set x [dict get $cell pcontact_x]
+                set q_mid [expr {$y + [dict get $cell q_mid]}]
+                set qb_mid [expr {$y + $cell_height - [dict get $cell q_mid]}]
+                dict set found Q0 [list m1 [expr {$x - 0.2}] [expr {$q_mid - $m1_half}] $x [expr {$q_mid + $m1_half}]]
+                dict set found QB0 [list m1 [expr {$x - 0.2}] [expr {$qb_mid - $m1_half}] $x [expr {$qb_mid + $m1_half}]]
+            }
+        } elseif {[dict exists $leaf_pins $leaf]} {
+            foreach pin [dict get $leaf_pins $leaf] {
+                lassign $pin port layer x1 y1 x2 y2
+                if {$port in {BL BLB VPWR VGND} || [dict exists $found $port]} {
+                    continue
+                }
+                dict set found $port [list $layer $x1 [expr {$y + $y1}] $x2 [expr {$y + $y2}]]
+            }
         }
     }
-    foreach {port track use} {VPWR vpwr_x power VGND vgnd_x ground} {
-        set x [dict get $cell $track]
-        lappend pins [list $port m2 [expr {$x - $via_half}] 0 [expr {$x + $via_half}] $tap_height inout $use]
-    }
-    foreach item $pins {
-        lassign $item port layer x1 y1 x2 y2 class use
+    foreach port [column_ports $rows] {
+        if {![dict exists $found $port]} {
+            fail "column: no leaf brings out port $port"
+        }
+        lassign [dict get $found $port] layer x1 y1 x2 y2
+        set class [expr {[string match WL* $port] || $port in {PCH_B WEN D ISO SAE} ? "input" : "inout"}]
+        set use [expr {$port eq "VPWR" ? "power" : $port eq "VGND" ? "ground" : "signal"}]
         rect $layer $x1 $y1 $x2 $y2
         pin $port $layer $x1 $y1 $x2 $y2 $class $use
     }
