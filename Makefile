@@ -9,7 +9,9 @@ TEMPS := 0 27 85
 
 .PHONY: all sizes models leaves colslice test signoff pending clean
 
-all: build/models/alpha.tsv build/sizes/bitcell.tcl leaves colslice
+SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl
+
+all: build/models/alpha.tsv $(SIZED) leaves colslice
 
 # SIZES
 # The committed tables and sizes are rebuilt under build/ for signoff to
@@ -20,8 +22,17 @@ build/models/alpha.tsv: tcl/mim/model.tcl tcl/mim/spice.tcl
 build/sizes/bitcell.tcl: tests/cases/models/alpha.tsv $(TCL) leaf/bitcell.tcl
 	bin/mimsize bitcell -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)' -out $@
 
+build/sizes/senseamp.tcl: tests/cases/models/alpha.tsv $(TCL)
+	bin/mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7 -out $@
+
+build/sizes/writedriver.tcl: $(wildcard sizes/*.tcl) $(wildcard leaf/*.tcl) $(TCL)
+	bin/mimsize writedriver -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)' -out $@
+
+# The write driver is sized last, with the cell and the column around it.
 sizes: models
 	bin/mimsize bitcell -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)'
+	bin/mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7
+	bin/mimsize writedriver -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)'
 
 models:
 	bin/mimsize model -corners '$(CORNERS)' -temp '$(TEMPS)'

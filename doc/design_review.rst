@@ -16,7 +16,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A read leaves Q[0] = 1, then a write of another word with D[0] = 0 passes the driven bitline to the sense amplifier, and Q[0] falls during the write.
      - high
      - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read, and the isolation devices stay off for the whole write.
-     - Not built yet. The column periphery adds the isolation and SAE gating, and the macro adds the pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge).
+     - Partly built. The sense amplifier's isolation gate ISO is its own control, apart from SAE, and the writetrip bench holds ISO high and SAE low for the write (doc/periphery.md). The macro's control block and the pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge) are not built yet.
    * - DR-2
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
@@ -26,17 +26,17 @@ We keep one row for each finding of the design review of the column buffer plan.
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high
      - A command fault runs our own ``make offset-budget``. The saoffset bench searches a signed range of plus and minus VDD/2 and voids a run that finds no flip.
-     - Not built yet. The sense amplifier adds the [[fault]] and a tcltest of offset-budget with a case just past the limit and a garbled record.
+     - Partly built. bench/saoffset.sp searches plus and minus VDD/2 within one run and prints no figure without a flip, and tests/senseamp.test holds a void sample to an error that names its folder. The [[fault]] with ``make offset-budget`` needs the least split of the pattern bench and is not built yet.
    * - DR-4
      - A cell ratio of 1 keeps a wide read SNM, so the cell-ratio fault cannot break the read SNM rows. Halving a marginal write driver may leave 240.3 mV.
      - high
      - We do not weaken the cell. The cell-ratio fault stays in and is listed as a miss, and it holds the release, which conflicts with the specification. The write driver is sized last to the least width that meets 240 mV plus a guard band.
-     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. With the cell that ``mimsize bitcell`` sized (access 0.58 um, pull-up L 0.30 um), ``signoff sim ... butterfly --schematic`` on the planted copy gives 159.3 mV at sf and 0 C and 215.0 mV at tt and 27 C, against 187.1 mV and 240.8 mV for the clean cell. The fault runs of run B in doc/run_budget.md give the same figures on the extracted colslice. Both faults stay on the pending list. The driver fault comes with the write driver.
+     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. With the cell that ``mimsize bitcell`` sized (access 0.58 um, pull-up L 0.30 um), ``signoff sim ... butterfly --schematic`` on the planted copy gives 159.3 mV at sf and 0 C and 215.0 mV at tt and 27 C, against 187.1 mV and 240.8 mV for the clean cell. The fault runs of run B in doc/run_budget.md give the same figures on the extracted colslice. Both faults stay on the pending list. ``mimsize writedriver`` sized the driver last, to 1.4 um with 250.9 mV at fs and 85 C on the schematic, and the halved driver gives 196.2 mV there, a step of 54.7 mV against the 10 mV guard band. The fault ``write_driver_halved`` runs in every signoff run.
    * - DR-5
      - At fs and 85 C an undriven BLB is discharged by the cell, and Q0 crosses VDD/2 at a level set by the pull-up to access ratio without a flip.
      - medium
      - The writetrip bench holds PCH_B high and BLB at VDD through its port, and takes the trip where Q0 and QB0 cross.
-     - Not built yet. The writetrip bench of the column periphery adds one point against an ideal source on BL with no driver.
+     - bench/writetrip.sp holds PCH_B high and BLB at VDD, and takes the trip where Q0 and QB0 cross. Its second copy, with the driver off and an ideal source on BL, gives the cell's trip point, and tests/writedriver.test holds that copy to ``mim::bitcell::check`` at tt and 27 C within the ramp's lag of a few mV.
    * - DR-6
      - In a clean CI run ``make`` would write the datasheet before any signoff run has made its figures.
      - medium
@@ -51,7 +51,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - The kit's mismatch constant applies to each device, so a pair has sqrt(2) times it, and the comparator needs twice the area first planned.
      - medium
      - ``mimsize`` uses sqrt(2) times the kit constant for a pair and adds the PMOS pair.
-     - Not built yet. ``mimsize senseamp`` adds a tcltest of the hand offset sigma against the 40-sample Monte Carlo, tight enough to catch sqrt(2).
+     - ``mimsize senseamp`` uses sqrt(2) times the kit's per-device constant for each pair and adds the PMOS pair. tests/senseamp.test holds the hand sigma to the 40-sample sigma within 0.8 to 1.25. With the PMOS pair at full weight that test fails by a factor of 3.2 and is listed as a known miss, because the PMOS pair is off while this latch decides. The NMOS pair alone comes within 6% of the samples.
    * - DR-9
      - About 48 um of off ``pfet_01v8_lvt`` leak 28 uA at fs and 85 C, over the 25 uA stretch bound.
      - medium

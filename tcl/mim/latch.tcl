@@ -184,7 +184,7 @@ proc mim::latch::layout {sizes plan} {
         [expr {$iso_mid + $half + [rule li_over_licon_end]}]
 
     # Output pads
-    set out_y [expr {($cross_high + $pmos_y) / 2.0 + 0.05}]
+    set out_y [expr {($nmos_y + $pair_n_w + $cross_low) / 2.0}]
     foreach x [list $sao_x $saob_x] {
         cut mcon [rule mcon] $x $out_y
         rect m1 [expr {$x - $m1_half}] [expr {$out_y - 0.2}] [expr {$x + $m1_half}] [expr {$out_y + 0.2}]

@@ -112,6 +112,31 @@ proc mim::tile::column_schematic {rows leaves path} {
     return $ports
 }
 
+# The same schematic written straight from the leaf scripts, with OVERRIDES
+# ({leaf {key value ...}}) merged over the sizes files. Sizing decks use it.
+proc mim::tile::column_text {rows {overrides {}}} {
+    variable periphery_nets
+    set lines {}
+    foreach leaf [concat bitcell [dict keys $periphery_nets]] {
+        mim::leaf::load_script $leaf
+        set sizes [mim::leaf::sizes $leaf]
+        if {[dict exists $overrides $leaf]} {
+            set sizes [dict merge $sizes [dict get $overrides $leaf]]
+        }
+        lappend lines [::leaf::${leaf}::schematic $sizes] ""
+    }
+    lappend lines ".subckt colslice [join [column_ports $rows]]"
+    for {set row 0} {$row < $rows} {incr row} {
+        set nodes [expr {$row == 0 ? {Q0 QB0} : [list q_$row qb_$row]}]
+        lappend lines "Xrow$row BL BLB WL$row [join $nodes] VPWR VGND bitcell"
+    }
+    dict for {leaf nets} $periphery_nets {
+        lappend lines "X$leaf [join $nets] $leaf"
+    }
+    lappend lines ".ends colslice"
+    return [join $lines \n]
+}
+
 # Port labels of a saved leaf, as {name layer x1 y1 x2 y2} in um.
 proc mim::tile::leaf_pins {path} {
     set channel [open $path]

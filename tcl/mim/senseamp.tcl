@@ -1,0 +1,532 @@
+namespace eval mim::senseamp {
+    variable defaults {
+        style latch vdd 1.2 swing_min 6sigma mc 40 seed 7 split 120 guard 2
+        models tests/cases/models out sizes/senseamp.tcl work build/mimsize/senseamp
+        jobs 0 corner tt temp 27 kit sky130 steps 6
+    }
+    # Starting sizes. sizes/senseamp.tcl holds the last result, so the search
+    # starts from these instead to give the same answer on every run.
+    variable hand {
+        style       latch
+        pair_n_w    2.0
+        pair_n_l    0.35
+        pair_p_w    1.0
+        pair_p_l    0.35
+        isolation_w 1.0
+        isolation_l 0.35
+        tail_w      2.0
+        tail_l      0.35
+    }
+    variable keys {style pair_n_w pair_n_l pair_p_w pair_p_l isolation_w isolation_l tail_w tail_l}
+    variable narrowest 0.42         ;# least nfet_01v8_lvt width the kit models
+    variable widest 4.0             ;# um, widest NMOS pair searched
+    variable width_grid 0.01
+    variable bisection_steps 14     ;# in-run steps over plus and minus VDD/2
+
+    # Cox is 3.9 eps0 over the toxe of the kit's lvt models (4.148 nm nfet,
+    # 4.23 nm pfet), which gives 8.3 and 8.2 fF/um2.
+    variable cox 8.3e-15            ;# F/um2
+    variable wiring 2e-15           ;# F, wiring and the output latch input
+
+    variable cache
+}
+
+proc mim::senseamp::fail {code message} {
+    return -code error -errorcode [list MIM SENSEAMP $code] "mimsize senseamp: $message"
+}
+
+# OPTIONS
+proc mim::senseamp::options {arguments} {
+    variable defaults
+    variable hand
+    if {[llength $arguments] % 2} {
+        fail USAGE "options come in pairs, got '$arguments'"
+    }
+    set options $defaults
+    foreach {key value} $arguments {
+        set name [string trimleft $key -]
+        if {![string match -* $key] || ![dict exists $defaults $name]} {
+            fail USAGE "unknown option $key"
+        }
+        dict set options $name $value
+    }
+
+    set style [dict get $options style]
+    if {[catch {mim::latch::schematic senseamp [dict replace $hand style $style]} message]} {
+        fail STYLE $message
+    }
+
+    set vdd [dict get $options vdd]
+    if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 1.98} {
+        fail VDD "-vdd '$vdd' must be a number of volts above 0 and at most 1.98"
+    }
+    dict set options sigmas [Sigmas [dict get $options swing_min]]
+
+    set mc [dict get $options mc]
+    if {![string is integer -strict $mc] || $mc < 2} {
+        fail USAGE "-mc '$mc' must be a whole number of Monte Carlo runs, at least 2"
+    }
+    foreach name {seed steps jobs} {
+        set value [dict get $options $name]
+        if {![string is integer -strict $value] || $value < 0} {
+            fail USAGE "-$name '$value' must be a whole number, 0 or more"
+        }
+    }
+    set split [dict get $options split]
+    if {![string is double -strict $split] || $split <= 0 || $split >= 500.0 * $vdd} {
+        fail USAGE "-split '$split' must be a number of millivolts above 0 and under VDD/2"
+    }
+    set guard [dict get $options guard]
+    if {![string is double -strict $guard] || $guard < 0} {
+        fail USAGE "-guard '$guard' must be a number of millivolts, 0 or more"
+    }
+    if {[target $options] <= 0} {
+        fail USAGE "-guard $guard mV leaves no offset sigma under a split of $split mV at [dict get $options sigmas] sigma"
+    }
+
+    set corner [dict get $options corner]
+    set temp [dict get $options temp]
+    try {
+        mim::spice::check_kit [dict get $options kit]
+        mim::spice::check_corners $corner
+        mim::spice::check_temps $temp
+    } trap {MIM SPICE} {message} {
+        fail INPUT $message
+    }
+    if {[llength $corner] != 1 || [llength $temp] != 1} {
+        fail USAGE "-corner and -temp take one value each, got '$corner' and '$temp'"
+    }
+    return $options
+}
+
+proc mim::senseamp::Sigmas {swing} {
+    if {[regexp {^\s*-} $swing]} {
+        fail SWING "-swing_min '$swing' is negative; give the split as a count of offset sigmas, such as 6sigma"
+    }
+    if {![regexp {^([0-9]+(?:\.[0-9]*)?)sigma$} $swing -> count] || $count <= 0} {
+        fail SWING "-swing_min '$swing' is not a count of offset sigmas, such as 6sigma"
+    }
+    return $count
+}
+
+# Offset sigma target in mV.
+proc mim::senseamp::target {options} {
+    expr {[dict get $options split] / double([dict get $options sigmas]) - [dict get $options guard]}
+}
+
+# SIZES
+proc mim::senseamp::with_pair {sizes width} {
+    variable narrowest
+    set pmos [expr {max($narrowest, $width / 2.0)}]
+    dict set sizes pair_n_w [format %.4g $width]
+    dict set sizes pair_p_w [format %.4g $pmos]
+    return $sizes
+}
+
+# HAND EQUATIONS
+proc mim::senseamp::mismatch_constants {{path ""}} {
+    if {$path eq ""} {
+        try {
+            set library [mim::spice::models]
+        } trap {MIM SPICE} {message} {
+            fail KIT $message
+        }
+        set path [file join [file dirname $library] continuous models_global.spice]
+    }
+    if {![file isfile $path]} {
+        fail KIT "no mismatch constants: $path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set constants {}
+    foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
+        set name sw_mm_vth0_sky130_fd_pr__$device
+        if {![regexp -line "^\\s*\\+?\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+            fail KIT "$path sets no $name"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            fail KIT "$path: $name is '$value', not a positive number"
+        }
+        dict set constants $device $value
+    }
+    return $constants
+}
+
+# Pelgrom offset sigma in mV. Each device has A_VT/sqrt(WL) and a pair has
+# sqrt(2) times that. Adding the PMOS pair at full weight leaves out its gm
+# weighting, so the figure is pessimistic.
+proc mim::senseamp::hand_sigma {sizes constants} {
+    dict with sizes {}
+    set nmos [expr {sqrt(2.0) * [dict get $constants nfet_01v8_lvt] / sqrt($pair_n_w * $pair_n_l)}]
+    set pmos [expr {sqrt(2.0) * [dict get $constants pfet_01v8_lvt] / sqrt($pair_p_w * $pair_p_l)}]
+    return [dict create nmos [expr {1000.0 * $nmos}] pmos [expr {1000.0 * $pmos}] \
+        total [expr {1000.0 * hypot($nmos, $pmos)}]]
+}
+
+proc mim::senseamp::gmid_path {folder device length} {
+    return [file join $folder gmid_${device}_l[format %g $length].tsv]
+}
+
+# gm per um of width at one bias, interpolated between table points.
+proc mim::senseamp::gm_per_width {rows corner temp vgs vds} {
+    set points {}
+    foreach row $rows {
+        if {[dict get $row corner] ne $corner || [dict get $row temp] != $temp} {
+            continue
+        }
+        set gm [expr {[dict get $row gm_over_id] * [dict get $row id_per_w]}]
+        dict set points [format %.4f [dict get $row vds]] [format %.4f [dict get $row vgs]] $gm
+    }
+    if {![dict size $points]} {
+        fail MODEL "no gm/ID rows for $corner at $temp C; run mimsize model"
+    }
+    lassign [Bracket [dict keys $points] $vds] drain_low drain_high
+    set values {}
+    foreach drain [list $drain_low $drain_high] {
+        set curve [dict get $points $drain]
+        lassign [Bracket [dict keys $curve] $vgs] gate_low gate_high
+        lappend values [Between $gate_low $gate_high $vgs [dict get $curve $gate_low] [dict get $curve $gate_high]]
+    }
+    return [Between $drain_low $drain_high $vds {*}$values]
+}
+
+proc mim::senseamp::Bracket {levels value} {
+    set sorted [lsort -real $levels]
+    if {$value < [lindex $sorted 0] - 1e-9 || $value > [lindex $sorted end] + 1e-9} {
+        fail MODEL "bias $value V is outside the gm/ID table ([lindex $sorted 0] to [lindex $sorted end] V)"
+    }
+    set below [lindex $sorted 0]
+    foreach level $sorted {
+        if {$level <= $value + 1e-9} {
+            set below $level
+        }
+    }
+    set above [lindex $sorted end]
+    foreach level [lreverse $sorted] {
+        if {$level >= $value - 1e-9} {
+            set above $level
+        }
+    }
+    return [list $below $above]
+}
+
+proc mim::senseamp::Between {x0 x1 x y0 y1} {
+    if {$x1 == $x0} {
+        return $y0
+    }
+    expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
+}
+
+# Regeneration time constant at VGS = VDS = VDD/2. Each output node carries the
+# gates of one NMOS and one PMOS of the other inverter, whose gm add.
+proc mim::senseamp::regeneration {sizes options} {
+    variable cox
+    variable wiring
+    dict with sizes {}
+    set vdd [dict get $options vdd]
+    set corner [dict get $options corner]
+    set temp [dict get $options temp]
+    set folder [dict get $options models]
+    set half [expr {$vdd / 2.0}]
+
+    set nmos [mim::model::load_gmid [gmid_path $folder nfet_01v8_lvt $pair_n_l]]
+    set pmos [mim::model::load_gmid [gmid_path $folder pfet_01v8_lvt $pair_p_l]]
+    set gm [expr {[gm_per_width $nmos $corner $temp $half $half] * $pair_n_w
+        + [gm_per_width $pmos $corner $temp $half $half] * $pair_p_w}]
+    set capacitance [expr {$cox * ($pair_n_w * $pair_n_l + $pair_p_w * $pair_p_l) + $wiring}]
+    set tau [expr {$capacitance / $gm}]
+    set split [expr {[dict get $options split] / 1000.0}]
+    return [dict create gm $gm capacitance $capacitance tau_ps [expr {1e12 * $tau}] \
+        regeneration_ps [expr {1e12 * $tau * log($half / $split)}]]
+}
+
+# DECKS
+# The bitlines sit at VDD and VDD - |d|, ISO and SAE are low for 1 ns so the
+# latch nodes follow the bitlines, then both rise in 50 ps.
+proc mim::senseamp::stimulus {} {
+    return [join {
+        "* .csparam hands vdd to the control block, which cannot read {vdd}"
+        ".csparam supply={vdd}"
+        "VDD vpwr 0 {vdd}"
+        "VBL bl 0 {vdd}"
+        "VBLB blb 0 {vdd}"
+        "VISO iso 0 pwl(0 0 1n 0 1.05n {vdd})"
+        "VSAE sae 0 pwl(0 0 1n 0 1.05n {vdd})"
+    } \n]
+}
+
+# In-run bisection of d = V(BL) - V(BLB). The decision is V(SAO) - V(SAOB) 2 ns
+# after SAE rises. The two ends are run first, and when they agree no offset is
+# printed, which voids the sample.
+proc mim::senseamp::control {} {
+    variable bisection_steps
+    return [string map [list @STEPS@ $bisection_steps] [string trim {
+* BISECTION OF V(BL) - V(BLB)
+* A run in which the decision does not flip prints no offset_mv, which voids
+* the sample.
+.control
+set num_threads=1
+save v(sao) v(saob)
+let span = supply / 2
+let low = -span
+let high = span
+let point = 0
+let low_decision = 0
+let high_decision = 0
+let flips = 1
+let step = 0
+while step lt @STEPS@ + 2
+  if step eq 0
+    let point = low
+  end
+  if step eq 1
+    let point = high
+  end
+  if step gt 1
+    let point = (low + high) / 2
+  end
+  alter vbl dc = supply - (abs(point) - point) / 2
+  alter vblb dc = supply - (abs(point) + point) / 2
+  tran 5p 3.05n
+  let last = length(time) - 1
+  let decision = v(sao)[last] - v(saob)[last]
+  if step eq 0
+    let low_decision = decision
+  end
+  if step eq 1
+    let high_decision = decision
+    if low_decision * high_decision ge 0
+      let flips = 0
+      break
+    end
+  end
+  if step gt 1
+    if decision * low_decision gt 0
+      let low = point
+    else
+      let high = point
+    end
+  end
+  let step = step + 1
+end
+if flips eq 1
+  let offset_mv = 1000 * (low + high) / 2
+  echo offset_mv = $&offset_mv
+else
+  echo the decision does not flip between -$&span V and $&span V
+end
+.endc
+}]]
+}
+
+proc mim::senseamp::bench {} {
+    set ties [lrepeat 16 0]
+    return [join [list \
+        "* sense amplifier offset of colslice, one mismatch sample" \
+        "" \
+        "* SUPPLIES AND BITLINES" \
+        [stimulus] \
+        "" \
+        "* WORD LINES LOW, PRECHARGE AND WRITE DRIVER OFF" \
+        "XC bl blb [join $ties] q0 qb0 vpwr 0 0 0 iso sae sao saob vpwr 0 colslice" \
+        "" \
+        [control] \
+        "" \
+        ".end"] \n]\n
+}
+
+proc mim::senseamp::write_bench {{path ""}} {
+    if {$path eq ""} {
+        set path [file join $mim::root bench saoffset.sp]
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [bench]
+    close $channel
+    return $path
+}
+
+proc mim::senseamp::deck {sizes options seed {circuit ""}} {
+    if {$circuit eq ""} {
+        set circuit [mim::latch::schematic senseamp $sizes]
+    }
+    set corner [dict get $options corner]
+    set temp [dict get $options temp]
+    return [join [list \
+        "* sense amplifier offset, sample $seed at $corner, $temp C" \
+        [mim::spice::header $corner $temp 1 $seed] \
+        ".param vdd=[dict get $options vdd]" \
+        "" \
+        $circuit \
+        "" \
+        [stimulus] \
+        "XSA bl blb iso sae sao saob vpwr 0 senseamp" \
+        "" \
+        [control] \
+        ".end"] \n]
+}
+
+# MONTE CARLO
+# Offsets in mV of -mc samples, seeds counting up from -seed. A run that prints
+# no offset found no flip, and fails instead of passing as a sample.
+proc mim::senseamp::offsets {sizes options tag {circuit ""}} {
+    set first [dict get $options seed]
+    set jobs {}
+    for {set index 0} {$index < [dict get $options mc]} {incr index} {
+        set seed [expr {$first + $index}]
+        lappend jobs [dict create name seed_$seed \
+            folder [file join [dict get $options work] $tag seed_$seed] \
+            deck [deck $sizes $options $seed $circuit]]
+    }
+    try {
+        set results [mim::spice::run_all $jobs [dict get $options jobs]]
+    } trap {MIM SPICE} {message} {
+        fail RUN $message
+    }
+    set offsets {}
+    foreach job $jobs {
+        set result [dict get $results [dict get $job name]]
+        set values [dict get $result values]
+        if {![dict exists $values offset_mv]} {
+            fail VOID "run [dict get $job name] in [dict get $result folder] printed no offset_mv:\
+                no flip between -VDD/2 and +VDD/2, so the sample is void"
+        }
+        lappend offsets [dict get $values offset_mv]
+    }
+    return $offsets
+}
+
+proc mim::senseamp::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail STATISTICS "$count offsets give no sigma"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}]]
+}
+
+# Monte Carlo of one pair width, run once for each width in a sizing.
+proc mim::senseamp::sample {options sizes width} {
+    variable cache
+    set key [format %.4g $width]
+    if {![info exists cache($key)]} {
+        set sized [with_pair $sizes $width]
+        set cache($key) [statistics [offsets $sized $options pair_$key]]
+    }
+    return $cache($key)
+}
+
+# SEARCH
+# EVALUATE takes a width and returns {sigma pass}. The hand width, when it
+# passes, is the top of the range, so the least passing width below it is
+# found in fewer steps.
+proc mim::senseamp::search {evaluate hand_width hand_passes target steps} {
+    variable narrowest
+    variable widest
+    variable width_grid
+    if {$hand_passes} {
+        set range [list $narrowest $hand_width]
+    } else {
+        set range [list $hand_width $widest]
+    }
+    try {
+        return [mim::search::least_passing $evaluate {*}$range $width_grid $steps "NMOS pair width (um)"]
+    } trap {MIM SEARCH UNREACHABLE} {message} {
+        fail UNREACHABLE [format "offset sigma target %.2f mV: %s mV" $target $message]
+    }
+}
+
+# REPORT
+proc mim::senseamp::row {label sizes hand statistics timing} {
+    format "%-6s %7s %7s  %10.2f %9.2f %8.2f  %7.1f %7.1f" $label \
+        [dict get $sizes pair_n_w] [dict get $sizes pair_p_w] \
+        [dict get $hand total] [dict get $statistics sigma] [dict get $statistics mean] \
+        [dict get $timing tau_ps] [dict get $timing regeneration_ps]
+}
+
+proc mim::senseamp::table {rows} {
+    set layout "%-6s %7s %7s  %10s %9s %8s  %7s %7s"
+    set lines [list [format $layout sizes "n pair" "p pair" "hand sigma" "mc sigma" "mc mean" tau regen] \
+        [format $layout "" um um mV mV mV ps ps]]
+    lappend lines {*}$rows
+    return [join $lines \n]
+}
+
+proc mim::senseamp::command_line {options} {
+    variable defaults
+    set line "mimsize senseamp"
+    foreach name {style vdd swing_min mc seed} {
+        append line " -$name [dict get $options $name]"
+    }
+    foreach name {split guard corner temp steps models} {
+        if {[dict get $options $name] ne [dict get $defaults $name]} {
+            append line " -$name [dict get $options $name]"
+        }
+    }
+    return $line
+}
+
+proc mim::senseamp::write_sizes {path sizes command} {
+    variable keys
+    set lines [list "# written by $command" "return \{"]
+    foreach key $keys {
+        lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
+    }
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# SIZING
+proc mim::senseamp::size {args} {
+    variable hand
+    variable cache
+    set options [options $args]
+    dict set options work [file normalize [dict get $options work]]
+    array unset cache
+    set target [target $options]
+    set sizes [dict replace $hand style [dict get $options style]]
+
+    # Hand figures
+    set constants [mismatch_constants]
+    set hand_sigma [hand_sigma $sizes $constants]
+    set hand_timing [regeneration $sizes $options]
+
+    # Monte Carlo of the hand sizes
+    set hand_width [dict get $sizes pair_n_w]
+    set hand_statistics [sample $options $sizes $hand_width]
+    set hand_passes [expr {[dict get $hand_statistics sigma] <= $target}]
+
+    # Least NMOS pair width meeting the target
+    set evaluate [list apply {{options sizes target width} {
+        set sigma [dict get [mim::senseamp::sample $options $sizes $width] sigma]
+        list [format %.2f $sigma] [expr {$sigma <= $target}]
+    }} $options $sizes $target]
+    set found [search $evaluate $hand_width $hand_passes $target [dict get $options steps]]
+    set sized [with_pair $sizes [dict get $found value]]
+    set sized_statistics [sample $options $sizes [dict get $found value]]
+
+    # Report and sizes
+    set text [table [list \
+        [row hand $sizes $hand_sigma $hand_statistics $hand_timing] \
+        [row sized $sized [hand_sigma $sized $constants] $sized_statistics [regeneration $sized $options]]]]
+    set note [format "hand sigma of the hand sizes: %.2f mV NMOS pair, %.2f mV PMOS pair" \
+        [dict get $hand_sigma nmos] [dict get $hand_sigma pmos]]
+    append note [format "\ntarget %.2f mV offset sigma (%s mV split over %s sigma, less %s mV guard)" \
+        $target [dict get $options split] [dict get $options sigmas] [dict get $options guard]]
+    if {![dict get $found settled]} {
+        append note "\nthe search stopped after [dict get $options steps] steps, so a narrower pair may also pass"
+    }
+    write_sizes [dict get $options out] $sized [command_line $options]
+    return "$text\n$note\nsizes: [dict get $sized pair_n_w] um NMOS pair, [dict get $sized pair_p_w] um PMOS pair, written to [dict get $options out]"
+}
