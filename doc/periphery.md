@@ -44,7 +44,7 @@ colslice is 3.235 by 53.1 um (171.8 um2, of which the periphery takes 17.5 um in
 | sf | 519.5 | 510.3 | 488.1 |
 | fs | 276.0 | 270.9 | 250.9 (worst) |
 
-The table is the schematic-level output of `make` at the commit that adds this note. With the driver halved to 0.7 um the worst margin falls to 196.2 mV at fs and 85 C, a step of 54.7 mV against the 10 mV guard band, so the fault `write_driver_halved` can be caught (DR-4).
+The table is the schematic-level output of `make` at commit 4e702a3. With the driver halved to 0.7 um the worst margin falls to 196.2 mV at fs and 85 C, a step of 54.7 mV against the 10 mV guard band, so the fault `write_driver_halved` can be caught (DR-4).
 
 ## Write trip margin after extraction
 
