@@ -1,6 +1,6 @@
 SHELL := /bin/bash
 
-LEAVES := bitcell taprow precharge writedriver senseamp
+LEAVES := bitcell taprow precharge writedriver senseamp outlatch
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
 

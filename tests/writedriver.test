@@ -171,7 +171,7 @@ proc standin_colslice {} {
     for {set row 0} {$row < 16} {incr row} {
         lappend ports WL$row
     }
-    lappend ports Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB VPWR VGND
+    lappend ports Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND
     join [list \
         [::leaf::bitcell::schematic [mim::leaf::sizes bitcell]] \
         [::leaf::writedriver::schematic [mim::leaf::sizes writedriver]] \

@@ -183,11 +183,17 @@ proc mim::latch::layout {sizes plan} {
     rect li [expr {$tail_x - $half}] $pmos_mid [expr {$tail_x + $half}] \
         [expr {$iso_mid + $half + [rule li_over_licon_end]}]
 
-    # Output pads
+    # Outputs, down to the bottom edge on metal2 for the output latch
     set out_y [expr {($nmos_y + $pair_n_w + $cross_low) / 2.0}]
-    foreach x [list $sao_x $saob_x] {
+    set sao_track [dict get $plan bl_x]
+    set saob_track [expr {[dict get $plan vpwr_x] - 0.4}]
+    foreach x [list $sao_x $saob_x] track [list $sao_track $saob_track] {
         cut mcon [rule mcon] $x $out_y
         rect m1 [expr {$x - $m1_half}] [expr {$out_y - 0.2}] [expr {$x + $m1_half}] [expr {$out_y + 0.2}]
+        rect m1 [expr {min($x - $m1_half, $track - $via_half - [rule via1_end])}] [expr {$out_y - $via_half}] \
+            [expr {max($x + $m1_half, $track + $via_half + [rule via1_end])}] [expr {$out_y + $via_half}]
+        cut via1 [rule via1] $track $out_y
+        rect m2 [expr {$track - $via_half}] 0 [expr {$track + $via_half}] [expr {$out_y + $via_half + [rule via1_end]}]
     }
     return [dict create height $height iso_y $iso_y sae_y $sae_y out_y $out_y sao_x $sao_x saob_x $saob_x \
         bl_end [expr {$iso_mid - $via_half - [rule via1_end]}] m1_half $m1_half m1_end 0.2]

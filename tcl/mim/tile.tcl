@@ -2,6 +2,7 @@ namespace eval mim::tile {
     namespace export column
     # periphery leaves from the bottom up, with their nets in port order
     variable periphery_nets {
+        outlatch {SAO SAOB Q VPWR VGND}
         senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
         writedriver {BL BLB WEN D WGND VPWR VGND}
         precharge {BL BLB PCH_B VPWR VGND}
@@ -81,7 +82,7 @@ proc mim::tile::column_ports {rows} {
     for {set row 0} {$row < $rows} {incr row} {
         lappend ports WL$row
     }
-    return [concat $ports {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB VPWR VGND}]
+    return [concat $ports {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND}]
 }
 
 proc mim::tile::column_schematic {rows leaves path} {

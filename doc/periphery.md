@@ -2,17 +2,18 @@
 
 ## Design
 
-Each column of colbuf16x12 ends in three leaves below its bottom tap row. From the array down they are the precharge, the write driver and the latch sense amplifier. They are drawn at the bitcell pitch of 3.235 um, carry BL, BLB, VGND and VPWR through on the column's metal2 tracks, and take their control lines on metal3 across the full width, so that the columns of the macro join by abutment.
+Each column of colbuf16x12 ends in four leaves below its bottom tap row. From the array down they are the precharge, the write driver, the latch sense amplifier and the output latch with its Q driver. They are drawn at the bitcell pitch of 3.235 um, carry BL, BLB, VGND and VPWR through on the column's metal2 tracks, and take their control lines on metal3 across the full width, so that the columns of the macro join by abutment.
 
 | leaf | devices | control | notes |
 |---|---|---|---|
 | precharge | 3 `pfet_01v8_lvt`, W 1.0, L 0.35 | PCH_B | two precharge devices and the equaliser in one strip, in the nwell that the column's pull-ups use |
 | writedriver | 4 `nfet_01v8_lvt`, W 1.4, L 0.5, and a standard-Vt data inverter | WEN, D, WGND | one two-device stack on each bitline to WGND, gated by WEN and by D or its complement |
 | senseamp | latch style, all lvt at L 0.35 | ISO, SAE | PMOS isolation from the bitlines, cross-coupled inverters, NMOS tail on SAE, with its own well tap and substrate tap |
+| outlatch | two NAND gates and an inverter, all lvt at L 0.35 | | NAND latch set by SAOB and reset by SAO, Q driver of W 1.0 and 2.0 um |
 
 The write driver's stacks rest off, so they use L = 0.5 um (DR-9), and the data inverter is standard Vt. The sense amplifier is drawn by the latch generator (`mim::latch::layout`) from sizes/senseamp.tcl. Its isolation gate ISO is a separate control from SAE. ISO must stay high and SAE low for the whole of a write, so that the driven bitlines never reach the amplifier and Q keeps the last word read (DR-1). The control block of the macro will drive it that way, and the writetrip bench holds it so.
 
-The output latch and its Q driver have a schematic (leaf/outlatch.tcl) but no layout yet, so colslice ends at the sense amplifier outputs SAO and SAOB.
+The sense amplifier hands SAO and SAOB to the output latch on metal2, on the BL track's place and beside the VPWR track, where the bitlines have ended. Between reads both outputs rest high, so the latch holds the last word read. The Q driver is on the read edge and stays lvt at L 0.35 um.
 
 ## Ports of colslice
 
@@ -28,9 +29,10 @@ The output latch and its Q driver have a schematic (leaf/outlatch.tcl) but no la
 | ISO | metal3 | isolation of the sense amplifier, high isolates |
 | SAE | metal3 | sense enable |
 | SAO, SAOB | metal1 | sense amplifier outputs, SAO follows BL |
+| Q | metal1 | read data |
 | VPWR, VGND | metal2 | supplies |
 
-colslice is 3.235 by 53.1 um (171.8 um2, of which the periphery takes 17.5 um in height).
+colslice is 3.235 by 63.775 um (206.31 um2 by signoff's figure), of which the periphery takes 28.1 um in height.
 
 ## Write driver sizing
 
