@@ -141,9 +141,12 @@ proc leaf::outlatch::layout {sizes} {
     cut mcon [rule mcon] $saob_x $gap1
     rect li [expr {$b_x - $half}] [expr {$gap1 - $half}] [expr {$saob_x + $half}] [expr {$gap1 + $half}]
 
-    # SAO down to gate a of the second row
+    # SAO down to gate a of the second row. Its track runs on to the depth of
+    # SAOB's, so that both outputs of the sense amplifier carry the same wire;
+    # without the stub SAOB carried about 4 um more, which gave the amplifier a
+    # mean offset of about 20 mV after extraction.
     set sao_y [expr {$gap2}]
-    rect m2 [expr {$sao_x - $via_half}] [expr {$sao_y - $via_half - [rule via1_end]}] [expr {$sao_x + $via_half}] $height
+    rect m2 [expr {$sao_x - $via_half}] [expr {$gap1 - $via_half - [rule via1_end]}] [expr {$sao_x + $via_half}] $height
     polycont $a_x $sao_y vertical
     cut mcon [rule mcon] $a_x $sao_y
     rect m1 [expr {$sao_x - $via_half - [rule via1_end]}] [expr {$sao_y - $via_half}] [expr {$a_x + $m1_end}] [expr {$sao_y + $via_half}]
