@@ -52,7 +52,15 @@ The table is the schematic-level output of `make` at commit 4e702a3. With the dr
 
 The writetrip bench stores a 1 in row 0, holds PCH_B and ISO high, SAE low and BLB at VDD through its port, raises WL0 and WEN with D low, and lets WGND fall from VDD to 0 in 2 us. The margin is the WGND level at which Q0 and QB0 cross. A second copy with its driver off and an ideal source on BL gives the cell's own trip point. The ramp replaces the DC sweep that we first used, because under the kit's HSPICE compatibility mode, which signoff sets, a DC sweep of the whole column fell back to gmin stepping at many points and sometimes landed in the written state. The ramp's lag lowers the figures by about 3 to 4 mV against a DC sweep (2.8 mV at tt and 27 C, measured against `mim::bitcell::check` in tests/writedriver.test).
 
-See doc/run_budget.md (run B) for the extracted figures of the signoff run.
+| corner | margin 0 C (mV) | margin 85 C (mV) | cell trip 0 C (mV) | cell trip 85 C (mV) |
+|---|---|---|---|---|
+| tt | 390.98 | 368.64 | 408.49 | 409.98 |
+| ss | 360.76 | 342.81 | 375.64 | 378.62 |
+| ff | 430.34 | 398.58 | 450.96 | 449.39 |
+| sf | 516.27 | 486.31 | 528.71 | 520.57 |
+| fs | 274.81 | 249.15 (worst) | 299.24 | 307.32 |
+
+These are the extracted figures of `signoff run signoff/colbuf16x12.toml -v` at commit b0d151c. The worst margin, 249.15 mV at fs and 85 C, meets the specification's 240 mV. The driver drops between 12 and 58 mV, most at fs and 85 C, where the off devices on BL leak most. With the driver halved, the same run's fault copy gives 195.1 mV there.
 
 ## Sense amplifier sizing and offset
 
@@ -65,4 +73,11 @@ See doc/run_budget.md (run B) for the extracted figures of the signoff run.
 
 The PMOS term makes the hand figure about three times the sampled one. The nodes of this latch start near VDD, so the PMOS pair is off while the NMOS pair decides. The NMOS pair alone gives 9.22 mV against 8.73 mV sampled. The test that holds the full hand figure to the samples is kept and listed as a known miss. The sized pair meets the target by 0.1 mV, which is less than the 11% uncertainty of a 40-sample sigma. The tool's table states that the search stopped before it settled between 0.46 and 0.48 um.
 
-The saoffset bench bisects the signed bitline differential over plus and minus VDD/2 in one run and prints no figure when the decision does not flip (DR-3). signoff runs it for 40 samples on the extracted column.
+The saoffset bench bisects the signed bitline differential over plus and minus VDD/2 in one run and prints no figure when the decision does not flip (DR-3). signoff runs it for 40 samples at tt.
+
+| netlist | sigma (mV) | mean (mV) | run |
+|---|---|---|---|
+| schematic | 17.21 | -0.53 | `signoff sim ... saoffset --schematic` at commit 626bc71 |
+| extracted | 17.61 | 9.42 | `signoff run ... -v` at commit b0d151c |
+
+The mean of 9.42 mV after extraction is a systematic imbalance of the wiring, not of the devices. In the extracted netlist SAOB carries 4.35 fF and SAO 4.13 fF, and most of the difference is SAOB's coupling to the latch node hold_b (0.55 fF against 0.22 fF), where SAOB's li joint passes under the hold_b route in the output latch. A first layout, in which SAO's track was about 4 um shorter than SAOB's, gave a mean of about 20 mV, and SAO's track now runs to the same depth. Against the least split of 120 mV that the replica aims for, 9.42 + 6 x 17.61 = 115.1 mV, which leaves little room in the goal split_over_offset_budget. The pattern bench will measure the real split.
