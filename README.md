@@ -8,10 +8,10 @@ The design is described in doc/, starting with the design review table (doc/desi
 
 On a fresh machine with the tools below:
 
-    make          # the leaves and colslice, with its GDS and LEF
+    make          # model tables, sizes, leaves and colslice, with its GDS and LEF
     make test     # tcltest, then signoff on every configuration, then signoff/pending
 
-`make test` builds what it needs first. The macro, the comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+`make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first. The macro, the comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
 
 ## Tools
 
