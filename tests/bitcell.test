@@ -69,13 +69,13 @@ test bitcell-3.2 {a cell that never flips is reported as such, not as zero} -bod
     set path [write_file [file join $scratch noflip.dat] \
         " v-sweep v(q_w) v(qb_w)\n0.0 1.2 0.0\n0.6 1.0 0.1\n1.2 0.8 0.2\n"]
     mim::bitcell::write_trip_from $path 1.2
-} -returnCodes error -match glob -result {*did not flip*}
+} -returnCodes error -match glob -result {*do not cross*}
 
 test bitcell-3.3 {a cell that starts in the wrong state fails} -body {
     set path [write_file [file join $scratch wrong.dat] \
         " v-sweep v(q_w) v(qb_w)\n0.0 0.0 1.2\n0.6 0.0 1.2\n"]
     mim::bitcell::write_trip_from $path 1.2
-} -returnCodes error -match glob -result {*never held the 1*}
+} -returnCodes error -match glob -result {*did not hold the 1*}
 
 test bitcell-3.4 {a garbled trip table fails} -body {
     set path [write_file [file join $scratch garbled.dat] \

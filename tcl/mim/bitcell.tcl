@@ -237,26 +237,10 @@ proc mim::bitcell::deck {sizes corner temp vdd} {
         ".end"] \n]
 }
 
-# Bitline level in mV at which Q and QB of copy W cross.
+# Bitline level in mV at which Q and QB of copy W cross. The sweep runs BL
+# down from VDD, so BL is VDD less the swept value.
 proc mim::bitcell::write_trip_from {path vdd} {
-    set rows [mim::spice::read_table $path]
-    set previous ""
-    foreach row $rows {
-        lassign $row sweep q qb
-        if {$q <= $qb} {
-            if {$previous eq ""} {
-                return -code error -errorcode {MIM BITCELL NOSTATE} \
-                    "$path: Q starts below QB, so the cell never held the 1 to be written"
-            }
-            lassign $previous sweep0 q0 qb0
-            set fraction [expr {($q0 - $qb0) / (($q0 - $qb0) - ($q - $qb))}]
-            set crossing [expr {$sweep0 + $fraction * ($sweep - $sweep0)}]
-            return [expr {1000.0 * ($vdd - $crossing)}]
-        }
-        set previous $row
-    }
-    return -code error -errorcode {MIM BITCELL NOFLIP} \
-        "$path: the cell did not flip with its bitline swept down to 0 V"
+    return [expr {1000.0 * ($vdd - [mim::margin::write_level $path])}]
 }
 
 proc mim::bitcell::check {sizes points options {tag check}} {
@@ -287,21 +271,12 @@ proc mim::bitcell::check {sizes points options {tag check}} {
 }
 
 proc mim::bitcell::points {options} {
-    set points {}
-    foreach corner [dict get $options corners] {
-        foreach temp [dict get $options temp] {
-            lappend points [list $corner $temp]
-        }
-    }
-    return $points
+    return [mim::spice::points [dict get $options corners] [dict get $options temp]]
 }
 
-# Least write trip of a set of rows, with a cell that did not flip as -inf.
+# Least write trip of a set of rows, with a cell that did not flip lowest.
 proc mim::bitcell::worst_write {rows} {
-    set ranked [lmap row $rows {
-        dict set row rank [expr {[dict get $row write] eq "" ? -1e9 : [dict get $row write]}]
-    }]
-    return [mim::search::worst $ranked rank]
+    return [mim::search::worst_level $rows write]
 }
 
 proc mim::bitcell::shortfalls {rows targets} {
@@ -355,15 +330,7 @@ proc mim::bitcell::Millivolts {value} {
 }
 
 proc mim::bitcell::write_sizes {path sizes command} {
-    set lines [list "# written by $command" "return \{"]
-    foreach key {pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l} {
-        lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
-    }
-    lappend lines "\}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    mim::leaf::write_sizes $path {pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l} $sizes $command
 }
 
 # SIZING

@@ -8,6 +8,20 @@ proc mim::leaf::sizes {name} {
     return [source $path]
 }
 
+# A sizes file as mimsize writes it: the command on the first line, then the
+# KEYS of SIZES in order.
+proc mim::leaf::write_sizes {path keys sizes command} {
+    set lines [list "# written by $command" "return \{"]
+    foreach key $keys {
+        lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
+    }
+    lappend lines "\}"
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
 proc mim::leaf::load_script {name {folder ""}} {
     if {$folder eq ""} {
         set folder [file join $mim::root leaf]

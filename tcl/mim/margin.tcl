@@ -10,31 +10,10 @@ proc mim::margin::read_rows {path} {
     if {![file exists $path]} {
         fail MISSING "no table $path"
     }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-
-    set rows {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set fields [regexp -all -inline {\S+} $line]
-        if {![llength $fields]} {
-            continue
-        }
-        if {$number == 1 && ![string is double -strict [lindex $fields 0]]} {
-            continue
-        }
-        if {[llength $fields] != 3} {
-            fail GARBLED "$path line $number: expected a sweep value and two voltages, got '[string trim $line]'"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                fail GARBLED "$path line $number: '$field' is not a number"
-            }
-        }
-        lappend rows $fields
+    try {
+        set rows [mim::spice::read_table $path 3]
+    } trap {MIM SPICE} {message} {
+        fail GARBLED $message
     }
     if {[llength $rows] < 2} {
         fail SHORT "$path holds [llength $rows] row(s), too few to find a crossing"

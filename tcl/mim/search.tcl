@@ -59,3 +59,11 @@ proc mim::search::worst {rows key} {
     }
     return $worst
 }
+
+# As worst, with an empty KEY (a cell that did not flip) below every number.
+proc mim::search::worst_level {rows key} {
+    set ranked [lmap row $rows {
+        dict set row rank [expr {[dict get $row $key] eq "" ? -1e9 : [dict get $row $key]}]
+    }]
+    return [mim::search::worst $ranked rank]
+}

@@ -476,15 +476,7 @@ proc mim::senseamp::command_line {options} {
 
 proc mim::senseamp::write_sizes {path sizes command} {
     variable keys
-    set lines [list "# written by $command" "return \{"]
-    foreach key $keys {
-        lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
-    }
-    lappend lines "\}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    mim::leaf::write_sizes $path $keys $sizes $command
 }
 
 # SIZING

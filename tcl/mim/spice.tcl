@@ -67,6 +67,17 @@ proc mim::spice::models {} {
     return $path
 }
 
+# Every corner at every temperature, as {corner temp} pairs.
+proc mim::spice::points {corners temps} {
+    set points {}
+    foreach corner $corners {
+        foreach temp $temps {
+            lappend points [list $corner $temp]
+        }
+    }
+    return $points
+}
+
 # Lines that put a deck at one corner and temperature. The corner's section of
 # the combined library is written out as its own includes, because ngspice
 # takes about 9 s to read a .lib call into the whole file and 0.3 s for these.
@@ -259,7 +270,8 @@ proc mim::spice::values {log} {
 }
 
 # A wrdata table as a list of rows of numbers. The first line may hold names.
-proc mim::spice::read_table {path} {
+# With COLUMNS given, every row must hold exactly that many numbers.
+proc mim::spice::read_table {path {columns 0}} {
     if {![file exists $path]} {
         fail TABLE "no table $path"
     }
@@ -277,8 +289,12 @@ proc mim::spice::read_table {path} {
         if {$number == 1 && ![string is double -strict [lindex $fields 0]]} {
             continue
         }
+        if {$columns && [llength $fields] != $columns} {
+            fail TABLE "$path line $number: [llength $fields] numbers where $columns are expected"
+        }
         foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]} {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
                 fail TABLE "$path line $number: '$field' is not a number"
             }
         }

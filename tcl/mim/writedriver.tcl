@@ -204,21 +204,12 @@ proc mim::writedriver::bounds {points target options} {
 }
 
 proc mim::writedriver::points {options} {
-    set points {}
-    foreach corner [dict get $options corners] {
-        foreach temp [dict get $options temp] {
-            lappend points [list $corner $temp]
-        }
-    }
-    return $points
+    return [mim::spice::points [dict get $options corners] [dict get $options temp]]
 }
 
-# Least margin of a set of rows, with a cell that did not flip as -inf.
+# Least margin of a set of rows, with a cell that did not flip lowest.
 proc mim::writedriver::worst {rows} {
-    set ranked [lmap row $rows {
-        dict set row rank [expr {[dict get $row margin] eq "" ? -1e9 : [dict get $row margin]}]
-    }]
-    return [mim::search::worst $ranked rank]
+    return [mim::search::worst_level $rows margin]
 }
 
 proc mim::writedriver::shortfalls {rows floor} {
@@ -265,15 +256,7 @@ proc mim::writedriver::Step {sized halved guard} {
 }
 
 proc mim::writedriver::write_sizes {path sizes command} {
-    set lines [list "# written by $command" "return \{"]
-    foreach key {driver_w driver_l inverter_w inverter_l} {
-        lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
-    }
-    lappend lines "\}"
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    mim::leaf::write_sizes $path {driver_w driver_l inverter_w inverter_l} $sizes $command
 }
 
 # SIZING
