@@ -55,3 +55,15 @@ The plan's area table assumed 9 um2 for each bitcell, so the array comes to abou
 The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. The 40 saoffset samples are now the largest single cost of a signoff run, about 10 core-minutes, and every fault that touches the offset rows will repeat them.
 
 ## CI
+
+| step | time on two cores, run A (s) |
+|---|---|
+| install packages and check tools | 1 |
+| make (model tables, the three sizings, leaves, colslice) | 387 |
+| make test, tcltest (188 cases) | 69 |
+| make test, signoff spec (61 runs) | 590 |
+| make test, signoff faults (5 faults) | 528 |
+| make test, whole | 1188 |
+| whole `.ci/run` | 1576 |
+
+Run A used commit cfb5bb0. The whole run takes 26 of its 60 minutes. The three sizings in `make` (rebuilt so that signoff can hold the committed sizes to them) take about 6 minutes, and the 40 saoffset samples most of the spec step.
