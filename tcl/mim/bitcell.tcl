@@ -19,39 +19,14 @@ proc mim::bitcell::fail {code message} {
 # OPTIONS
 proc mim::bitcell::options {arguments} {
     variable defaults
-    if {[llength $arguments] % 2} {
-        fail USAGE "options come in pairs, got '$arguments'"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {![dict exists $defaults $name]} {
-            fail USAGE "unknown option $key"
-        }
-        dict set options $name $value
-    }
-    set vdd [dict get $options vdd]
-    if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 1.98} {
-        fail VDD "-vdd '$vdd' must be a number of volts above 0 and at most 1.98"
-    }
-    foreach name {read_tt read_worst write_min driver_drop guard} {
-        set value [dict get $options $name]
-        if {![string is double -strict $value] || $value < 0} {
-            fail USAGE "-$name '$value' must be a number of millivolts, 0 or more"
-        }
-    }
-    foreach name {steps rounds jobs} {
-        set value [dict get $options $name]
-        if {![string is integer -strict $value] || $value < 0} {
-            fail USAGE "-$name '$value' must be a whole number, 0 or more"
-        }
-    }
     try {
-        mim::spice::check_kit [dict get $options kit]
-        mim::spice::check_corners [dict get $options corners]
-        mim::spice::check_temps [dict get $options temp]
-    } trap {MIM SPICE} {message} {
-        fail INPUT $message
+        set options [mim::options::parse $defaults $arguments]
+        mim::options::vdd $options
+        mim::options::millivolts $options {read_tt read_worst write_min driver_drop guard}
+        mim::options::counts $options {steps rounds jobs}
+        mim::options::kit [dict get $options kit] [dict get $options corners] [dict get $options temp]
+    } trap {MIM OPTION} {message details} {
+        fail [lindex [dict get $details -errorcode] 2] $message
     }
     return $options
 }

@@ -5,7 +5,7 @@ namespace eval mim {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach module {draw snm spice search model bitcell latch senseamp margin writedriver leaf tile commands} {
+foreach module {draw options snm spice search model bitcell latch senseamp margin writedriver leaf tile commands} {
     set path [file join $mim::home $module.tcl]
     if {[file exists $path]} {
         source $path

@@ -39,16 +39,13 @@ proc mim::senseamp::fail {code message} {
 proc mim::senseamp::options {arguments} {
     variable defaults
     variable hand
-    if {[llength $arguments] % 2} {
-        fail USAGE "options come in pairs, got '$arguments'"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {![string match -* $key] || ![dict exists $defaults $name]} {
-            fail USAGE "unknown option $key"
-        }
-        dict set options $name $value
+    try {
+        set options [mim::options::parse $defaults $arguments]
+        mim::options::vdd $options
+        mim::options::counts $options {seed steps jobs}
+        mim::options::kit [dict get $options kit] [dict get $options corner] [dict get $options temp]
+    } trap {MIM OPTION} {message details} {
+        fail [lindex [dict get $details -errorcode] 2] $message
     }
 
     set style [dict get $options style]
@@ -57,20 +54,11 @@ proc mim::senseamp::options {arguments} {
     }
 
     set vdd [dict get $options vdd]
-    if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 1.98} {
-        fail VDD "-vdd '$vdd' must be a number of volts above 0 and at most 1.98"
-    }
     dict set options sigmas [Sigmas [dict get $options swing_min]]
 
     set mc [dict get $options mc]
     if {![string is integer -strict $mc] || $mc < 2} {
         fail USAGE "-mc '$mc' must be a whole number of Monte Carlo runs, at least 2"
-    }
-    foreach name {seed steps jobs} {
-        set value [dict get $options $name]
-        if {![string is integer -strict $value] || $value < 0} {
-            fail USAGE "-$name '$value' must be a whole number, 0 or more"
-        }
     }
     set split [dict get $options split]
     if {![string is double -strict $split] || $split <= 0 || $split >= 500.0 * $vdd} {
@@ -86,13 +74,6 @@ proc mim::senseamp::options {arguments} {
 
     set corner [dict get $options corner]
     set temp [dict get $options temp]
-    try {
-        mim::spice::check_kit [dict get $options kit]
-        mim::spice::check_corners $corner
-        mim::spice::check_temps $temp
-    } trap {MIM SPICE} {message} {
-        fail INPUT $message
-    }
     if {[llength $corner] != 1 || [llength $temp] != 1} {
         fail USAGE "-corner and -temp take one value each, got '$corner' and '$temp'"
     }

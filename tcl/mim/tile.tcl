@@ -14,18 +14,11 @@ proc mim::tile::fail {message} {
 }
 
 proc mim::tile::options {command defaults arguments} {
-    if {[llength $arguments] % 2} {
-        fail "$command: options come in pairs, got '$arguments'"
+    try {
+        return [mim::options::parse $defaults $arguments]
+    } trap {MIM OPTION} {message} {
+        fail "$command: $message"
     }
-    set options $defaults
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {![dict exists $defaults $name]} {
-            fail "$command: unknown option $key (known: [join [lmap k [dict keys $defaults] {string cat - $k}] {, }])"
-        }
-        dict set options $name $value
-    }
-    return $options
 }
 
 # COLUMN PLAN

@@ -18,48 +18,22 @@ proc mim::writedriver::fail {code message} {
 proc mim::writedriver::options {arguments} {
     variable defaults
     variable narrowest
-    if {[llength $arguments] % 2} {
-        fail USAGE "options come in pairs, got '$arguments'"
-    }
-    set options $defaults
-    foreach {key value} $arguments {
-        set name [string trimleft $key -]
-        if {![dict exists $defaults $name]} {
-            fail USAGE "unknown option $key"
-        }
-        dict set options $name $value
-    }
-
-    set vdd [dict get $options vdd]
-    if {![string is double -strict $vdd] || $vdd <= 0 || $vdd > 1.98} {
-        fail VDD "-vdd '$vdd' must be a number of volts above 0 and at most 1.98"
-    }
-    foreach name {margin_min guard} {
-        set value [dict get $options $name]
-        if {![string is double -strict $value] || $value < 0} {
-            fail USAGE "-$name '$value' must be a number of millivolts, 0 or more"
-        }
+    try {
+        set options [mim::options::parse $defaults $arguments]
+        mim::options::vdd $options
+        mim::options::millivolts $options {margin_min guard}
+        mim::options::counts $options {steps jobs}
+        mim::options::kit [dict get $options kit] [dict get $options corners] [dict get $options temp]
+    } trap {MIM OPTION} {message details} {
+        fail [lindex [dict get $details -errorcode] 2] $message
     }
     set widest [dict get $options widest]
     if {![string is double -strict $widest] || $widest < $narrowest || $widest > 100} {
         fail USAGE "-widest '$widest' must be a width in um from $narrowest to 100"
     }
-    foreach name {steps jobs} {
-        set value [dict get $options $name]
-        if {![string is integer -strict $value] || $value < 0} {
-            fail USAGE "-$name '$value' must be a whole number, 0 or more"
-        }
-    }
     set rounds [dict get $options rounds]
     if {![string is integer -strict $rounds] || $rounds < 1} {
         fail USAGE "-rounds '$rounds' must be a whole number, 1 or more"
-    }
-    try {
-        mim::spice::check_kit [dict get $options kit]
-        mim::spice::check_corners [dict get $options corners]
-        mim::spice::check_temps [dict get $options temp]
-    } trap {MIM SPICE} {message} {
-        fail INPUT $message
     }
     return $options
 }
