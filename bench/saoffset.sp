@@ -26,7 +26,7 @@ let low_decision = 0
 let high_decision = 0
 let flips = 1
 let step = 0
-while step lt 14 + 2
+while step lt 11 + 2
   if step eq 0
     let point = low
   end

@@ -21,7 +21,9 @@ namespace eval mim::senseamp {
     variable narrowest 0.42         ;# least nfet_01v8_lvt width the kit models
     variable widest 4.0             ;# um, widest NMOS pair searched
     variable width_grid 0.01
-    variable bisection_steps 14     ;# in-run steps over plus and minus VDD/2
+    # Eleven in-run steps take plus and minus VDD/2 at 1.2 V down to a 0.59 mV
+    # bracket, which is enough against a 17 mV sigma.
+    variable bisection_steps 11
 
     # Cox is 3.9 eps0 over the toxe of the kit's lvt models (4.148 nm nfet,
     # 4.23 nm pfet), which gives 8.3 and 8.2 fF/um2.
