@@ -10,8 +10,11 @@ TEMPS := 0 27 85
 .PHONY: all sizes models leaves colslice test signoff pending clean
 
 SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl
+VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef
 
 all: build/models/alpha.tsv $(SIZED) leaves colslice
+	@printf 'layout views:\n'
+	@printf '  %s\n' $(VIEWS)
 
 # SIZES
 # The committed tables and sizes are rebuilt under build/ for signoff to

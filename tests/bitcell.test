@@ -137,7 +137,7 @@ test bitcell-4.8 {an unknown option fails} -body {
 # COMMANDS
 test bitcell-4.9 {mimsize in tclsh names its commands when called bare} -body {
     mimsize
-} -returnCodes error -match glob -result {usage: mimsize model|bitcell|senseamp|writedriver*}
+} -returnCodes error -match glob -result {usage: mimsize COMMAND*model*bitcell*senseamp*writedriver*}
 
 test bitcell-4.10 {mimsize in tclsh refuses an unknown command} -body {
     mimsize latch

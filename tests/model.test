@@ -365,7 +365,7 @@ foreach {number option value code} {
 }
 
 test model-5.4 {run refuses an unknown option} -body {
-    fault {mim::model::run -corner tt} "unknown option '-corner'*"
+    fault {mim::model::run -corner tt} "*unknown option -corner *"
 } -result {1 {MIM MODEL USAGE} 1}
 
 # AGAINST NGSPICE

@@ -113,11 +113,8 @@ test tile-3.1 {the column schematic brings out row 0 and every word line} -setup
         close $channel
     }
 } -body {
-    set path [file join $folder colslice.spice]
-    set ports [mim::tile::column_schematic 16 $folder $path]
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
+    set text [mim::tile::column_schematic 16 $folder]
+    set ports [mim::tile::column_ports 16]
     list [llength $ports] [lindex $ports 2] [lrange $ports 18 end] \
         [regexp -all -line {^Xrow[0-9]+ } $text] \
         [regexp -line {^Xrow0 BL BLB WL0 Q0 QB0 VPWR VGND bitcell$} $text] \

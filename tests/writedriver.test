@@ -288,7 +288,7 @@ test writedriver-6.1 {one corner is sized to the least width and the file names 
     set below [dict get [lindex [mim::writedriver::check $narrower {{fs 85}} $options narrower] 0] margin]
     list $code $written $first [dict keys $sizes] [expr {$below < 250.0}] \
         [regexp {least width on the grid} $text] [regexp {halved driver fails the margin} $text]
-} -result {0 1 {# written by mimsize writedriver -vdd 1.2 -corners {fs} -temp {85}} {driver_w driver_l inverter_w inverter_l} 1 1 1}
+} -result {0 1 {# written by mimsize writedriver -vdd 1.2 -corners {fs} -temp {85} -widest 2.0} {driver_w driver_l inverter_w inverter_l} 1 1 1}
 
 cleanupTests
 file delete -force $scratch

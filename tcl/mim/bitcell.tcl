@@ -2,8 +2,27 @@ namespace eval mim::bitcell {
     variable defaults {
         vdd 1.2 corners {tt ss ff sf fs} temp {0 27 85} kit sky130
         models tests/cases/models out sizes/bitcell.tcl work build/mimsize/bitcell jobs 0
-        read_tt 120 read_worst 80 write_min 240 driver_drop 40 guard 20 steps 6 rounds 3
+        read_tt 120 read_worst 80 write_min 240 driver_drop 40 guard 20 steps 6 rounds 3 force 0
     }
+    variable help {
+        vdd         {V      "supply"}
+        corners     {corners "process corners checked"}
+        temp        {C      "temperatures checked at every corner"}
+        kit         {kit    "process kit"}
+        models      {folder "model tables of mimsize model"}
+        out         {file   "sizes written"}
+        work        {folder "one run folder for each ngspice run"}
+        jobs        {count  "ngspice runs at once, 0 for one a core"}
+        read_tt     {mV     "least read SNM at tt"}
+        read_worst  {mV     "least read SNM at every corner"}
+        write_min   {mV     "least write trip margin with the driver"}
+        driver_drop {mV     "drop left to the write driver"}
+        guard       {mV     "guard band on every target"}
+        steps       {count  "bisection steps in each round"}
+        rounds      {count  "refinement rounds"}
+        force       {flag   "replace the committed sizes after a partial run"}
+    }
+    variable shown {vdd corners temp}   ;# always on the sizes file's first line
     variable pull_down_w 0.84
     variable pull_up_w 0.42
     variable device_l 0.15
@@ -29,6 +48,16 @@ proc mim::bitcell::options {arguments} {
         fail [lindex [dict get $details -errorcode] 2] $message
     }
     return $options
+}
+
+# A partial run must not replace the committed sizes.
+proc mim::bitcell::refuse_partial {options arguments} {
+    variable defaults
+    try {
+        mim::options::refuse_partial "mimsize bitcell" $defaults $options $arguments {corners temp} [dict get $options out]
+    } trap {MIM OPTION} {message details} {
+        fail [lindex [dict get $details -errorcode] 2] $message
+    }
 }
 
 proc mim::bitcell::targets {options} {
@@ -305,13 +334,14 @@ proc mim::bitcell::Millivolts {value} {
 }
 
 proc mim::bitcell::write_sizes {path sizes command} {
-    mim::leaf::write_sizes $path {pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l} $sizes $command
+    mim::leaf::write_sizes $path [dict get $mim::leaf::keys bitcell] $sizes $command
 }
 
 # SIZING
-proc mim::bitcell::command_line {options} {
-    dict with options {}
-    return "mimsize bitcell -vdd $vdd -corners {$corners} -temp {$temp}"
+proc mim::bitcell::command_line {options arguments} {
+    variable defaults
+    variable shown
+    return [mim::options::command_line "mimsize bitcell" $defaults $options $shown $arguments]
 }
 
 proc mim::bitcell::size {args} {
@@ -320,8 +350,13 @@ proc mim::bitcell::size {args} {
     variable width_grid
     variable pull_up_lengths
     set options [options $args]
+    refuse_partial $options $args
     set targets [targets $options]
-    set fits [mim::model::load_fits [dict get $options models]]
+    try {
+        set fits [mim::model::load_fits [dict get $options models]]
+    } trap {MIM MODEL} {message} {
+        fail MODEL $message
+    }
     set vdd [dict get $options vdd]
     set points [points $options]
     set write_target [dict get $targets write]
@@ -371,6 +406,6 @@ proc mim::bitcell::size {args} {
     }
     set hand_rows [lmap point $points {hand $fits $sizes $vdd {*}$point}]
     set text [table $hand_rows $rows]
-    write_sizes [dict get $options out] $sizes [command_line $options]
-    return "$text\nsizes: [dict get $sizes access_w] um access, [dict get $sizes pull_up_l] um pull-up length, written to [dict get $options out]"
+    set changes [write_sizes [dict get $options out] $sizes [command_line $options $args]]
+    return "$text\nsizes: [dict get $sizes access_w] um access, [dict get $sizes pull_up_l] um pull-up length\n$changes"
 }

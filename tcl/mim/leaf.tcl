@@ -1,16 +1,85 @@
-namespace eval mim::leaf {}
+namespace eval mim::leaf {
+    # Keys of every sizes file. Each is a positive number in um but those in
+    # words, and a leaf without an entry reads no sizes file.
+    variable keys {
+        bitcell     {pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l}
+        precharge   {width length}
+        writedriver {driver_w driver_l inverter_w inverter_l}
+        senseamp    {style pair_n_w pair_n_l pair_p_w pair_p_l isolation_w isolation_l tail_w tail_l}
+        outlatch    {nand_n_w nand_p_w driver_n_w driver_p_w length}
+    }
+    variable words {style}
+    variable folder ""              ;# sizes folder, "" for the project's sizes/
+}
 
+proc mim::leaf::fail {code message} {
+    return -code error -errorcode [list MIM SIZES $code] $message
+}
+
+proc mim::leaf::sizes_path {name} {
+    variable folder
+    set base [expr {$folder eq "" ? [file join $mim::root sizes] : $folder}]
+    return [file join $base $name.tcl]
+}
+
+# The sizes of leaf NAME, checked key by key.
 proc mim::leaf::sizes {name} {
-    set path [file join $mim::root sizes $name.tcl]
-    if {![file exists $path]} {
+    variable keys
+    variable words
+    if {![dict exists $keys $name]} {
         return {}
     }
-    return [source $path]
+    set path [sizes_path $name]
+    if {![file isfile $path]} {
+        fail MISSING "sizes file $path is missing"
+    }
+    if {[catch {Read $path} sizes]} {
+        fail PARSE "sizes file $path does not parse: $sizes"
+    }
+    if {[catch {dict size $sizes}]} {
+        fail PARSE "sizes file $path does not parse: it returns no list of key and value pairs"
+    }
+    foreach key [dict get $keys $name] {
+        if {![dict exists $sizes $key]} {
+            fail KEY "sizes file $path lacks the key $key"
+        }
+        set value [dict get $sizes $key]
+        if {$key ni $words && (![string is double -strict $value] || $value <= 0)} {
+            fail NUMBER "sizes file $path: $key is '$value', not a positive number"
+        }
+    }
+    return $sizes
+}
+
+# A sizes file runs in an interpreter of its own, so a broken one cannot
+# touch the tool.
+proc mim::leaf::Read {path} {
+    set reader [interp create -safe]
+    try {
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        return [$reader eval $text]
+    } finally {
+        interp delete $reader
+    }
+}
+
+# Every sizes file, so that a command fails on a broken one before it writes.
+proc mim::leaf::check_sizes {} {
+    variable keys
+    foreach name [dict keys $keys] {
+        sizes $name
+    }
 }
 
 # A sizes file as mimsize writes it: the command on the first line, then the
-# KEYS of SIZES in order.
+# KEYS of SIZES in order. Returns the changes against the file it replaces.
 proc mim::leaf::write_sizes {path keys sizes command} {
+    set old {}
+    if {[file exists $path] && [catch {Read $path} old]} {
+        set old {}
+    }
     set lines [list "# written by $command" "return \{"]
     foreach key $keys {
         lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
@@ -20,6 +89,26 @@ proc mim::leaf::write_sizes {path keys sizes command} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
+    return [changes $path $keys $old $sizes]
+}
+
+proc mim::leaf::changes {path keys old new} {
+    if {[catch {dict size $old}] || ![dict size $old]} {
+        return "wrote $path"
+    }
+    set changed {}
+    foreach key $keys {
+        set before [expr {[dict exists $old $key] ? [dict get $old $key] : "none"}]
+        set after [dict get $new $key]
+        if {$before ne $after && !([string is double -strict $before] && [string is double -strict $after]
+                && $before == $after)} {
+            lappend changed [format "  %-11s %s -> %s" $key $before $after]
+        }
+    }
+    if {![llength $changed]} {
+        return "replaced $path, no size changed"
+    }
+    return [join [concat [list "replaced $path:"] $changed] \n]
 }
 
 proc mim::leaf::load_script {name {folder ""}} {
@@ -35,13 +124,15 @@ proc mim::leaf::load_script {name {folder ""}} {
     uplevel #0 [list source $path]
 }
 
-proc mim::leaf::schematic {name outdir} {
+proc mim::leaf::schematic_text {name} {
     load_script $name
-    file mkdir $outdir
-    set path [file join $outdir $name.spice]
+    return "* $name, written by mim::leaf::schematic from leaf/$name.tcl\n[::leaf::${name}::schematic [sizes $name]]\n"
+}
+
+proc mim::leaf::write_text {path text} {
+    file mkdir [file dirname $path]
     set channel [open $path w]
-    puts $channel "* $name, written by mim::leaf::schematic from leaf/$name.tcl"
-    puts $channel [::leaf::${name}::schematic [sizes $name]]
+    puts -nonewline $channel $text
     close $channel
     return $path
 }

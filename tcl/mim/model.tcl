@@ -25,6 +25,20 @@ namespace eval mim::model {
 
     variable fit_columns {device l corner temp vth alpha drive vdsat_factor dibl swing}
     variable gmid_columns {corner temp vds vgs id_per_w gm_over_id gds_per_w}
+
+    variable defaults {
+        corners {tt ss ff sf fs} temp {0 27 85} out tests/cases/models jobs 0 kit sky130
+        work build/mimsize/model force 0
+    }
+    variable help {
+        corners     {corners "process corners swept"}
+        temp        {C      "temperatures swept at every corner"}
+        out         {folder "where the tables are written"}
+        jobs        {count  "ngspice runs at once, 0 for one a core"}
+        kit         {kit    "process kit"}
+        work        {folder "one run folder for each ngspice run"}
+        force       {flag   "replace the committed tables after a partial run"}
+    }
 }
 
 # SWEEP
@@ -33,31 +47,30 @@ proc mim::model::run {args} {
     variable devices
     variable fit_columns
     variable gmid_columns
+    variable defaults
 
-    set options [dict create -corners {tt ss ff sf fs} -temp {0 27 85} \
-        -out tests/cases/models -jobs 0 -kit sky130 -work build/mimsize/model]
-    set usage "usage: mimsize model ?-corners LIST? ?-temp LIST? ?-out DIR? ?-jobs N? ?-kit KIT? ?-work DIR?"
-    if {[llength $args] % 2} {
-        throw {MIM MODEL USAGE} $usage
+    try {
+        set options [mim::options::parse $defaults $args]
+    } trap {MIM OPTION} {message} {
+        throw {MIM MODEL USAGE} "mimsize model: $message"
     }
-    foreach {name value} $args {
-        if {![dict exists $options $name]} {
-            throw {MIM MODEL USAGE} "unknown option '$name'; $usage"
-        }
-        dict set options $name $value
-    }
-    set corners [dict get $options -corners]
-    set temps [dict get $options -temp]
-    set jobs [dict get $options -jobs]
+    set corners [dict get $options corners]
+    set temps [dict get $options temp]
+    set jobs [dict get $options jobs]
 
-    mim::spice::check_kit [dict get $options -kit]
+    mim::spice::check_kit [dict get $options kit]
     mim::spice::check_corners $corners
     mim::spice::check_temps $temps
     if {![string is integer -strict $jobs] || $jobs < 0} {
-        throw {MIM MODEL USAGE} "-jobs '$jobs' is not a count of parallel runs (0 uses every core)"
+        throw {MIM MODEL USAGE} "mimsize model: -jobs '$jobs' is not a count of parallel runs (0 uses every core)"
     }
-    set work [file normalize [dict get $options -work]]
-    set out [file normalize [dict get $options -out]]
+    set work [dict get $options work]
+    set out [dict get $options out]
+    try {
+        mim::options::refuse_partial "mimsize model" $defaults $options $args {corners temp} [file join $out alpha.tsv]
+    } trap {MIM OPTION} {message} {
+        throw {MIM MODEL PARTIAL} "mimsize model: $message"
+    }
     set title "# written by mimsize model -corners {[join $corners]} -temp {[join $temps]}"
 
     set job_list {}
@@ -104,7 +117,24 @@ proc mim::model::run {args} {
     Write [file join $out alpha.tsv] $title $fit_columns $rows
     lappend written alpha.tsv
 
-    return [dict create runs [llength $job_list] folder $out files $written]
+    return [Summary $fits $corners $temps [llength $job_list] $out $written]
+}
+
+# A line for each device at the first corner and temperature.
+proc mim::model::Summary {fits corners temps runs out written} {
+    set corner [lindex $corners 0]
+    set temp [lindex $temps 0]
+    set lines [list "$runs ngspice runs, [llength $written] tables written to $out" \
+        "fits at $corner, $temp C:" \
+        [format "  %-14s %5s  %7s  %5s  %9s" device "L um" "VTH V" alpha "drive A"]]
+    foreach row $fits {
+        lassign $row name length row_corner row_temp values
+        if {$row_corner eq $corner && $row_temp eq $temp} {
+            lappend lines [format "  %-14s %5s  %7.3f  %5.2f  %9.3g" $name $length \
+                [dict get $values vth] [dict get $values alpha] [dict get $values drive]]
+        }
+    }
+    return [join $lines \n]
 }
 
 proc mim::model::Run_name {corner temp} {

@@ -2,8 +2,27 @@ namespace eval mim::senseamp {
     variable defaults {
         style latch vdd 1.2 swing_min 6sigma mc 40 seed 7 split 120 guard 2
         models tests/cases/models out sizes/senseamp.tcl work build/mimsize/senseamp
-        jobs 0 corner tt temp 27 kit sky130 steps 6
+        jobs 0 corner tt temp 27 kit sky130 steps 6 force 0
     }
+    variable help {
+        style       {word   "latch style, latch or strongarm"}
+        vdd         {V      "supply"}
+        swing_min   {sigma  "least split as a count of offset sigmas, such as 6sigma"}
+        mc          {count  "mismatch samples at each width"}
+        seed        {count  "seed of the first sample, counting up"}
+        split       {mV     "least bitline split at SAE"}
+        guard       {mV     "taken off the offset sigma target"}
+        models      {folder "model tables of mimsize model"}
+        out         {file   "sizes written"}
+        work        {folder "one run folder for each ngspice run"}
+        jobs        {count  "ngspice runs at once, 0 for one a core"}
+        corner      {corner "process corner of the samples"}
+        temp        {C      "temperature of the samples"}
+        kit         {kit    "process kit"}
+        steps       {count  "bisection steps"}
+        force       {flag   "replace the committed sizes after a partial run"}
+    }
+    variable shown {style vdd swing_min mc seed}   ;# always on the sizes file's first line
     # Starting sizes. sizes/senseamp.tcl holds the last result, so the search
     # starts from these instead to give the same answer on every run.
     variable hand {
@@ -80,6 +99,16 @@ proc mim::senseamp::options {arguments} {
         fail USAGE "-corner and -temp take one value each, got '$corner' and '$temp'"
     }
     return $options
+}
+
+# A partial run must not replace the committed sizes.
+proc mim::senseamp::refuse_partial {options arguments} {
+    variable defaults
+    try {
+        mim::options::refuse_partial "mimsize senseamp" $defaults $options $arguments {corner temp mc} [dict get $options out]
+    } trap {MIM OPTION} {message details} {
+        fail [lindex [dict get $details -errorcode] 2] $message
+    }
 }
 
 proc mim::senseamp::Sigmas {swing} {
@@ -443,18 +472,10 @@ proc mim::senseamp::table {rows} {
     return [join $lines \n]
 }
 
-proc mim::senseamp::command_line {options} {
+proc mim::senseamp::command_line {options arguments} {
     variable defaults
-    set line "mimsize senseamp"
-    foreach name {style vdd swing_min mc seed} {
-        append line " -$name [dict get $options $name]"
-    }
-    foreach name {split guard corner temp steps models} {
-        if {[dict get $options $name] ne [dict get $defaults $name]} {
-            append line " -$name [dict get $options $name]"
-        }
-    }
-    return $line
+    variable shown
+    return [mim::options::command_line "mimsize senseamp" $defaults $options $shown $arguments]
 }
 
 proc mim::senseamp::write_sizes {path sizes command} {
@@ -467,6 +488,7 @@ proc mim::senseamp::size {args} {
     variable hand
     variable cache
     set options [options $args]
+    refuse_partial $options $args
     dict set options work [file normalize [dict get $options work]]
     array unset cache
     set target [target $options]
@@ -502,6 +524,6 @@ proc mim::senseamp::size {args} {
     if {![dict get $found settled]} {
         append note "\nthe search stopped after [dict get $options steps] steps, so a narrower pair may also pass"
     }
-    write_sizes [dict get $options out] $sized [command_line $options]
-    return "$text\n$note\nsizes: [dict get $sized pair_n_w] um NMOS pair, [dict get $sized pair_p_w] um PMOS pair, written to [dict get $options out]"
+    set changes [write_sizes [dict get $options out] $sized [command_line $options $args]]
+    return "$text\n$note\nsizes: [dict get $sized pair_n_w] um NMOS pair, [dict get $sized pair_p_w] um PMOS pair\n$changes"
 }

@@ -9,6 +9,25 @@ namespace eval mim::tile {
     }
 }
 
+namespace eval mim::tile::leaf {
+    variable positional {NAME "leaf script under leaf/ (bitcell, taprow, precharge, writedriver, senseamp, outlatch)"}
+    variable defaults {out build/leaf}
+    variable help {
+        out         {folder "where NAME.mag and NAME.spice are written"}
+    }
+}
+
+namespace eval mim::tile::column {
+    variable defaults {rows 16 tap_every 8 leaves build/leaf out build/colslice name colslice}
+    variable help {
+        rows        {count  "bitcell rows, in mirrored pairs"}
+        tap_every   {count  "rows between tap rows"}
+        leaves      {folder "where the leaves' .mag and .spice are read"}
+        out         {folder "where the column's .mag, .gds, .lef and .spice are written"}
+        name        {word   "cell name"}
+    }
+}
+
 proc mim::tile::fail {message} {
     return -code error -errorcode {MIM TILE} "mimtile: $message"
 }
@@ -19,6 +38,26 @@ proc mim::tile::options {command defaults arguments} {
     } trap {MIM OPTION} {message} {
         fail "$command: $message"
     }
+}
+
+# LEAF
+# The schematic is made first and both views are written only once the layout
+# is drawn, so that a failure leaves no stub behind.
+proc mim::tile::leaf {name args} {
+    set options [options leaf $mim::tile::leaf::defaults $args]
+    set out [dict get $options out]
+    try {
+        mim::leaf::check_sizes
+        set text [mim::leaf::schematic_text $name]
+    } trap {MIM SIZES} {message} {
+        fail "leaf $name: $message"
+    }
+    if {[info commands ::getcell] eq ""} {
+        fail "leaf $name: the layout must be drawn inside Magic (bin/mimtile runs it there)"
+    }
+    set layout [mim::leaf::layout $name $out]
+    mim::leaf::write_text [file join $out $name.spice] $text
+    return $layout
 }
 
 # COLUMN PLAN
@@ -78,7 +117,7 @@ proc mim::tile::column_ports {rows} {
     return [concat $ports {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND}]
 }
 
-proc mim::tile::column_schematic {rows leaves path} {
+proc mim::tile::column_schematic {rows leaves} {
     variable periphery_nets
     set ports [column_ports $rows]
     set lines [list "* colslice, written by mimtile column"]
@@ -100,10 +139,7 @@ proc mim::tile::column_schematic {rows leaves path} {
         lappend lines "X$leaf [join $nets] $leaf"
     }
     lappend lines ".ends colslice"
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
-    return $ports
+    return [join $lines \n]\n
 }
 
 # The same schematic written straight from the leaf scripts, with OVERRIDES
@@ -148,11 +184,16 @@ proc mim::tile::leaf_pins {path} {
 # COLUMN
 proc mim::tile::column {args} {
     variable periphery_nets
-    set options [options column {rows 16 tap_every 8 leaves build/leaf out build/colslice name colslice} $args]
+    set options [options column $mim::tile::column::defaults $args]
     dict with options {}
     column_plan $rows $tap_every 1.0 1.0
     set periphery [dict keys $periphery_nets]
     find_leaves $leaves [concat bitcell taprow $periphery]
+    try {
+        mim::leaf::check_sizes
+    } trap {MIM SIZES} {message} {
+        fail "column: $message"
+    }
     if {[info commands ::getcell] eq ""} {
         fail "column: the layout must be placed inside Magic (bin/mimtile runs it there)"
     }
@@ -177,8 +218,7 @@ proc mim::tile::column {args} {
     }
     set tap_height [::leaf::taprow::height]
     set plan [column_plan $rows $tap_every $cell_height $tap_height $stack]
-    file mkdir $out
-    column_schematic $rows $leaves [file join $out $name.spice]
+    set schematic [column_schematic $rows $leaves]
 
     # PLACE
     addpath [file normalize $leaves]
@@ -242,6 +282,8 @@ proc mim::tile::column {args} {
 
     # WRITE
     select top cell
+    file mkdir $out
     mim::leaf::save_in $out $name {gds lef}
+    mim::leaf::write_text [file join $out $name.spice] $schematic
     return [dict create width $width height [dict get $plan height]]
 }

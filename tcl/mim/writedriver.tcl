@@ -2,8 +2,24 @@ namespace eval mim::writedriver {
     variable defaults {
         vdd 1.2 corners {tt ss ff sf fs} temp {0 27 85} kit sky130
         margin_min 240 guard 10 out sizes/writedriver.tcl work build/mimsize/writedriver
-        jobs 0 steps 7 rounds 3 widest 4.0
+        jobs 0 steps 7 rounds 3 widest 4.0 force 0
     }
+    variable help {
+        vdd         {V      "supply"}
+        corners     {corners "process corners checked"}
+        temp        {C      "temperatures checked at every corner"}
+        kit         {kit    "process kit"}
+        margin_min  {mV     "least write trip margin"}
+        guard       {mV     "guard band over the least margin"}
+        out         {file   "sizes written"}
+        work        {folder "one run folder for each ngspice run"}
+        jobs        {count  "ngspice runs at once, 0 for one a core"}
+        steps       {count  "bisection steps in each round"}
+        rounds      {count  "refinement rounds"}
+        widest      {um     "widest driver searched"}
+        force       {flag   "replace the committed sizes after a partial run"}
+    }
+    variable shown {vdd corners temp}   ;# always on the sizes file's first line
     variable fixed {driver_l 0.5 inverter_w 0.42 inverter_l 0.15}
     variable width_grid 0.01
     variable narrowest 0.42                 ;# least nfet_01v8_lvt width the kit models
@@ -36,6 +52,16 @@ proc mim::writedriver::options {arguments} {
         fail USAGE "-rounds '$rounds' must be a whole number, 1 or more"
     }
     return $options
+}
+
+# A partial run must not replace the committed sizes.
+proc mim::writedriver::refuse_partial {options arguments} {
+    variable defaults
+    try {
+        mim::options::refuse_partial "mimsize writedriver" $defaults $options $arguments {corners temp} [dict get $options out]
+    } trap {MIM OPTION} {message details} {
+        fail [lindex [dict get $details -errorcode] 2] $message
+    }
 }
 
 proc mim::writedriver::target {options} {
@@ -95,13 +121,11 @@ proc mim::writedriver::deck {bitcell driver corner temp vdd} {
 }
 
 proc mim::writedriver::bitcell_sizes {} {
-    set sizes [mim::leaf::sizes bitcell]
-    foreach key {pull_down_w pull_down_l access_w access_l pull_up_w pull_up_l} {
-        if {![dict exists $sizes $key]} {
-            fail SIZES "sizes/bitcell.tcl gives no $key (run mimsize bitcell first)"
-        }
+    try {
+        return [mim::leaf::sizes bitcell]
+    } trap {MIM SIZES} {message} {
+        fail SIZES "$message (run mimsize bitcell first)"
     }
-    return $sizes
 }
 
 # Margin rows (corner, temp, margin in mV, folder) at each point. A cell that
@@ -230,19 +254,26 @@ proc mim::writedriver::Step {sized halved guard} {
 }
 
 proc mim::writedriver::write_sizes {path sizes command} {
-    mim::leaf::write_sizes $path {driver_w driver_l inverter_w inverter_l} $sizes $command
+    mim::leaf::write_sizes $path [dict get $mim::leaf::keys writedriver] $sizes $command
 }
 
 # SIZING
-proc mim::writedriver::command_line {options} {
-    dict with options {}
-    return "mimsize writedriver -vdd $vdd -corners {$corners} -temp {$temp}"
+proc mim::writedriver::command_line {options arguments} {
+    variable defaults
+    variable shown
+    return [mim::options::command_line "mimsize writedriver" $defaults $options $shown $arguments]
 }
 
 proc mim::writedriver::size {args} {
     variable width_grid
     variable measured
     set options [options $args]
+    refuse_partial $options $args
+    try {
+        mim::leaf::check_sizes
+    } trap {MIM SIZES} {message} {
+        fail SIZES $message
+    }
     set target [target $options]
     set margin_min [dict get $options margin_min]
     set points [points $options]
@@ -309,7 +340,7 @@ proc mim::writedriver::size {args} {
         [format "worst %s mV at %s %s C, %s" [Millivolts [dict get $half_worst margin]] \
             [dict get $half_worst corner] [dict get $half_worst temp] $verdict] \
         [Step [dict get $sized_worst margin] [dict get $half_worst margin] [dict get $options guard]]]
-    write_sizes [dict get $options out] $sizes [command_line $options]
-    lappend text "sizes: driver_w [dict get $sizes driver_w] um, written to [dict get $options out]"
+    lappend text "sizes: driver_w [dict get $sizes driver_w] um" \
+        [write_sizes [dict get $options out] $sizes [command_line $options $args]]
     return [join $text \n]
 }

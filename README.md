@@ -8,10 +8,39 @@ The design is described in doc/, starting with the design review table (doc/desi
 
 On a fresh machine with the tools below:
 
-    make          # model tables, sizes, leaves and colslice, with its GDS and LEF
+    make          # model tables, sizes, leaves and colslice, with its GDS and LEF, named at the end
     make test     # tcltest, then signoff on every configuration, then signoff/pending
 
 `make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first. The macro, the comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+
+## Using the tool
+
+The package loads in tclsh from any folder:
+
+    $ tclsh
+    % lappend auto_path /path/to/mimcolumnsizer/tcl
+    % package require mim
+    % mimsize bitcell -help
+
+In Magic we start with the kit's start-up file and load it the same way, so that `mimtile` draws in the open layout window:
+
+    $ magic -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    % lappend auto_path /path/to/mimcolumnsizer/tcl
+    % package require mim
+    % mimtile leaf senseamp -out /tmp/leaves
+
+The shell wrappers in bin/ take the same arguments (`bin/mimsize bitcell -help`), and `bin/mimtile` runs Magic without a window. Default paths (model tables, sizes files, run folders and leaves) are taken from the project's root, and a path that is given is taken from the current folder. `-help` on any command prints every option with its default and unit.
+
+| command | example |
+|---|---|
+| `mimsize model` | `mimsize model -corners {tt ss ff sf fs} -temp {0 27 85}` |
+| `mimsize bitcell` | `mimsize bitcell -vdd 1.2 -corners {tt ss} -temp {27} -out /tmp/bitcell.tcl` |
+| `mimsize senseamp` | `mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7` |
+| `mimsize writedriver` | `mimsize writedriver -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 27 85}` |
+| `mimtile leaf` | `mimtile leaf outlatch -out build/leaf` |
+| `mimtile column` | `mimtile column -rows 16 -tap_every 8 -leaves build/leaf -out build/colslice` |
+
+A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize comparator`, `mimsize replica`, `mimtile rows`, `mimtile macro` and `mimviews` are not built yet and say so.
 
 ## Tools
 
@@ -33,7 +62,7 @@ On a fresh machine with the tools below:
 | folder | holds |
 |---|---|
 | tcl/mim/ | the Tcl package |
-| bin/ | shell wrappers for make |
+| bin/ | shell wrappers of the commands |
 | sizes/ | sizing results read by leaves and schematics |
 | leaf/ | one Magic Tcl script per leaf, with its schematic procedure |
 | bench/ | ngspice decks for signoff and their post scripts |
