@@ -250,7 +250,7 @@ test commands-5.6 {a full set of corners and temperatures needs no -force} -body
     set folder [stand_in full]
     in_root $folder {
         set options [mim::bitcell::options {-temp {85 27 0}}]
-        mim::bitcell::refuse_partial $options {-temp {85 27 0}}
+        mim::options::refuse_partial mim::bitcell $options {-temp {85 27 0}} [dict get $options out]
     }
 } -result {}
 
@@ -258,7 +258,7 @@ test commands-5.7 {one sample fewer than the default is partial} -body {
     set folder [stand_in fewer]
     in_root $folder {
         set options [mim::senseamp::options {-mc 39}]
-        catch {mim::senseamp::refuse_partial $options {-mc 39}} message
+        catch {mim::options::refuse_partial mim::senseamp $options {-mc 39} [dict get $options out]} message
     }
     string match "*-mc 39 covers less*" $message
 } -result 1
@@ -267,7 +267,7 @@ test commands-5.8 {more samples than the default are not partial} -body {
     set folder [stand_in more]
     in_root $folder {
         set options [mim::senseamp::options {-mc 41}]
-        mim::senseamp::refuse_partial $options {-mc 41}
+        mim::options::refuse_partial mim::senseamp $options {-mc 41} [dict get $options out]
     }
 } -result {}
 

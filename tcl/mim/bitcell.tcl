@@ -22,6 +22,7 @@ namespace eval mim::bitcell {
         rounds      {count  "refinement rounds"}
         force       {flag   "replace the committed sizes after a partial run"}
     }
+    variable coverage {corners temp}   ;# a run over less may not replace the committed sizes
     variable shown {vdd corners temp}   ;# always on the sizes file's first line
     variable pull_down_w 0.84
     variable pull_up_w 0.42
@@ -50,15 +51,6 @@ proc mim::bitcell::options {arguments} {
     return $options
 }
 
-# A partial run must not replace the committed sizes.
-proc mim::bitcell::refuse_partial {options arguments} {
-    variable defaults
-    try {
-        mim::options::refuse_partial "mimsize bitcell" $defaults $options $arguments {corners temp} [dict get $options out]
-    } trap {MIM OPTION} {message details} {
-        fail [lindex [dict get $details -errorcode] 2] $message
-    }
-}
 
 proc mim::bitcell::targets {options} {
     dict with options {}
@@ -350,7 +342,7 @@ proc mim::bitcell::size {args} {
     variable width_grid
     variable pull_up_lengths
     set options [options $args]
-    refuse_partial $options $args
+    mim::options::refuse_partial [namespace current] $options $args [dict get $options out]
     set targets [targets $options]
     try {
         set fits [mim::model::load_fits [dict get $options models]]

@@ -39,6 +39,7 @@ namespace eval mim::model {
         work        {folder "one run folder for each ngspice run"}
         force       {flag   "replace the committed tables after a partial run"}
     }
+    variable coverage {corners temp}    ;# a run over less may not replace the committed tables
 }
 
 # SWEEP
@@ -66,11 +67,7 @@ proc mim::model::run {args} {
     }
     set work [dict get $options work]
     set out [dict get $options out]
-    try {
-        mim::options::refuse_partial "mimsize model" $defaults $options $args {corners temp} [file join $out alpha.tsv]
-    } trap {MIM OPTION} {message} {
-        throw {MIM MODEL PARTIAL} "mimsize model: $message"
-    }
+    mim::options::refuse_partial [namespace current] $options $args [file join $out alpha.tsv]
     set title "# written by mimsize model -corners {[join $corners]} -temp {[join $temps]}"
 
     set job_list {}

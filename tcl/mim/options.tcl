@@ -115,36 +115,41 @@ proc mim::options::command_line {command defaults options shown arguments} {
 }
 
 # COVERAGE
-# A run over less than the full set of COVERAGE options (every default member
-# of a list, at least the default count) must not replace a committed result
-# unless -out names a file or -force is given.
-proc mim::options::refuse_partial {command defaults options arguments coverage committed} {
+# A run over less than the full set of the command's coverage options (every
+# default member of a list, at least the default count) must not replace the
+# COMMITTED result unless -out names a file or -force is given. SPACE is the
+# command's namespace, which holds defaults and coverage.
+proc mim::options::refuse_partial {space options arguments committed} {
+    set defaults [set ${space}::defaults]
+    set coverage [set ${space}::coverage]
+    set name [namespace tail $space]
     set given [given $defaults $arguments]
     if {[dict exists $given out] || [dict exists $given force] || ![file exists $committed]} {
         return
     }
     set short {}
-    foreach name $coverage {
-        set full [dict get $defaults $name]
-        set value [dict get $options $name]
-        if {[string is integer -strict $full] && [llength $full] == 1 && [string is integer -strict $value]} {
+    foreach option $coverage {
+        set full [dict get $defaults $option]
+        set value [dict get $options $option]
+        if {[string is integer -strict $full] && [string is integer -strict $value]} {
             if {$value < $full} {
-                lappend short "-$name $value"
+                lappend short "-$option $value"
             }
             continue
         }
         foreach member $full {
             if {![Holds $value $member]} {
-                lappend short "-$name {$value}"
+                lappend short "-$option {$value}"
                 break
             }
         }
     }
     if {[llength $short]} {
         set verb [expr {[llength $short] > 1 ? "cover" : "covers"}]
-        fail PARTIAL "[join $short { and }] $verb less than the full set\
-            ([join [lmap name $coverage {string cat -$name " {" [dict get $defaults $name] "}"}] {, }]),\
-            so $command will not replace $committed; give -out to write elsewhere, or -force"
+        return -code error -errorcode [list MIM [string toupper $name] PARTIAL] \
+            "mimsize $name: [join $short { and }] $verb less than the full set\
+            ([join [lmap option $coverage {string cat -$option " {" [dict get $defaults $option] "}"}] {, }]),\
+            so it will not replace $committed; give -out to write elsewhere, or -force"
     }
 }
 

@@ -22,6 +22,7 @@ namespace eval mim::senseamp {
         steps       {count  "bisection steps"}
         force       {flag   "replace the committed sizes after a partial run"}
     }
+    variable coverage {corner temp mc}   ;# a run over less may not replace the committed sizes
     variable shown {style vdd swing_min mc seed}   ;# always on the sizes file's first line
     # Starting sizes. sizes/senseamp.tcl holds the last result, so the search
     # starts from these instead to give the same answer on every run.
@@ -101,15 +102,6 @@ proc mim::senseamp::options {arguments} {
     return $options
 }
 
-# A partial run must not replace the committed sizes.
-proc mim::senseamp::refuse_partial {options arguments} {
-    variable defaults
-    try {
-        mim::options::refuse_partial "mimsize senseamp" $defaults $options $arguments {corner temp mc} [dict get $options out]
-    } trap {MIM OPTION} {message details} {
-        fail [lindex [dict get $details -errorcode] 2] $message
-    }
-}
 
 proc mim::senseamp::Sigmas {swing} {
     if {[regexp {^\s*-} $swing]} {
@@ -488,7 +480,7 @@ proc mim::senseamp::size {args} {
     variable hand
     variable cache
     set options [options $args]
-    refuse_partial $options $args
+    mim::options::refuse_partial [namespace current] $options $args [dict get $options out]
     dict set options work [file normalize [dict get $options work]]
     array unset cache
     set target [target $options]

@@ -19,6 +19,7 @@ namespace eval mim::writedriver {
         widest      {um     "widest driver searched"}
         force       {flag   "replace the committed sizes after a partial run"}
     }
+    variable coverage {corners temp}   ;# a run over less may not replace the committed sizes
     variable shown {vdd corners temp}   ;# always on the sizes file's first line
     variable fixed {driver_l 0.5 inverter_w 0.42 inverter_l 0.15}
     variable width_grid 0.01
@@ -54,15 +55,6 @@ proc mim::writedriver::options {arguments} {
     return $options
 }
 
-# A partial run must not replace the committed sizes.
-proc mim::writedriver::refuse_partial {options arguments} {
-    variable defaults
-    try {
-        mim::options::refuse_partial "mimsize writedriver" $defaults $options $arguments {corners temp} [dict get $options out]
-    } trap {MIM OPTION} {message details} {
-        fail [lindex [dict get $details -errorcode] 2] $message
-    }
-}
 
 proc mim::writedriver::target {options} {
     expr {[dict get $options margin_min] + [dict get $options guard]}
@@ -268,7 +260,7 @@ proc mim::writedriver::size {args} {
     variable width_grid
     variable measured
     set options [options $args]
-    refuse_partial $options $args
+    mim::options::refuse_partial [namespace current] $options $args [dict get $options out]
     try {
         mim::leaf::check_sizes
     } trap {MIM SIZES} {message} {
