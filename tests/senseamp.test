@@ -13,6 +13,7 @@ testConstraint spice [expr {[auto_execok ngspice] ne ""
 set models [file join $root tests cases models]
 set hand $mim::senseamp::hand
 set kit_constants {nfet_01v8_lvt 5.456e-03 pfet_01v8_lvt 1.089e-02}
+set mim::progress ""
 
 proc write_file {path text} {
     set channel [open $path w]
@@ -82,11 +83,79 @@ test senseamp-1.5 {the kit's own constants are found} -constraints spice -body {
 # HAND EQUATIONS
 # By hand: sqrt(2) 5.456 mV um / sqrt(2.0 * 0.35 um2) = 9.22 mV for the NMOS
 # pair, sqrt(2) 10.89 mV um / sqrt(1.0 * 0.35 um2) = 26.03 mV for the PMOS
-# pair, 27.62 mV together.
-test senseamp-2.1 {the hand sigma counts sqrt(2) for a pair and adds the PMOS pair} -body {
-    set sigma [mim::senseamp::hand_sigma $hand $kit_constants]
-    lmap key {nmos pmos total} {format %.2f [dict get $sigma $key]}
-} -result {9.22 26.03 27.62}
+# pair. With a PMOS share of 0.08, sqrt((0.92 * 9.22)^2 + (0.08 * 26.03)^2)
+# = 8.74 mV together.
+test senseamp-2.1 {the hand sigma counts sqrt(2) for a pair and weights each pair by its share} -body {
+    set sigma [mim::senseamp::hand_sigma $hand $kit_constants 0.08]
+    lmap key {nmos pmos share total} {format %.2f [dict get $sigma $key]}
+} -result {9.22 26.03 0.08 8.74}
+
+test senseamp-2.1b {a share of 0 or 1 leaves one pair alone} -body {
+    lmap share {0 1} {format %.2f [dict get [mim::senseamp::hand_sigma $hand $kit_constants $share] total]}
+} -result {9.22 26.03}
+
+test senseamp-2.1c {a share just under 0 fails} -body {
+    mim::senseamp::hand_sigma $hand $kit_constants -0.001
+} -returnCodes error -match glob -result {*PMOS share '-0.001' must be a number from 0 to 1}
+
+test senseamp-2.1d {a share just over 1 fails} -body {
+    mim::senseamp::hand_sigma $hand $kit_constants 1.001
+} -returnCodes error -match glob -result {*PMOS share '1.001' must be a number from 0 to 1}
+
+test senseamp-2.1e {a missing share fails} -body {
+    mim::senseamp::hand_sigma $hand $kit_constants ""
+} -returnCodes error -match glob -result {*PMOS share '' must be a number*}
+
+# By hand: gm_n/vd is 0.04, 0.02 and 0.02 S/V at 0, 1 and 2 ns, gm_p/vd is 0,
+# 0.01 and 0.01 S/V. The trapezoids give 0.05 and 0.015 nS s/V, so the PMOS
+# share is 0.015 / 0.065 = 0.2308.
+test senseamp-2.8 {the PMOS share weights each gm by 1/vd over the trace} -body {
+    format %.4f [mim::senseamp::pmos_share {
+        {0 1e-3 4e-5 0} {1e-9 2e-3 4e-5 2e-5} {2e-9 4e-3 8e-5 4e-5}}]
+} -result 0.2308
+
+test senseamp-2.9 {a trace in which the differential reaches zero fails} -body {
+    mim::senseamp::pmos_share {{0 1e-3 4e-5 0} {1e-9 0 4e-5 2e-5}}
+} -returnCodes error -match glob -result {*V(SAO) - V(SAOB) is 0 V at 1e-9 s*did not follow its input}
+
+test senseamp-2.10 {a negative gm fails} -body {
+    mim::senseamp::pmos_share {{0 1e-3 4e-5 0} {1e-9 2e-3 4e-5 -1e-9}}
+} -returnCodes error -match glob -result {*negative gm}
+
+test senseamp-2.11 {a trace of one row fails} -body {
+    mim::senseamp::pmos_share {{0 1e-3 4e-5 0}}
+} -returnCodes error -match glob -result {*1 trace rows give no share}
+
+test senseamp-2.12 {a garbled trace row fails} -body {
+    mim::senseamp::pmos_share {{0 1e-3 4e-5 0} {1e-9 2e-3 nan 2e-5}}
+} -returnCodes error -match glob -result {*holds 'nan', not a number}
+
+test senseamp-2.13 {time running back fails} -body {
+    mim::senseamp::pmos_share {{1e-9 1e-3 4e-5 0} {0 2e-3 4e-5 2e-5}}
+} -returnCodes error -match glob -result {*time runs back*}
+
+test senseamp-2.14 {a trace without gm fails} -body {
+    mim::senseamp::pmos_share {{0 1e-3 0 0} {1e-9 2e-3 0 0}}
+} -returnCodes error -match glob -result {*carry no gm*}
+
+test senseamp-2.15 {wrdata columns become the differential and the mean gm of each pair} -body {
+    set path [write_file [file join $scratch decision.txt] [join {
+        "0 1.2 0 1.199 0 1e-4 0 3e-4 0 1e-5 0 3e-5"
+        "1e-9 0.7 1e-9 0.6 1e-9 2e-4 1e-9 4e-4 1e-9 2e-5 1e-9 4e-5"
+    } \n]]
+    lmap row [mim::senseamp::decision_rows $path] {
+        lmap value $row {format %.4g $value}
+    }
+} -result {{0 0.001 0.0002 2e-05} {1e-09 0.1 0.0003 3e-05}}
+
+test senseamp-2.16 {a trace with a column missing fails} -body {
+    set path [write_file [file join $scratch short.txt] "0 1.2 0 1.199 0 1e-4 0 3e-4 0 1e-5 0\n"]
+    mim::senseamp::decision_rows $path
+} -returnCodes error -match glob -result {*11 numbers where 12 are expected}
+
+test senseamp-2.17 {a missing trace fails} -body {
+    mim::senseamp::decision_rows [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*no table*absent.txt}
 
 # By hand from the tt 27 C rows at VGS = VDS = 0.6 V: gm is
 # 2 * 4.119e-5 + 1 * 3.839e-5 = 120.8 uS, C is 8.3 * (0.7 + 0.35) + 2 = 10.715 fF.
@@ -132,23 +201,106 @@ proc falling {target width} {
     list [format %.2f $sigma] [expr {$sigma <= $target}]
 }
 
-test senseamp-3.1 {a passing hand width bounds the search from above} -body {
-    set found [mim::senseamp::search {falling 18.0} 2.0 1 18.0 8]
-    list [dict get $found value] [dict get $found settled]
-} -result {1.24 1}
+proc pelgrom {scale target width} {
+    set sigma [expr {$scale / sqrt($width)}]
+    list [format %.2f $sigma] [expr {$sigma <= $target}]
+}
 
-test senseamp-3.2 {a failing hand width bounds the search from below} -body {
-    set found [mim::senseamp::search {falling 12.0} 2.0 0 12.0 8]
-    list [dict get $found value] [dict get $found settled]
-} -result {2.78 1}
+proc searched {found} {
+    lmap key {value failing evaluations settled widened} {dict get $found $key}
+}
+
+# 12.3 mV um^0.5 over sqrt(W) meets 18 mV from W = 0.467 um, so 0.47 um.
+test senseamp-3.1 {a passing hand width is checked one bracket below} -body {
+    searched [mim::senseamp::search {pelgrom 12.3 18.0} 0.47 18.0 6]
+} -result {0.47 0.46 3 1 0}
+
+test senseamp-3.2 {a failing hand width is checked one bracket above} -body {
+    searched [mim::senseamp::search {pelgrom 12.3 18.0} 0.45 18.0 6]
+} -result {0.47 0.46 3 1 0}
 
 test senseamp-3.3 {a target just out of reach fails with the best sigma} -body {
-    mim::senseamp::search {falling 9.99} 2.0 0 9.99 8
+    mim::senseamp::search {falling 9.99} 2.0 9.99 8
 } -returnCodes error -result {mimsize senseamp: offset sigma target 9.99 mV: target cannot be met: the best NMOS pair width (um), 4, gives 10.00 mV}
 
 test senseamp-3.4 {the target is the split over the sigma count less the guard} -body {
     mim::senseamp::target [mim::senseamp::options {-split 120 -swing_min 6sigma -guard 2}]
 } -result 18.0
+
+test senseamp-3.5 {samples that pass beyond the bracket widen it downwards} -body {
+    searched [mim::senseamp::search {pelgrom 12.3 18.0} 0.55 18.0 6]
+} -result {0.47 0.46 7 1 1}
+
+# 16 mV um^0.5 over sqrt(W) meets 18 mV from W = 0.790 um, so 0.80 um.
+test senseamp-3.6 {samples that fail beyond the bracket widen it upwards} -body {
+    searched [mim::senseamp::search {pelgrom 16.0 18.0} 0.70 18.0 6]
+} -result {0.8 0.79 7 1 1}
+
+test senseamp-3.7 {steps that run out inside the bracket leave it unsettled} -body {
+    searched [mim::senseamp::search {pelgrom 12.3 18.0} 0.55 18.0 4]
+} -result {0.49 0.45 5 0 1}
+
+test senseamp-3.8 {steps that run out before a width passes fail} -body {
+    mim::senseamp::search {pelgrom 16.0 18.0} 0.70 18.0 2
+} -returnCodes error -result {mimsize senseamp: offset sigma target 18.00 mV: the samples miss it up to 0.76 um (18.35 mV), and the search stopped after 2 steps}
+
+test senseamp-3.9 {a passing narrowest width ends the search} -body {
+    searched [mim::senseamp::search {pelgrom 5.0 18.0} 0.47 18.0 6]
+} -result {0.42 {} 3 1 1}
+
+# With the kit's constants and a PMOS share of 0.075, the PMOS pair at 0.42 um
+# adds 0.075 * 40.17 = 3.01 mV. At 0.47 um the NMOS pair has 19.02 mV, and
+# sqrt((0.925 * 19.02)^2 + 3.01^2) = 17.86 mV meets 18 mV. At 0.46 um it has
+# 19.23 mV, which gives 18.04 mV. With no PMOS share, 18 mV needs
+# (7.716 / 18)^2 / 0.35 = 0.525 um.
+test senseamp-3.10 {the hand bisection finds the least width for its share} -body {
+    lmap share {0.075 0} {dict get [mim::senseamp::hand_width $hand $kit_constants $share 18.0] width}
+} -result {0.47 0.53}
+
+test senseamp-3.11 {a hand sigma out of reach gives the widest pair} -body {
+    mim::senseamp::hand_width $hand $kit_constants 0.075 6.0
+} -result {width 4 reached 0}
+
+# PROGRESS
+proc counted {scale target width} {
+    mim::senseamp::ran 40
+    pelgrom $scale $target $width
+}
+
+test senseamp-3.12 {every Monte Carlo step prints its width, sigma, verdict and runs} -setup {
+    set path [file join $scratch progress.txt]
+    set channel [open $path w]
+    set mim::progress $channel
+    set mim::senseamp::runs {done 3 most 283}
+} -body {
+    mim::senseamp::search {counted 12.3 18.0} 0.47 18.0 6
+    close $channel
+    read_file $path
+} -cleanup {
+    set mim::progress ""
+} -result {mc     0.47 um  sigma  17.94 mV  pass  runs 43 of at most 283
+mc     0.45 um  sigma  18.34 mV  fail  runs 83 of at most 283
+mc     0.46 um  sigma  18.14 mV  fail  runs 123 of at most 283
+}
+
+test senseamp-3.13 {every hand step prints a line} -setup {
+    set path [file join $scratch hand_progress.txt]
+    set channel [open $path w]
+    set mim::progress $channel
+    set mim::senseamp::runs {done 1 most 285}
+} -body {
+    mim::senseamp::hand_width $hand $kit_constants 0.075 18.0
+    close $channel
+    set lines [split [string trim [read_file $path]] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines end]
+} -cleanup {
+    set mim::progress ""
+} -result {11 {hand   4.00 um  sigma   6.19 mV  pass  runs 1 of at most 285} {hand   0.46 um  sigma  18.04 mV  fail  runs 1 of at most 285}}
+
+test senseamp-3.14 {an empty progress channel prints nothing} -body {
+    set mim::progress ""
+    mim::senseamp::search {pelgrom 12.3 18.0} 0.47 18.0 6
+} -output {} -match glob -result {value 0.47 *}
 
 # BAD ARGUMENTS
 test senseamp-4.1 {an unknown style fails and writes nothing} -body {
@@ -253,19 +405,55 @@ proc hand_samples {} {
     return $samples
 }
 
+proc hand_share {} {
+    global scratch hand
+    array unset mim::senseamp::shares
+    set options [mim::senseamp::options [list -work [file join $scratch share]]]
+    mim::senseamp::share $options $hand
+}
+
 test senseamp-6.1 {hand sigma of the hand sizes is within 0.8 to 1.25 of 40 samples} -constraints spice -body {
-    set hand_sigma [dict get [mim::senseamp::hand_sigma $hand [mim::senseamp::mismatch_constants]] total]
+    set hand_sigma [dict get [mim::senseamp::hand_sigma $hand [mim::senseamp::mismatch_constants] [hand_share]] total]
     set sigma [dict get [hand_samples] sigma]
     format "hand %.2f mV, mc %.2f mV, ratio %.3f" $hand_sigma $sigma [expr {$hand_sigma / $sigma}]
 } -match ratio -result {0.8 1.25}
 
-# The PMOS pair is still off when the NMOS pair makes the decision, so the
-# NMOS pair alone comes close to the samples.
+# The NMOS pair carries about nine tenths of the decision, so it alone comes
+# close to the samples.
 test senseamp-6.1b {the NMOS pair alone is within 0.8 to 1.25 of 40 samples} -constraints spice -body {
-    set hand_sigma [dict get [mim::senseamp::hand_sigma $hand [mim::senseamp::mismatch_constants]] nmos]
+    set hand_sigma [dict get [mim::senseamp::hand_sigma $hand [mim::senseamp::mismatch_constants] 0] nmos]
     set sigma [dict get [hand_samples] sigma]
     format "hand %.2f mV, mc %.2f mV, ratio %.3f" $hand_sigma $sigma [expr {$hand_sigma / $sigma}]
 } -match ratio -result {0.8 1.25}
+
+# The share belongs to the latch, not to the input, as long as the input is
+# small against the offset.
+test senseamp-6.1c {the PMOS share moves by less than 5% between 1 mV and 0.2 mV of input} -constraints spice -setup {
+    set input $mim::senseamp::share_input
+} -body {
+    set one [hand_share]
+    set mim::senseamp::share_input 0.0002
+    set fifth [hand_share]
+    list [expr {$one > 0.01 && $one < 0.5}] [expr {abs($fifth - $one) < 0.05 * $one}]
+} -cleanup {
+    set mim::senseamp::share_input $input
+    array unset mim::senseamp::shares
+} -result {1 1}
+
+test senseamp-6.1d {a share run whose devices carry no gm vector fails} -constraints spice -setup {
+    set original [info body mim::senseamp::gm_vectors]
+    proc mim::senseamp::gm_vectors {} {
+        return {@m.xsa.xn1.mnothing[gm] @m.xsa.xn2.mnothing[gm] @m.xsa.xp1.mnothing[gm] @m.xsa.xp2.mnothing[gm]}
+    }
+} -body {
+    array unset mim::senseamp::shares
+    set options [mim::senseamp::options [list -work [file join $scratch noshare]]]
+    set code [catch {mim::senseamp::share $options $hand} message]
+    list $code [string match {*mimsize senseamp:*share_2_1*} $message]
+} -cleanup {
+    proc mim::senseamp::gm_vectors {} $original
+    array unset mim::senseamp::shares
+} -result {1 1}
 
 # Tying SAOB inside the latch makes SAO win at both ends of the range.
 test senseamp-6.2 {a sample without a flip fails and names its folder} -constraints spice -body {

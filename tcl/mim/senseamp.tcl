@@ -21,6 +21,10 @@ namespace eval mim::senseamp {
     variable narrowest 0.42         ;# least nfet_01v8_lvt width the kit models
     variable widest 4.0             ;# um, widest NMOS pair searched
     variable width_grid 0.01
+    variable hand_steps 16          ;# enough to settle the hand bisection over the whole range
+    variable bracket 0.02           ;# um either side of the hand width, first Monte Carlo bracket
+    variable share_runs 3           ;# latch runs to settle the PMOS share of the hand width
+    variable share_input 0.001      ;# V of BL over BLB in the share run
     # Eleven in-run steps take plus and minus VDD/2 at 1.2 V down to a 0.59 mV
     # bracket, which is enough against a 17 mV sigma.
     variable bisection_steps 11
@@ -31,6 +35,8 @@ namespace eval mim::senseamp {
     variable wiring 2e-15           ;# F, wiring and the output latch input
 
     variable cache
+    variable shares
+    variable runs {done 0 most 0}
 }
 
 proc mim::senseamp::fail {code message} {
@@ -137,14 +143,87 @@ proc mim::senseamp::mismatch_constants {{path ""}} {
 }
 
 # Pelgrom offset sigma in mV. Each device has A_VT/sqrt(WL) and a pair has
-# sqrt(2) times that. Adding the PMOS pair at full weight leaves out its gm
-# weighting, so the figure is pessimistic.
-proc mim::senseamp::hand_sigma {sizes constants} {
+# sqrt(2) times that. The pairs count by their shares of the decision, SHARE
+# for the PMOS pair and the rest for the NMOS pair.
+proc mim::senseamp::hand_sigma {sizes constants share} {
+    if {![string is double -strict $share] || $share < 0 || $share > 1} {
+        fail SHARE "the PMOS share '$share' must be a number from 0 to 1"
+    }
     dict with sizes {}
     set nmos [expr {sqrt(2.0) * [dict get $constants nfet_01v8_lvt] / sqrt($pair_n_w * $pair_n_l)}]
     set pmos [expr {sqrt(2.0) * [dict get $constants pfet_01v8_lvt] / sqrt($pair_p_w * $pair_p_l)}]
-    return [dict create nmos [expr {1000.0 * $nmos}] pmos [expr {1000.0 * $pmos}] \
-        total [expr {1000.0 * hypot($nmos, $pmos)}]]
+    set total [expr {hypot((1.0 - $share) * $nmos, $share * $pmos)}]
+    return [dict create nmos [expr {1000.0 * $nmos}] pmos [expr {1000.0 * $pmos}] share $share \
+        total [expr {1000.0 * $total}]]
+}
+
+# Share of the PMOS pair in the decision, from rows of {time vd gm_n gm_p}.
+# The input sits on the latch nodes, so the offset is the difference of the two
+# inverters' switching points, and a threshold error moves a switching point by
+# its device's share of gm_n + gm_p. The gm change through the regeneration, so
+# each is weighted by 1/vd: mismatch current counts for more the less the
+# differential has grown when it flows.
+proc mim::senseamp::pmos_share {rows} {
+    if {[llength $rows] < 2} {
+        fail TRACE "[llength $rows] trace rows give no share"
+    }
+    set nmos 0.0
+    set pmos 0.0
+    set previous {}
+    foreach row $rows {
+        if {[llength $row] != 4} {
+            fail TRACE "trace row '$row' is not {time vd gm_n gm_p}"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                fail TRACE "trace row '$row' holds '$value', not a number"
+            }
+        }
+        lassign $row time vd gm_n gm_p
+        if {$vd <= 0} {
+            fail TRACE "V(SAO) - V(SAOB) is $vd V at $time s, so the latch did not follow its input"
+        }
+        if {$gm_n < 0 || $gm_p < 0} {
+            fail TRACE "trace row '$row' has a negative gm"
+        }
+        if {[llength $previous]} {
+            lassign $previous last_time last_vd last_n last_p
+            set interval [expr {$time - $last_time}]
+            if {$interval < 0} {
+                fail TRACE "time runs back from $last_time to $time s"
+            }
+            set nmos [expr {$nmos + $interval * ($last_n / $last_vd + $gm_n / $vd) / 2.0}]
+            set pmos [expr {$pmos + $interval * ($last_p / $last_vd + $gm_p / $vd) / 2.0}]
+        }
+        set previous $row
+    }
+    if {$nmos + $pmos <= 0} {
+        fail TRACE "the pairs carry no gm in the trace"
+    }
+    return [expr {$pmos / ($nmos + $pmos)}]
+}
+
+# The kit's devices are subcircuits around one MOSFET, which holds the gm.
+proc mim::senseamp::gm_vectors {} {
+    set vectors {}
+    foreach {instance device} {xn1 nfet_01v8_lvt xn2 nfet_01v8_lvt xp1 pfet_01v8_lvt xp2 pfet_01v8_lvt} {
+        lappend vectors "@m.xsa.$instance.msky130_fd_pr__$device\[gm\]"
+    }
+    return $vectors
+}
+
+# wrdata puts a time column before each vector: V(SAO), V(SAOB), then the gm
+# of XN1, XN2, XP1 and XP2. Each pair's gm is the mean of its two devices.
+proc mim::senseamp::decision_rows {path} {
+    try {
+        set table [mim::spice::read_table $path 12]
+    } trap {MIM SPICE} {message} {
+        fail TRACE $message
+    }
+    lmap row $table {
+        lassign $row time sao - saob - n1 - n2 - p1 - p2
+        list $time [expr {$sao - $saob}] [expr {($n1 + $n2) / 2.0}] [expr {($p1 + $p2) / 2.0}]
+    }
 }
 
 proc mim::senseamp::gmid_path {folder device length} {
@@ -349,6 +428,53 @@ proc mim::senseamp::deck {sizes options seed {circuit ""}} {
         ".end"] \n]
 }
 
+# One run without mismatch, BL a little above BLB, that writes V(SAO), V(SAOB)
+# and the gm of both pairs through the regeneration.
+proc mim::senseamp::share_deck {sizes options} {
+    variable share_input
+    set corner [dict get $options corner]
+    set temp [dict get $options temp]
+    set vectors [join [concat v(sao) v(saob) [gm_vectors]]]
+    return [join [list \
+        "* sense amplifier decision without mismatch at $corner, $temp C" \
+        [mim::spice::header $corner $temp] \
+        ".param vdd=[dict get $options vdd]" \
+        "" \
+        [mim::latch::schematic senseamp $sizes] \
+        "" \
+        [stimulus] \
+        "XSA bl blb iso sae sao saob vpwr 0 senseamp" \
+        "" \
+        ".control" \
+        "set num_threads=1" \
+        "alter vblb dc = supply - $share_input" \
+        "save $vectors" \
+        "tran 5p 3.05n" \
+        "wrdata decision.txt $vectors" \
+        ".endc" \
+        ".end"] \n]
+}
+
+# PMOS share of the latch at SIZES, one run for each pair of widths.
+proc mim::senseamp::share {options sizes} {
+    variable shares
+    set key [format %.4g_%.4g [dict get $sizes pair_n_w] [dict get $sizes pair_p_w]]
+    if {![info exists shares($key)]} {
+        set folder [file join [dict get $options work] share_$key]
+        set job [dict create name share_$key folder $folder outputs decision.txt \
+            deck [share_deck $sizes $options]]
+        try {
+            mim::spice::run_all [list $job] 1
+        } trap {MIM SPICE} {message} {
+            fail RUN $message
+        }
+        ran 1
+        set shares($key) [pmos_share [decision_rows [file join $folder decision.txt]]]
+        progress_line share [dict get $sizes pair_n_w] "PMOS share [format %.3f $shares($key)]"
+    }
+    return $shares($key)
+}
+
 # MONTE CARLO
 # Offsets in mV of -mc samples, seeds counting up from -seed. A run that prints
 # no offset found no flip, and fails instead of passing as a sample.
@@ -403,28 +529,132 @@ proc mim::senseamp::sample {options sizes width} {
     if {![info exists cache($key)]} {
         set sized [with_pair $sizes $width]
         set cache($key) [statistics [offsets $sized $options pair_$key]]
+        ran [dict get $options mc]
     }
     return $cache($key)
 }
 
+# PROGRESS
+proc mim::senseamp::ran {count} {
+    variable runs
+    dict incr runs done $count
+}
+
+proc mim::senseamp::progress_line {stage width text} {
+    variable runs
+    mim::progress [format "%-5s %5.2f um  %-20s  runs %d of at most %d" $stage $width $text \
+        [dict get $runs done] [dict get $runs most]]
+}
+
+proc mim::senseamp::step_line {stage width figure pass} {
+    progress_line $stage $width [format "sigma %6s mV  %s" $figure [expr {$pass ? "pass" : "fail"}]]
+}
+
 # SEARCH
-# EVALUATE takes a width and returns {sigma pass}. The hand width, when it
-# passes, is the top of the range, so the least passing width below it is
-# found in fewer steps.
-proc mim::senseamp::search {evaluate hand_width hand_passes target steps} {
+# Least NMOS pair width whose hand sigma meets the target, with the PMOS share
+# held. Without ngspice every step is cheap, so the bisection always settles.
+proc mim::senseamp::hand_width {sizes constants share target} {
     variable narrowest
     variable widest
     variable width_grid
-    if {$hand_passes} {
-        set range [list $narrowest $hand_width]
-    } else {
-        set range [list $hand_width $widest]
-    }
+    variable hand_steps
+    set evaluate [list apply {{sizes constants share target width} {
+        set sigma [dict get [mim::senseamp::hand_sigma [mim::senseamp::with_pair $sizes $width] $constants $share] total]
+        set figure [format %.2f $sigma]
+        set pass [expr {$sigma <= $target}]
+        mim::senseamp::step_line hand $width $figure $pass
+        list $figure $pass
+    }} $sizes $constants $share $target]
     try {
-        return [mim::search::least_passing $evaluate {*}$range $width_grid $steps "NMOS pair width (um)"]
-    } trap {MIM SEARCH UNREACHABLE} {message} {
-        fail UNREACHABLE [format "offset sigma target %.2f mV: %s mV" $target $message]
+        set found [mim::search::least_passing $evaluate $narrowest $widest $width_grid $hand_steps]
+    } trap {MIM SEARCH UNREACHABLE} {} {
+        return [dict create width [format %.4g $widest] reached 0]
     }
+    return [dict create width [dict get $found value] reached 1]
+}
+
+# Least width on the grid that passes EVALUATE, which takes a width and returns
+# {sigma pass}, searched near START because each evaluation is a Monte Carlo.
+# The first bracket reaches the bracket width beyond START, and it doubles only
+# while the samples put the answer outside it. STEPS caps the evaluations after
+# the one at START.
+proc mim::senseamp::search {evaluate start target steps} {
+    variable narrowest
+    variable widest
+    variable width_grid
+    variable bracket
+    set to_index [list apply {{grid value} {expr {int(round($value / $grid))}}} $width_grid]
+    set narrow [{*}$to_index $narrowest]
+    set wide [{*}$to_index $widest]
+    set reach [expr {max(1, [{*}$to_index $bracket])}]
+    set at [expr {min($wide, max($narrow, [{*}$to_index $start]))}]
+    set width [list apply {{grid index} {format %.4g [expr {$index * $grid}]}} $width_grid]
+    set figures {}
+    set try [list apply {{evaluate width figures_name index} {
+        upvar 1 $figures_name figures
+        set value [{*}$width $index]
+        lassign [{*}$evaluate $value] figure pass
+        mim::senseamp::step_line mc $value $figure $pass
+        dict set figures $index $figure
+        return $pass
+    }} $evaluate $width figures]
+
+    # Bracket, widened while both ends fall on one side
+    set low ""
+    set high ""
+    if {[{*}$try $at]} {
+        set high $at
+    } else {
+        set low $at
+    }
+    set count 0
+    set widened 0
+    while {$low eq "" || $high eq ""} {
+        if {$high ne "" && $high <= $narrow} {
+            break
+        }
+        if {$high eq "" && $low >= $wide} {
+            fail UNREACHABLE [format "offset sigma target %.2f mV: target cannot be met:\
+                the best NMOS pair width (um), %s, gives %s mV" $target [{*}$width $low] [dict get $figures $low]]
+        }
+        if {$count >= $steps} {
+            break
+        }
+        if {$count} {
+            set widened 1
+            set reach [expr {2 * $reach}]
+        }
+        if {$high eq ""} {
+            set probe [expr {min($wide, $low + $reach)}]
+        } else {
+            set probe [expr {max($narrow, $high - $reach)}]
+        }
+        if {[{*}$try $probe]} {
+            set high $probe
+        } else {
+            set low $probe
+        }
+        incr count
+    }
+    if {$high eq ""} {
+        fail UNSETTLED [format "offset sigma target %.2f mV: the samples miss it up to %s um (%s mV),\
+            and the search stopped after %d steps" $target [{*}$width $low] [dict get $figures $low] $steps]
+    }
+
+    # Bisection inside the bracket
+    while {$low ne "" && $high - $low > 1 && $count < $steps} {
+        set middle [expr {($low + $high) / 2}]
+        if {[{*}$try $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+        incr count
+    }
+    set settled [expr {$low eq "" ? $high <= $narrow : $high - $low <= 1}]
+    return [dict create value [{*}$width $high] figure [dict get $figures $high] \
+        failing [expr {$low eq "" ? "" : [{*}$width $low]}] evaluations [dict size $figures] \
+        settled $settled widened $widened]
 }
 
 # REPORT
@@ -466,42 +696,76 @@ proc mim::senseamp::write_sizes {path sizes command} {
 proc mim::senseamp::size {args} {
     variable hand
     variable cache
+    variable shares
+    variable runs
+    variable share_runs
+    variable bracket
     set options [options $args]
     dict set options work [file normalize [dict get $options work]]
     array unset cache
+    array unset shares
     set target [target $options]
     set sizes [dict replace $hand style [dict get $options style]]
+    set mc [dict get $options mc]
+    set steps [dict get $options steps]
+    # The report may need the share of two more widths.
+    set runs [dict create done 0 most [expr {$share_runs + 2 + $mc * ($steps + 1)}]]
 
-    # Hand figures
+    # Hand width, with the PMOS share taken from the latch at the width found
     set constants [mismatch_constants]
-    set hand_sigma [hand_sigma $sizes $constants]
-    set hand_timing [regeneration $sizes $options]
+    set share_sizes $sizes
+    for {set run 0} {$run < $share_runs} {incr run} {
+        set share [share $options $share_sizes]
+        set hand_found [hand_width $sizes $constants $share $target]
+        set hand_width [dict get $hand_found width]
+        if {$hand_width == [dict get $share_sizes pair_n_w]} {
+            break
+        }
+        set share_sizes [with_pair $sizes $hand_width]
+    }
+    set hand_sizes [with_pair $sizes $hand_width]
+    set hand_share_settled [expr {$hand_width == [dict get $share_sizes pair_n_w]}]
 
-    # Monte Carlo of the hand sizes
-    set hand_width [dict get $sizes pair_n_w]
-    set hand_statistics [sample $options $sizes $hand_width]
-    set hand_passes [expr {[dict get $hand_statistics sigma] <= $target}]
-
-    # Least NMOS pair width meeting the target
+    # Monte Carlo near the hand width
     set evaluate [list apply {{options sizes target width} {
         set sigma [dict get [mim::senseamp::sample $options $sizes $width] sigma]
         list [format %.2f $sigma] [expr {$sigma <= $target}]
     }} $options $sizes $target]
-    set found [search $evaluate $hand_width $hand_passes $target [dict get $options steps]]
+    set found [search $evaluate $hand_width $target $steps]
     set sized [with_pair $sizes [dict get $found value]]
-    set sized_statistics [sample $options $sizes [dict get $found value]]
 
     # Report and sizes
-    set text [table [list \
-        [row hand $sizes $hand_sigma $hand_statistics $hand_timing] \
-        [row sized $sized [hand_sigma $sized $constants] $sized_statistics [regeneration $sized $options]]]]
-    set note [format "hand sigma of the hand sizes: %.2f mV NMOS pair, %.2f mV PMOS pair" \
-        [dict get $hand_sigma nmos] [dict get $hand_sigma pmos]]
-    append note [format "\ntarget %.2f mV offset sigma (%s mV split over %s sigma, less %s mV guard)" \
-        $target [dict get $options split] [dict get $options sigmas] [dict get $options guard]]
-    if {![dict get $found settled]} {
-        append note "\nthe search stopped after [dict get $options steps] steps, so a narrower pair may also pass"
+    set lines {}
+    set notes {}
+    foreach {label at} [list hand $hand_sizes sized $sized] {
+        set width [dict get $at pair_n_w]
+        set hand_sigma [hand_sigma $at $constants [share $options $at]]
+        lappend lines [row $label $at $hand_sigma [sample $options $sizes $width] [regeneration $at $options]]
+        lappend notes [format "hand sigma at %s um: %.2f mV NMOS pair, %.2f mV PMOS pair,\
+            PMOS share %.3f, %.2f mV together" $width [dict get $hand_sigma nmos] \
+            [dict get $hand_sigma pmos] [dict get $hand_sigma share] [dict get $hand_sigma total]]
     }
+    set text [table $lines]
+    lappend notes [format "target %.2f mV offset sigma (%s mV split over %s sigma, less %s mV guard)" \
+        $target [dict get $options split] [dict get $options sigmas] [dict get $options guard]]
+    if {![dict get $hand_found reached]} {
+        lappend notes "the hand sigma misses the target even at [dict get $hand_found width] um"
+    }
+    if {!$hand_share_settled} {
+        lappend notes "the hand width still moved after $share_runs share runs"
+    }
+    lappend notes "Monte Carlo at [dict get $found evaluations] widths, [dict get $runs done] ngspice runs in all"
+    if {[dict get $found widened]} {
+        lappend notes "the samples put the least width beyond [format %g $bracket] um of the hand width, so the bracket was widened"
+    }
+    if {![dict get $found settled] && [dict get $found failing] eq ""} {
+        lappend notes "the search stopped after $steps Monte Carlo steps at [dict get $found value] um,\
+            so a narrower pair may also pass"
+    } elseif {![dict get $found settled]} {
+        lappend notes "the search stopped after $steps Monte Carlo steps between [dict get $found failing]\
+            and [dict get $found value] um, so a narrower pair may also pass"
+    }
+    set note [join $notes \n]
     write_sizes [dict get $options out] $sized [command_line $options]
     return "$text\n$note\nsizes: [dict get $sized pair_n_w] um NMOS pair, [dict get $sized pair_p_w] um PMOS pair, written to [dict get $options out]"
 }
