@@ -64,14 +64,33 @@ These are the extracted figures of `signoff run signoff/colbuf16x12.toml -v` at 
 
 ## Sense amplifier sizing and offset
 
-`mimsize senseamp` gives a hand offset by Pelgrom's law with the kit's per-device constants (5.456 mV um for `nfet_01v8_lvt`, 10.89 mV um for `pfet_01v8_lvt`), sqrt(2) times that for a pair, with the PMOS pair included (DR-8). It then runs 40 mismatch samples with seeds 7 to 46 and bisects the NMOS pair width until 6 sigma of the offset fits in the 120 mV least split, less a 2 mV guard on sigma.
+`mimsize senseamp` sizes the NMOS pair so that 6 sigma of the offset fits in the 120 mV least split, less a 2 mV guard on sigma, which gives a target of 18 mV. The PMOS pair follows at half the NMOS width and never under 0.42 um.
 
-| sizes | NMOS pair (um) | PMOS pair (um) | hand sigma (mV) | 40-sample sigma (mV) | mean (mV) | tau (ps) |
-|---|---|---|---|---|---|---|
-| hand start | 2.0 | 1.0 | 27.62 | 8.73 | 1.62 | 88.7 |
-| sized | 0.48 | 0.42 | 44.36 | 17.89 | 3.26 | 128.6 |
+The hand figure uses Pelgrom's law with the kit's per-device constants (5.456 mV um for `nfet_01v8_lvt`, 10.89 mV um for `pfet_01v8_lvt`), sqrt(2) times that for a pair (DR-8). The input of this latch sits on its own output nodes, so its offset is the difference of the switching points of the two inverters. A threshold error moves a switching point by its device's share of gm_n + gm_p, so each pair's sigma is weighted by its share of the decision and the two weighted terms are added in quadrature. The shares are taken from one ngspice run of the latch without mismatch at the sizing corner (tt, 27 C), with BL 1 mV above BLB. The gm of both pairs are saved through the regeneration, and each gm is weighted by 1/(V(SAO) - V(SAOB)), because mismatch current counts for more while the differential is still small.
 
-The PMOS term makes the hand figure about three times the sampled one. The nodes of this latch start near VDD, so the PMOS pair is off while the NMOS pair decides. The NMOS pair alone gives 9.22 mV against 8.73 mV sampled. The test that holds the full hand figure to the samples is kept and listed as a known miss. The sized pair meets the target by 0.1 mV, which is less than the 11% uncertainty of a 40-sample sigma. The tool's table states that the search stopped before it settled between 0.46 and 0.48 um.
+The PMOS pair is not off while the latch decides. The ISO and SAE edges first kick both nodes up to about 1.54 V, and the nodes then fall to about 0.65 V within 0.1 ns. The PMOS pair comes on during that fall, and gm_p is about a third of gm_n from about 0.14 ns after SAE starts to rise. By then the differential has grown about eightfold, so the PMOS pair's share of the decision is only 0.074 at the sized widths.
+
+The sizing runs in two stages:
+
+- The NMOS pair width is bisected on the hand figure, without ngspice. The share is then taken again at the width found, and the bisection is repeated until the width stays put, with three latch runs at most.
+- 40 mismatch samples (seeds 7 to 46) are run at the hand width, and the width is bisected on the 0.01 um grid within 0.02 um of it. The bracket is doubled only when the samples put the answer outside it. A 40-sample sigma is known to about 11%, so a wider search near the hand width would not be worth its runs. The tool says so when it widens the bracket or stops before the bracket is closed.
+
+| sizes | NMOS pair (um) | PMOS pair (um) | PMOS share | hand, NMOS pair (mV) | hand, PMOS pair (mV) | hand sigma (mV) | 40-sample sigma (mV) | mean (mV) | tau (ps) |
+|---|---|---|---|---|---|---|---|---|---|
+| hand start | 2.0 | 1.0 | 0.082 | 9.22 | 26.03 | 8.73 | 8.74 | 1.61 | 88.7 |
+| hand width | 0.47 | 0.42 | 0.075 | 19.02 | 40.17 | 17.86 | 18.12 | 3.31 | 129.2 |
+| sized | 0.48 | 0.42 | 0.074 | 18.82 | 40.17 | 17.69 | 17.87 | 3.28 | 128.6 |
+
+The hand width and sized rows are the report of `taskset -c 0,1 bin/mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7 -out /tmp/sa.tcl -work /tmp/sa_work` at commit 09b3ccd, which wrote the same sizes as the committed ones. The hand start row was computed at the same commit by `mim::senseamp::share`, `hand_sigma` and `offsets` on the start sizes, which is what test senseamp-6.1 runs. The hand figure over the samples is 0.999 for the start sizes and 0.99 for the sized pair, so senseamp-6.1 passes and is no longer a known miss. With the PMOS pair at full weight, the hand figure of the start sizes was 3.16 times the samples.
+
+The sized pair meets the target by 0.13 mV and 0.47 um misses it by 0.12 mV. Both margins are far inside the uncertainty of a 40-sample sigma.
+
+| sizing | ngspice runs | wall time (s) | run |
+|---|---|---|---|
+| Monte Carlo from the hand start, bisected over 0.42 to 2.0 um | 320 | 392 on one core | run G of the Run budget note, section Simulation cost |
+| Monte Carlo only near the hand width | 124 | 66 on two cores | the command above at commit 09b3ccd, on the eight-core machine shared with other jobs |
+
+The 124 runs are three latch runs for the hand width, 40 samples at each of 0.47, 0.49 and 0.48 um, and one latch run for the share of the sized pair. `mimsize senseamp` prints one progress line for every hand and Monte Carlo step, with the width, its sigma, pass or fail and the runs done out of at most 285.
 
 The saoffset bench bisects the signed bitline differential over plus and minus VDD/2 in one run and prints no figure when the decision does not flip (DR-3). signoff runs it for 40 samples at tt.
 
