@@ -20,7 +20,7 @@ We keep one row for each finding of the design review of the column buffer plan.
    * - DR-2
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
-     - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 120 to 250 mV.
+     - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
      - Not built yet. The replica and the pattern bench add ``bl_split_mv`` at 10 corner temperatures and a tcltest of the predicted split against one ngspice run.
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
@@ -50,8 +50,8 @@ We keep one row for each finding of the design review of the column buffer plan.
    * - DR-8
      - The kit's mismatch constant applies to each device, so a pair has sqrt(2) times it, and the comparator needs twice the area first planned.
      - medium
-     - ``mimsize`` uses sqrt(2) times the kit constant for a pair and adds the PMOS pair.
-     - ``mimsize senseamp`` uses sqrt(2) times the kit's per-device constant for each pair and adds the PMOS pair. tests/senseamp.test holds the hand sigma to the 40-sample sigma within 0.8 to 1.25. With the PMOS pair at full weight that test fails by a factor of 3.2 and is listed as a known miss, because the PMOS pair is off while this latch decides. The NMOS pair alone comes within 6% of the samples.
+     - ``mimsize`` uses sqrt(2) times the kit constant for a pair and counts each pair by its share of the decision.
+     - ``mimsize senseamp`` uses sqrt(2) times the kit's per-device constant for each pair. Each pair is weighted by its share of gm through the regeneration, taken from one schematic run of the latch (PMOS share 0.074 at the sized widths). tests/senseamp.test holds the hand sigma of the start sizes to the 40-sample sigma within 0.8 to 1.25, and it comes to 0.999 (doc/periphery.md, sense amplifier sizing). With the PMOS pair at full weight the same test gave 3.16.
    * - DR-9
      - About 48 um of off ``pfet_01v8_lvt`` leak 28 uA at fs and 85 C, over the 25 uA stretch bound.
      - medium
@@ -61,4 +61,4 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At tt the bitline keeps falling for about 0.95 ns after the replica trips, which costs 0.47 pJ of restore over 13 bitlines.
      - medium
      - The word line is ended from the replica detector directly, in parallel with SAE.
-     - Not built yet. The energy bench of the macro adds ``energy_read`` at tt, and ``bl_split_mv`` is held within 120 to 250 mV.
+     - Not built yet. The energy bench of the macro adds ``energy_read`` at tt, and ``bl_split_mv`` is held within 150 to 250 mV.

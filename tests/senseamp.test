@@ -242,7 +242,7 @@ test senseamp-3.7 {steps that run out inside the bracket leave it unsettled} -bo
 
 test senseamp-3.8 {steps that run out before a width passes fail} -body {
     mim::senseamp::search {pelgrom 16.0 18.0} 0.70 18.0 2
-} -returnCodes error -result {mimsize senseamp: offset sigma target 18.00 mV: the samples miss it up to 0.76 um (18.35 mV), and the search stopped after 2 steps}
+} -returnCodes error -result {mimsize senseamp: offset sigma target 18.00 mV: the runs miss the target up to NMOS pair width (um) 0.76, which gives 18.35 mV, and the search stopped after 2 steps}
 
 test senseamp-3.9 {a passing narrowest width ends the search} -body {
     searched [mim::senseamp::search {pelgrom 5.0 18.0} 0.47 18.0 6]

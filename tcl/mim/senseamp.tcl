@@ -596,86 +596,25 @@ proc mim::senseamp::hand_width {sizes constants share target} {
 
 # Least width on the grid that passes EVALUATE, which takes a width and returns
 # {sigma pass}, searched near START because each evaluation is a Monte Carlo.
-# The first bracket reaches the bracket width beyond START, and it doubles only
-# while the samples put the answer outside it. STEPS caps the evaluations after
-# the one at START.
 proc mim::senseamp::search {evaluate start target steps} {
     variable narrowest
     variable widest
     variable width_grid
     variable bracket
-    set to_index [list apply {{grid value} {expr {int(round($value / $grid))}}} $width_grid]
-    set narrow [{*}$to_index $narrowest]
-    set wide [{*}$to_index $widest]
-    set reach [expr {max(1, [{*}$to_index $bracket])}]
-    set at [expr {min($wide, max($narrow, [{*}$to_index $start]))}]
-    set width [list apply {{grid index} {format %.4g [expr {$index * $grid}]}} $width_grid]
-    set figures {}
-    set try [list apply {{evaluate width figures_name index} {
-        upvar 1 $figures_name figures
-        set value [{*}$width $index]
-        lassign [{*}$evaluate $value] figure pass
-        mim::senseamp::step_line mc $value $figure $pass
-        dict set figures $index $figure
-        return $pass
-    }} $evaluate $width figures]
-
-    # Bracket, widened while both ends fall on one side
-    set low ""
-    set high ""
-    if {[{*}$try $at]} {
-        set high $at
-    } else {
-        set low $at
+    set counted [list apply {{evaluate width} {
+        lassign [{*}$evaluate $width] figure pass
+        mim::senseamp::step_line mc $width $figure $pass
+        list $figure $pass
+    }} $evaluate]
+    try {
+        return [mim::search::least_passing_near $counted $start $narrowest $widest $width_grid $bracket $steps \
+            "NMOS pair width (um)"]
+    } trap {MIM SEARCH UNREACHABLE} {message} {
+        fail UNREACHABLE [format "offset sigma target %.2f mV: %s mV" $target $message]
+    } trap {MIM SEARCH UNSETTLED} {message} {
+        fail UNSETTLED [format "offset sigma target %.2f mV: %s mV, and the search stopped after %d steps" \
+            $target $message $steps]
     }
-    set count 0
-    set widened 0
-    while {$low eq "" || $high eq ""} {
-        if {$high ne "" && $high <= $narrow} {
-            break
-        }
-        if {$high eq "" && $low >= $wide} {
-            fail UNREACHABLE [format "offset sigma target %.2f mV: target cannot be met:\
-                the best NMOS pair width (um), %s, gives %s mV" $target [{*}$width $low] [dict get $figures $low]]
-        }
-        if {$count >= $steps} {
-            break
-        }
-        if {$count} {
-            set widened 1
-            set reach [expr {2 * $reach}]
-        }
-        if {$high eq ""} {
-            set probe [expr {min($wide, $low + $reach)}]
-        } else {
-            set probe [expr {max($narrow, $high - $reach)}]
-        }
-        if {[{*}$try $probe]} {
-            set high $probe
-        } else {
-            set low $probe
-        }
-        incr count
-    }
-    if {$high eq ""} {
-        fail UNSETTLED [format "offset sigma target %.2f mV: the samples miss it up to %s um (%s mV),\
-            and the search stopped after %d steps" $target [{*}$width $low] [dict get $figures $low] $steps]
-    }
-
-    # Bisection inside the bracket
-    while {$low ne "" && $high - $low > 1 && $count < $steps} {
-        set middle [expr {($low + $high) / 2}]
-        if {[{*}$try $middle]} {
-            set high $middle
-        } else {
-            set low $middle
-        }
-        incr count
-    }
-    set settled [expr {$low eq "" ? $high <= $narrow : $high - $low <= 1}]
-    return [dict create value [{*}$width $high] figure [dict get $figures $high] \
-        failing [expr {$low eq "" ? "" : [{*}$width $low]}] evaluations [dict size $figures] \
-        settled $settled widened $widened]
 }
 
 # REPORT
