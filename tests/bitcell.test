@@ -3,6 +3,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tcl]
 package require mim
+set mim::progress ""
 cd $root
 
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mim-bitcell-[pid]]

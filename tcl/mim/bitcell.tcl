@@ -30,6 +30,8 @@ namespace eval mim::bitcell {
     variable pull_up_lengths {0.15 0.3}     ;# lengths with model tables
     variable width_grid 0.01
     variable narrowest 0.42                 ;# least nfet_01v8 width the kit models
+    variable reach 0.02                     ;# um, first bracket around the hand width
+    variable halvings 24                    ;# hand bisections, 0.07 uV at 1.2 V
 }
 
 proc mim::bitcell::fail {code message} {
@@ -80,7 +82,7 @@ proc mim::bitcell::current {devices which vgs vds} {
 proc mim::bitcell::read_output {devices vdd vin} {
     set low 0.0
     set high $vdd
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < $mim::bitcell::halvings} {incr step} {
         set vout [expr {($low + $high) / 2.0}]
         set balance [expr {[current $devices pull_down $vin $vout]
             - [current $devices pull_up [expr {$vdd - $vin}] [expr {$vdd - $vout}]]
@@ -109,7 +111,7 @@ proc mim::bitcell::hand_snm {devices vdd} {
 proc mim::bitcell::hand_write_trip {devices vdd} {
     set low 0.0
     set high $vdd
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {$step < $mim::bitcell::halvings} {incr step} {
         set middle [expr {($low + $high) / 2.0}]
         if {[read_output $devices $vdd $middle] > $middle} {
             set low $middle
@@ -123,7 +125,7 @@ proc mim::bitcell::hand_write_trip {devices vdd} {
     }
     set low 0.0
     set high $vdd
-    for {set step 0} {$step < 30} {incr step} {
+    for {set step 0} {$step < $mim::bitcell::halvings} {incr step} {
         set bitline [expr {($low + $high) / 2.0}]
         if {[held_high $devices $vdd $bitline] > $switching} {
             set high $bitline
@@ -137,7 +139,7 @@ proc mim::bitcell::hand_write_trip {devices vdd} {
 proc mim::bitcell::held_high {devices vdd bitline} {
     set low $bitline
     set high $vdd
-    for {set step 0} {$step < 40} {incr step} {
+    for {set step 0} {$step < $mim::bitcell::halvings} {incr step} {
         set node [expr {($low + $high) / 2.0}]
         set balance [expr {[current $devices pull_up $vdd [expr {$vdd - $node}]]
             - [current $devices access [expr {$vdd - $bitline}] [expr {$node - $bitline}]]}]
@@ -338,6 +340,7 @@ proc mim::bitcell::command_line {options arguments} {
 
 proc mim::bitcell::size {args} {
     variable pull_down_w
+    variable reach
     variable narrowest
     variable width_grid
     variable pull_up_lengths
@@ -368,13 +371,14 @@ proc mim::bitcell::size {args} {
             set sizes [mim::bitcell::size_dict $access $length]
             set row [lindex [mim::bitcell::check $sizes [list $point] $options search_$access] 0]
             set write [dict get $row write]
-            if {$write eq ""} {
-                return [list none 0]
-            }
-            list [format %.1f $write] [expr {$write >= [dict get [mim::bitcell::targets $options] write]}]
+            set pass [expr {$write ne "" && $write >= [dict get [mim::bitcell::targets $options] write]}]
+            set figure [expr {$write eq "" ? "none" : [format %.1f $write]}]
+            mim::progress [format "access %5s um  write trip %6s mV at %s %s C  %s" \
+                $access $figure {*}$point [expr {$pass ? "pass" : "fail"}]]
+            list $figure $pass
         }} $options $point $length]
-        if {[catch {mim::search::least_passing $evaluate $narrowest $pull_down_w $width_grid \
-                [dict get $options steps] "access width"} found]} {
+        if {[catch {mim::search::least_passing_near $evaluate [dict get $sizes access_w] $narrowest $pull_down_w \
+                $width_grid $reach [dict get $options steps] "access width"} found]} {
             set index [lsearch -real $pull_up_lengths $length]
             if {$index + 1 < [llength $pull_up_lengths]} {
                 set sizes [size_dict $pull_down_w [lindex $pull_up_lengths $index+1]]
