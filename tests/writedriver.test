@@ -431,7 +431,7 @@ proc synthetic {target width} {
 proc search_from {start {low 0.42} {target 250.0}} {
     global tried
     set tried {}
-    set found [mim::writedriver::bracket [list synthetic $target] $start $low 4.0 2 0.01 7]
+    set found [mim::search::least_passing_near [list synthetic $target] $start $low 4.0 0.01 0.02 14 "driver width"]
     list [dict get $found value] [dict get $found settled] [llength [lsort -unique $tried]] [lsort -real -unique $tried]
 }
 
@@ -465,7 +465,7 @@ test writedriver-8.7 {a target out of reach fails with the best width} -body {
 } -returnCodes error -result {target cannot be met: the best driver width, 4, gives 289.1}
 
 test writedriver-8.8 {an empty range fails} -body {
-    mim::writedriver::bracket {synthetic 250.0} 1.4 2.0 1.0 2 0.01 7
+    mim::search::least_passing_near {synthetic 250.0} 1.4 2.0 1.0 0.01 0.02 10
 } -returnCodes error -match glob -result {search range from 2.0 to 1.0 is empty}
 
 # PROGRESS
@@ -481,13 +481,13 @@ test writedriver-9.2 {a run without a flip reads none} -body {
     mim::writedriver::step_line {ss 0} 0.7 "" 0
 } -result {writedriver: 0.7 um at ss 0 C, margin none mV, fail, 3 runs}
 
-# By hand: 358 grid steps from 0.42 to 4.0 um need 2 + ceil(log2(180)) = 10
-# probes, so a round takes at most 1 + 1 + 10 + 7 + 15 = 34 runs, three rounds
-# 102, and the halved driver and 40 samples add 55.
+# By hand: a round takes at most the nominal cell, the reference width, the
+# start, 10 search runs and 15 corners, 28 runs, three rounds 84, and the
+# halved driver and 40 samples add 55.
 test writedriver-9.3 {the run budget of the Makefile's sizing} -body {
     set options [mim::writedriver::options {}]
     mim::writedriver::run_budget $options [mim::writedriver::points $options]
-} -result 157
+} -result 139
 
 test writedriver-9.4 {progress lines go to the channel set, and nowhere when it is empty} -body {
     set path [file join $scratch lines.txt]
@@ -657,7 +657,7 @@ test writedriver-12.1 {the nominal cell run gives the write trip of mim::bitcell
 # The access device's threshold raised by 1 V keeps it off.
 test writedriver-12.2 {a sample that cannot be written fails and names its seed} -constraints spice -body {
     set options [mim::writedriver::options [list -work [file join $scratch unwritable]]]
-    set deck [mim::writedriver::cell_deck $cell fs 85 1.2 7 [mim::writedriver::shifted_cell $cell XPG1 1.0]]
+    set deck [mim::bitcell::deck $cell fs 85 1.2 7 [mim::writedriver::shifted_cell $cell XPG1 1.0]]
     list [catch {mim::writedriver::cell_trips $cell {fs 85} {} $options stuck [list seed_7 $deck]} message] \
         $::errorCode [string match "*the sample with seed 7 at fs 85 C does not flip*" $message]
 } -result {1 {MIM WRITEDRIVER NOFLIP} 1}

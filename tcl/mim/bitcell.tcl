@@ -207,13 +207,24 @@ proc mim::bitcell::size_dict {access_w pull_up_l} {
 # NGSPICE CHECK
 # One sweep serves both figures. Copies A and B break the loop from either side
 # for the butterfly, and copy W sees its bitline fall from VDD while BLB stays at
-# VDD, starting from Q high.
-proc mim::bitcell::deck {sizes corner temp vdd} {
-    mim::leaf::load_script bitcell
+# VDD, starting from Q high. With a SEED the kit's mismatch is switched on, and
+# CELL, when given, replaces the cell's subcircuit.
+proc mim::bitcell::deck {sizes corner temp vdd {seed ""} {cell ""}} {
+    if {$cell eq ""} {
+        mim::leaf::load_script bitcell
+        set cell [::leaf::bitcell::schematic $sizes]
+    }
+    if {$seed eq ""} {
+        set title "bitcell read and write check at $corner, $temp C"
+        set header [mim::spice::header $corner $temp]
+    } else {
+        set title "bitcell read and write check, sample $seed at $corner, $temp C"
+        set header [mim::spice::header $corner $temp 1 $seed]
+    }
     return [join [list \
-        "* bitcell read and write check at $corner, $temp C" \
-        [mim::spice::header $corner $temp] \
-        [::leaf::bitcell::schematic $sizes] \
+        "* $title" \
+        $header \
+        $cell \
         "VDD vdd 0 $vdd" \
         "VSWEEP s 0 0" \
         "XA vdd vdd vdd s qb_a vdd 0 bitcell" \

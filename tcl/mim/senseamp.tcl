@@ -135,32 +135,11 @@ proc mim::senseamp::with_pair {sizes width} {
 
 # HAND EQUATIONS
 proc mim::senseamp::mismatch_constants {{path ""}} {
-    if {$path eq ""} {
-        try {
-            set library [mim::spice::models]
-        } trap {MIM SPICE} {message} {
-            fail KIT $message
-        }
-        set path [file join [file dirname $library] continuous models_global.spice]
+    try {
+        return [mim::spice::mismatch_constants {nfet_01v8_lvt pfet_01v8_lvt} $path]
+    } trap {MIM SPICE} {message} {
+        fail KIT $message
     }
-    if {![file isfile $path]} {
-        fail KIT "no mismatch constants: $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set constants {}
-    foreach device {nfet_01v8_lvt pfet_01v8_lvt} {
-        set name sw_mm_vth0_sky130_fd_pr__$device
-        if {![regexp -line "^\\s*\\+?\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
-            fail KIT "$path sets no $name"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            fail KIT "$path: $name is '$value', not a positive number"
-        }
-        dict set constants $device $value
-    }
-    return $constants
 }
 
 # Pelgrom offset sigma in mV. Each device has A_VT/sqrt(WL) and a pair has

@@ -67,6 +67,32 @@ proc mim::spice::models {} {
     return $path
 }
 
+# Threshold mismatch constants (V um) of DEVICES, from the kit's global
+# models file or PATH.
+proc mim::spice::mismatch_constants {devices {path ""}} {
+    if {$path eq ""} {
+        set path [file join [file dirname [models]] continuous models_global.spice]
+    }
+    if {![file isfile $path]} {
+        fail KIT "no mismatch constants: $path does not exist"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set constants {}
+    foreach device $devices {
+        set name sw_mm_vth0_sky130_fd_pr__$device
+        if {![regexp -line "^\\s*\\+?\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+            fail KIT "$path sets no $name"
+        }
+        if {![string is double -strict $value] || $value <= 0} {
+            fail KIT "$path: $name is '$value', not a positive number"
+        }
+        dict set constants $device $value
+    }
+    return $constants
+}
+
 # Every corner at every temperature, as {corner temp} pairs.
 proc mim::spice::points {corners temps} {
     set points {}

@@ -2,7 +2,7 @@ namespace eval mim::writedriver {
     variable defaults {
         vdd 1.2 corners {tt ss ff sf fs} temp {0 27 85} kit sky130
         margin_min 240 guard 10 out sizes/writedriver.tcl work build/mimsize/writedriver
-        jobs 0 steps 7 rounds 3 widest 4.0 mc 40 seed 7 force 0
+        jobs 0 steps 10 rounds 3 widest 4.0 mc 40 seed 7 force 0
     }
     variable help {
         vdd         {V      "supply"}
@@ -14,7 +14,7 @@ namespace eval mim::writedriver {
         out         {file   "sizes written"}
         work        {folder "one run folder for each ngspice run"}
         jobs        {count  "ngspice runs at once, 0 for one a core"}
-        steps       {count  "bisection steps in each round"}
+        steps       {count  "search runs after the start in each round"}
         rounds      {count  "refinement rounds"}
         widest      {um     "widest driver searched"}
         mc          {count  "mismatch samples of the cell's write trip point"}
@@ -26,7 +26,7 @@ namespace eval mim::writedriver {
     variable fixed {driver_l 0.5 inverter_w 0.42 inverter_l 0.15}
     variable width_grid 0.01
     variable narrowest 0.42                 ;# least nfet_01v8_lvt width the kit models
-    variable bracket_span 2                 ;# grid steps of the first probe
+    variable reach 0.02                     ;# um, first bracket around the start
     variable models [file join $mim::root tests cases models]
     variable measured {}
     variable runs 0                         ;# ngspice runs of this sizing
@@ -332,57 +332,6 @@ proc mim::writedriver::rescale {fit vdd trip width margin target} {
 }
 
 # SEARCH
-# Least passing width on the grid, searched outwards from START. The probe
-# moves SPAN grid steps to the side where the answer lies and its step doubles
-# until two runs disagree, then least_passing bisects between them. LOW is the
-# floor or a width known to fail, HIGH the widest allowed. EVALUATE is as for
-# mim::search::least_passing, and the two ends it asks for again have been run.
-proc mim::writedriver::bracket {evaluate start low high span grid steps {what "driver width"}} {
-    set index [list apply {{value grid} {expr {int(round($value / $grid))}}}]
-    set value [list apply {{grid index} {format %.4g [expr {$index * $grid}]}} $grid]
-    set floor [{*}$index $low $grid]
-    set ceiling [{*}$index $high $grid]
-    if {$floor > $ceiling} {
-        return -code error -errorcode {MIM SEARCH RANGE} "search range from $low to $high is empty"
-    }
-    set at [expr {min(max([{*}$index $start $grid], $floor), $ceiling)}]
-    set lower $floor
-    set upper $ceiling
-
-    lassign [{*}$evaluate [{*}$value $at]] figure pass
-    if {$pass} {
-        set upper $at
-    } else {
-        set lower $at
-    }
-    set reach $span
-    set probe $at
-    while {1} {
-        if {$pass} {
-            set probe [expr {max($probe - $reach, $floor)}]
-            if {$probe >= $upper} {
-                break
-            }
-        } else {
-            set probe [expr {min($probe + $reach, $ceiling)}]
-            if {$probe <= $lower} {
-                break
-            }
-        }
-        lassign [{*}$evaluate [{*}$value $probe]] figure probe_pass
-        if {$probe_pass} {
-            set upper $probe
-        } else {
-            set lower $probe
-        }
-        if {$probe_pass != $pass || $probe == $floor || $probe == $ceiling} {
-            break
-        }
-        set reach [expr {2 * $reach}]
-    }
-    return [mim::search::least_passing $evaluate [{*}$value $lower] [{*}$value $upper] $grid $steps $what]
-}
-
 # One search run at POINT, with its progress line.
 proc mim::writedriver::step {options point target width} {
     variable reported
@@ -412,15 +361,10 @@ proc mim::writedriver::run_count {} {
 }
 
 # Most runs a sizing can take: per round the nominal cell, the reference
-# width, the probes of the bracket, the bisection and every corner, then the
-# halved driver at every corner and the Monte Carlo.
+# width, the start, the search steps and every corner, then the halved driver
+# at every corner and the Monte Carlo.
 proc mim::writedriver::run_budget {options points} {
-    variable narrowest
-    variable width_grid
-    variable bracket_span
-    set range [expr {([dict get $options widest] - $narrowest) / $width_grid}]
-    set probes [expr {2 + int(ceil(log($range / $bracket_span + 1.0) / log(2.0)))}]
-    set round [expr {2 + $probes + [dict get $options steps] + [llength $points]}]
+    set round [expr {3 + [dict get $options steps] + [llength $points]}]
     return [expr {[dict get $options rounds] * $round + [llength $points] + [dict get $options mc]}]
 }
 
@@ -436,40 +380,6 @@ proc mim::writedriver::monte_carlo_options {options} {
     }
 }
 
-# The cell alone with its bitline falling from VDD and BLB at VDD, as copy W
-# of mim::bitcell::deck. With a SEED the kit's mismatch is switched on. CELL,
-# when given, replaces the cell's subcircuit.
-proc mim::writedriver::cell_deck {bitcell corner temp vdd {seed ""} {cell ""}} {
-    if {$cell eq ""} {
-        mim::leaf::load_script bitcell
-        set cell [::leaf::bitcell::schematic $bitcell]
-    }
-    if {$seed eq ""} {
-        set title "nominal cell"
-        set header [mim::spice::header $corner $temp]
-    } else {
-        set title "sample $seed"
-        set header [mim::spice::header $corner $temp 1 $seed]
-    }
-    return [join [list \
-        "* cell write trip, $title at $corner, $temp C" \
-        $header \
-        $cell \
-        "VDD vdd 0 $vdd" \
-        "VSWEEP s 0 0" \
-        "EW bl_w 0 vdd s 1" \
-        "XW bl_w vdd vdd q_w qb_w vdd 0 bitcell" \
-        ".nodeset v(q_w)=$vdd v(qb_w)=0" \
-        ".dc VSWEEP 0 $vdd 0.001" \
-        ".control" \
-        "set num_threads=1" \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "run" \
-        "wrdata writetrip.dat v(q_w) v(qb_w)" \
-        ".endc" \
-        ".end"] \n]
-}
 
 # Write trip point in mV of one cell run. A cell that does not flip even with
 # its bitline at 0 V cannot be written, so the sample fails the command instead
@@ -494,7 +404,7 @@ proc mim::writedriver::cell_trips {bitcell point seeds options tag {decks {}}} {
     if {![llength $decks]} {
         foreach seed $seeds {
             lappend decks [expr {$seed eq "" ? "nominal" : "seed_$seed"}] \
-                [cell_deck $bitcell $corner $temp $vdd $seed]
+                [mim::bitcell::deck $bitcell $corner $temp $vdd $seed]
         }
     }
     set jobs {}
@@ -574,32 +484,11 @@ proc mim::writedriver::writable {worst statistics} {
 # KIT MISMATCH
 # Threshold mismatch constants (V um) of the cell's devices.
 proc mim::writedriver::mismatch_constants {{path ""}} {
-    if {$path eq ""} {
-        try {
-            set library [mim::spice::models]
-        } trap {MIM SPICE} {message} {
-            fail KIT $message
-        }
-        set path [file join [file dirname $library] continuous models_global.spice]
+    try {
+        return [mim::spice::mismatch_constants {nfet_01v8 pfet_01v8} $path]
+    } trap {MIM SPICE} {message} {
+        fail KIT $message
     }
-    if {![file isfile $path]} {
-        fail KIT "no mismatch constants: $path does not exist"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set constants {}
-    foreach device {nfet_01v8 pfet_01v8} {
-        set name sw_mm_vth0_sky130_fd_pr__$device
-        if {![regexp -line "^\\s*\\+?\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
-            fail KIT "$path sets no $name"
-        }
-        if {![string is double -strict $value] || $value <= 0} {
-            fail KIT "$path: $name is '$value', not a positive number"
-        }
-        dict set constants $device $value
-    }
-    return $constants
 }
 
 # Threshold sigma in mV of one device as the kit applies it. The nfet_01v8
@@ -658,7 +547,7 @@ proc mim::writedriver::sensitivities {bitcell point options {shift 0.02}} {
     foreach device [cell_devices $bitcell] {
         set name [lindex $device 0]
         foreach sign {1 -1} label {up down} {
-            lappend decks ${name}_$label [cell_deck $bitcell $corner $temp $vdd "" \
+            lappend decks ${name}_$label [mim::bitcell::deck $bitcell $corner $temp $vdd "" \
                 [shifted_cell $bitcell $name [expr {$sign * $shift}]]]
         }
     }
@@ -748,7 +637,7 @@ proc mim::writedriver::size {args} {
     variable measured
     variable reported
     variable narrowest
-    variable bracket_span
+    variable reach
     variable models
     variable runs
     variable budget
@@ -817,10 +706,13 @@ proc mim::writedriver::size {args} {
             set start $width
         }
         try {
-            set found [bracket $evaluate [on_grid $start $low $high] $low $high $bracket_span $width_grid \
-                [dict get $options steps] "driver width"]
+            set found [mim::search::least_passing_near $evaluate [on_grid $start $low $high] $low $high \
+                $width_grid $reach [dict get $options steps] "driver width"]
         } trap {MIM SEARCH UNREACHABLE} {message} {
             fail UNREACHABLE [format "margin target %.1f mV at %s %s C: %s mV" $target {*}$point $message]
+        } trap {MIM SEARCH UNSETTLED} {message} {
+            fail UNREACHABLE [format "margin target %.1f mV at %s %s C: %s mV after %d runs" $target {*}$point \
+                $message [dict get $options steps]]
         }
         set width [dict get $found value]
         set settled [dict get $found settled]
