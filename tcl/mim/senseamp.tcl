@@ -506,20 +506,11 @@ proc mim::senseamp::offsets {sizes options tag {circuit ""}} {
 }
 
 proc mim::senseamp::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        fail STATISTICS "$count offsets give no sigma"
+    try {
+        return [mim::spice::statistics $values "offsets"]
+    } trap {MIM SPICE} {message} {
+        fail STATISTICS $message
     }
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + $value}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach value $values {
-        set squares [expr {$squares + ($value - $mean) ** 2}]
-    }
-    return [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}]]
 }
 
 # Monte Carlo of one pair width, run once for each width in a sizing.

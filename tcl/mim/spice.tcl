@@ -93,6 +93,29 @@ proc mim::spice::mismatch_constants {devices {path ""}} {
     return $constants
 }
 
+# Mean, sample sigma, count, least and greatest of the figures of a Monte
+# Carlo, each of which must be a finite number. WHAT names them in messages.
+proc mim::spice::statistics {values what} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail STATISTICS "$count $what give no sigma"
+    }
+    set sum 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || [catch {expr {abs(double($value))}} size] || $size > 1e300} {
+            fail STATISTICS "'$value' is not a number among the $what"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    set mean [expr {$sum / $count}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        least [tcl::mathfunc::min {*}$values] greatest [tcl::mathfunc::max {*}$values]]
+}
+
 # Every corner at every temperature, as {corner temp} pairs.
 proc mim::spice::points {corners temps} {
     set points {}

@@ -442,25 +442,12 @@ proc mim::writedriver::seeds {options} {
 }
 
 # Mean and sample sigma of a list of trip points in mV.
-proc mim::writedriver::spread {trips} {
-    set count [llength $trips]
-    if {$count < 2} {
-        fail STATISTICS "$count write trip points give no sigma"
+proc mim::writedriver::spread {values} {
+    try {
+        return [mim::spice::statistics $values "write trip points"]
+    } trap {MIM SPICE} {message} {
+        fail STATISTICS $message
     }
-    set sum 0.0
-    foreach trip $trips {
-        if {![string is double -strict $trip] || [catch {expr {abs(double($trip))}} size] || $size > 1e6} {
-            fail STATISTICS "'$trip' is not a write trip point in mV"
-        }
-        set sum [expr {$sum + $trip}]
-    }
-    set mean [expr {$sum / $count}]
-    set squares 0.0
-    foreach trip $trips {
-        set squares [expr {$squares + ($trip - $mean) ** 2}]
-    }
-    return [dict create count $count mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
-        least [tcl::mathfunc::min {*}$trips] greatest [tcl::mathfunc::max {*}$trips]]
 }
 
 # The worst margin of the sized driver less six sigma of the cell's own trip
