@@ -1,5 +1,9 @@
 SHELL := /bin/bash
 
+# The sizings are independent, and each leaves a core idle in its serial
+# search runs, so two run side by side. Their output is kept in one piece.
+MAKEFLAGS += --jobs=2 --output-sync=target
+
 LEAVES := bitcell taprow precharge writedriver senseamp outlatch
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
