@@ -46,59 +46,42 @@ colslice is 3.235 by 63.775 um (206.31 um2 by signoff's figure), of which the pe
 | sf | 519.5 | 510.3 | 488.1 |
 | fs | 276.0 | 271.4 | 250.3 (worst) |
 
-The table is the output of `taskset -c 0,1 bin/mimsize writedriver -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 27 85' -out /tmp/wd.tcl -work /tmp/wd_work` at commit 96891ac, which gives the same driver of 1.4 um as the committed sizes. `make` at commit 4e702a3 gave 250.9 mV at fs and 85 C. With the driver halved to 0.7 um the worst margin falls to 195.8 mV at fs and 85 C, a step of 54.5 mV against the 10 mV guard band, so the fault `write_driver_halved` can be caught (DR-4). The halved driver is run at the worst corner only, and at every corner when it still passes there.
+The table is the output of `taskset -c 0,1 bin/mimsize writedriver -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 27 85' -out /tmp/wd.tcl -work /tmp/wd_work` at commit 96891ac, which gives the committed driver of 1.4 um. `make` at commit 4e702a3 gave 250.9 mV at fs and 85 C. With the driver halved to 0.7 um the worst margin falls to 195.8 mV at fs and 85 C, a step of 54.5 mV against the 10 mV guard band, so the fault `write_driver_halved` can be caught (DR-4). The halved driver is run at the worst corner only, and at every corner when it still passes there.
 
-### Search
+### Search from the hand width
 
-The search starts from a hand width. At each corner the driver must carry the cell's write current with a drop across its two stacked `nfet_01v8_lvt` devices (L 0.5 um, both gates at VDD) no larger than the room between the cell's write trip point and the target:
+At each corner the driver must carry the cell's write current with a drop across its two stacked `nfet_01v8_lvt` devices (L 0.5 um, both gates at VDD) no larger than the room between the cell's write trip point and the target:
 
     W_hand = I_write / I_stack(V_trip, V_target)
 
-I_stack is the current per um of width from BL at V_trip to WGND at V_target, with the foot between the devices solved from the alpha-power fits of `mimsize model`. V_trip and I_write come from the hand model of the cell, where Q, held high by its pull-up, reaches the switching point of the other half, and I_write is the pull-up current there. The widest hand width marks the corner where the search runs.
+I_stack is the current per um from BL at V_trip to WGND at V_target, with the node between the devices solved from the alpha-power fits of `mimsize model`. V_trip and I_write come from the hand model of the cell, taken where Q, held high by its pull-up, reaches the switching point of the other half. The widest hand width marks the corner where the search runs. At fs and 85 C the cell's hand trip point is 304.5 mV and its hand write current 9.22 uA, and the stack carries 3.88 uA per um at a drop of 54.5 mV, so the hand width is 2.38 um.
 
-| figure at fs and 85 C | value |
-|---|---|
-| hand write trip point | 304.5 mV |
-| hand write current | 9.22 uA |
-| stack current at a drop of 54.5 mV | 3.88 uA per um |
-| hand width | 2.38 um |
-
-The next widest hand width is 1.54 um at fs and 27 C. The hand width is 1.7 times the answer. The hand trip point is close to the 310.6 mV of a DC sweep, but the cell flips long before Q reaches the switching point, so it draws much less current than the hand model assumes. In a one-off DC sweep of copy W at fs and 85 C with its bitline current saved (schematic at commit 14f5332), Q was still at 0.98 V and the cell drew 4.2 uA just before it flipped. The hand width also leaves out the leakage into BL and the body effect of the lower driver device. A one-off operating point of the column at commit 14f5332, with all word lines low and BL held at 0.31 V, gave 1.07 uA of leakage into BL at fs and 85 C.
-
-We therefore use the hand width only for the first run. Its margin gives the current that the column really draws, leakage included. The search then starts from the width that carries this current with the target's drop, by the same stack fit and the cell's trip point from one DC run of copy W. From there it probes two grid steps (0.02 um) to the side where the runs put the answer, doubling the step until two runs disagree, and bisects between them. If another corner then misses the target, the search is repeated there from the measured margin, as before.
+The hand width is 1.7 times the answer, because the cell flips long before Q reaches the switching point. In a DC sweep of copy W at fs and 85 C (schematic at commit 14f5332), Q was still at 0.98 V and the cell drew 4.2 uA just before it flipped. The hand width also leaves out the leakage into BL (1.07 uA at fs and 85 C with BL at 0.31 V) and the body effect of the lower device. We therefore use the hand width only for the first run. Its margin gives the current that the column really draws, and the search starts from the width that carries this current with the target's drop. It probes 0.02 um to the side where the runs put the answer, doubling the step until two runs disagree, and bisects between them (`mim::search::least_passing_near`, shared with the other sizings).
 
 | run at fs and 85 C | width (um) | margin (mV) | |
 |---|---|---|---|
 | hand width | 2.38 | 274.4 | pass |
-| rescaled start | 1.38 | 249.2 | fail |
+| start | 1.38 | 249.2 | fail |
 | probe | 1.40 | 250.3 | pass |
 | bisection | 1.39 | 249.8 | fail |
 
-The rescaled start was 1.383 um, about one grid step under the crossing at 1.394 um. The least passing width is 1.4 um as before.
-
-Each search run prints one progress line with the width, the margin, pass or fail and the runs so far against the most that the sizing can take (157 with the Makefile's options). The lines go to the channel in `mim::progress`, and setting it to "" silences them.
+Each search run prints a progress line with the width, the margin, pass or fail and the runs so far against the most that the sizing can take (139 with the Makefile's options).
 
 ### Cell spread
 
-A flat guard band of 3 sigma of the cell's spread cannot be met (DR-11), so `mimsize writedriver` also holds the worst margin against the spread of the cell's own write trip point. At the worst corner of the sized driver it runs 40 mismatch samples of copy W (the cell alone, with its bitline falling from VDD and BLB at VDD), each with the kit's mismatch on and its own seed, counting up from 7. The margin less six sigma must stay above 0 mV, or the command fails with both figures and writes no sizes. A sample in which the cell does not flip with its bitline at 0 V fails the command as well, because that cell cannot be written. `-mc` and `-seed` set the sample count and the first seed.
+A guard band of three sigma of the cell's spread cannot be met (DR-11), so the driver keeps its flat 10 mV and `mimsize writedriver` holds the worst margin against the spread of the cell's own write trip point instead. At the worst corner of the sized driver it runs 40 mismatch samples of the cell's deck of `mimsize bitcell` (seeds 7 to 46, `-mc` and `-seed`) and reads copy W, whose bitline falls from VDD with BLB at VDD. The margin less six sigma must stay above 0 mV, or the command fails with both figures and writes no sizes. A sample in which the cell does not flip with its bitline at 0 V fails the command too, because that cell cannot be written.
 
-| figure | value |
-|---|---|
-| corner | fs, 85 C |
-| samples | 40, seeds 7 to 46 |
-| nominal trip point | 310.6 mV |
-| mean trip point | 316.9 mV |
-| trip point sigma | 30.3 mV |
-| worst margin of the sized driver | 250.3 mV |
-| margin less six sigma | 68.7 mV |
+| figure | fs, 85 C | fs, 0 C |
+|---|---|---|
+| nominal trip point (mV) | 310.6 | 302.6 |
+| mean of 40 samples (mV) | 306.8 | 299.5 |
+| sigma of 40 samples (mV) | 36.0 | 35.7 |
+| worst margin of the sized driver (mV) | 250.3 | 276.0 |
+| margin less six sigma (mV) | 34.1 | 61.8 |
 
-These figures are from the same run at commit 96891ac. The design review quoted 35.7 mV at fs and 0 C over 40 seeds. The same seeds at fs and 0 C give 30.4 mV (`mim::writedriver::cell_trips` at commit 96891ac), and we do not know which seeds the review used.
+The fs and 85 C column is the report of `make` at commit 5e8eda0, and the fs and 0 C column comes from `mim::writedriver::cell_trips` with the same seeds at the same commit. The 35.7 mV at fs and 0 C is the figure of the design review.
 
-### Second estimate of the spread
-
-The sampled sigma is held against Pelgrom's law in the test writedriver-12.3. Each device's threshold is shifted by plus and minus 20 mV with a source in series with its gate, ngspice gives the change of the trip point, and each device's threshold sigma times that slope is added in quadrature.
-
-The threshold sigma is the kit's constant over sqrt(WL) (3.356 mV um for `nfet_01v8`, 5.856 mV um for `pfet_01v8`). Note that the kit's `nfet_01v8` model multiplies its whole threshold shift, mismatch included, by three length and width factors, which come to 3.23 at the access device (0.58 by 0.15 um) and 2.57 at the pull-down. The `pfet_01v8` model adds its mismatch after its factors.
+The test writedriver-12.3 holds the sampled sigma against Pelgrom's law. Each device's threshold is shifted by plus and minus 20 mV with a source in series with its gate, ngspice gives the change of the trip point, and each device's threshold sigma times that slope is added in quadrature. The threshold sigma is the kit's constant over sqrt(WL) (3.356 mV um for `nfet_01v8`, 5.856 mV um for `pfet_01v8`). Note that the kit's `nfet_01v8` model multiplies its whole threshold shift, mismatch included, by three length and width factors, which come to 3.23 at the access device (0.58 by 0.15 um) and 2.57 at the pull-down. We count these factors, because without them sqrt(WL) alone would give 10.7 mV, a third of the sampled figure.
 
 | device | threshold sigma (mV) | slope (mV/mV) | term (mV) |
 |---|---|---|---|
@@ -109,18 +92,16 @@ The threshold sigma is the kit's constant over sqrt(WL) (3.356 mV um for `nfet_0
 | pull-up, QB side | 16.50 | 0.000 | 0.00 |
 | pull-down, QB side | 24.33 | 0.175 | 4.26 |
 
-The estimate is 31.6 mV against 30.3 mV sampled, a ratio of 1.045, inside the test's bounds of 0.67 to 1.5. The access and pull-up devices alone give 31.4 mV. Without the kit's length and width factors, sqrt(WL) alone would give 10.7 mV, a third of the sampled figure. These figures are from the procedures of writedriver-12.3 run at commit 96891ac.
+The estimate is 31.6 mV against 36.0 mV sampled at fs and 85 C, a ratio of 0.88, inside the test's bounds of 0.67 to 1.5. The access and pull-up devices alone give 31.4 mV.
 
 ### Run cost
 
-The cost was measured with the command above, pinned to two cores with `taskset -c 0,1` on the shared eight-core machine, twice before and twice after the change. The machine carried a load of 3 to 6 from other jobs.
-
 | commit | ngspice runs | wall time on two cores (s) |
 |---|---|---|
-| 14f5332 | 67 column runs | 174, 150 |
-| 96891ac | 19 column runs and 41 cell runs | 57, 62 |
+| 14f5332, every corner at the widest driver, then bisection over the whole range | 67 column runs | 174, 150 |
+| 96891ac, search from the hand width, with the 40 cell samples | 19 column runs and 41 cell runs | 57, 62 |
 
-Before the change, every corner was run at the widest driver of 4.0 um, and the bisection over the whole range took 9 runs and stopped after its 7 steps at 1.42 um. Every corner was then run at 1.42 um and again at 1.4 um, and the halved driver at every corner. A column run takes 3 to 4.5 s on these cores, and a cell run about 0.5 s, most of it ngspice start-up. In the second run after the change, the nominal cell and the four serial search runs took 15.5 s, every corner at 1.4 um 28 s, the 40 samples 11 s and the halved driver 4 s.
+Both were measured with the command above under `taskset -c 0,1` on the eight-core machine while it carried a load of 3 to 6 from other jobs. A column run takes 3 to 4.5 s on these cores and a cell run about 0.7 s, most of it ngspice start-up.
 
 ## Write trip margin after extraction
 
