@@ -25,8 +25,11 @@ proc leaf::outlatch::schematic {sizes} {
 # LAYOUT
 # Three rows from the bottom: the NAND that drives hold, the NAND that drives
 # hold_b, mirrored so that both pmos share one nwell band, and the Q driver.
-# SAO and SAOB arrive on metal2 from the sense amplifier above. hold climbs on
-# metal1 at the right of the NANDs and hold_b on metal2 beside it.
+# SAO and SAOB arrive on metal2 from the sense amplifier above, beside VGND
+# and VPWR, and each joins its NAND input through one via and a metal1 joint.
+# hold climbs on metal1 at the right of the NANDs. hold_b reaches the first
+# row on li through the well tap band and the driver on metal2, so that no
+# latch node crosses an output's joint.
 proc leaf::outlatch::layout {sizes} {
     mim::leaf::load_script column
     set plan [leaf::column::plan]
@@ -113,7 +116,7 @@ proc leaf::outlatch::layout {sizes} {
     cut mcon [rule mcon] $hold_contact $gap2
     rect m1 [expr {$hold_contact - $m1_end}] [expr {$gap2 - $m1_half}] [expr {$hold_x + 0.07}] [expr {$gap2 + $m1_half}]
 
-    # hold_b: the second row's outputs, down to gate a of the first row and the driver
+    # hold_b: the second row's outputs, up to the driver on metal2
     rect li [expr {$right - $half}] $p2_mid [expr {$right + $half}] $n2_mid
     foreach x [list $left $right] {
         cut mcon [rule mcon] $x $p2_mid
@@ -123,30 +126,34 @@ proc leaf::outlatch::layout {sizes} {
     set pad [expr {$via_half + [rule via1_end]}]
     rect m1 [expr {min($right - $m1_end, $hold_b_x - $pad)}] [expr {$n2_mid - $pad}] [expr {$hold_b_x + $pad}] [expr {$n2_mid + $pad}]
     cut via1 [rule via1] $hold_b_x $n2_mid
-    rect m2 [expr {$hold_b_x - $via_half}] [expr {$gap1 - $via_half - [rule via1_end]}] \
-        [expr {$hold_b_x + $via_half}] [expr {$gap3 + $via_half + [rule via1_end]}]
-    # Contacts lean away from the li columns that pass their gaps.
-    foreach {gate_x y} [list [expr {$a_x + 0.04}] $gap1 [expr {$a_x - 0.04}] $gap3] {
-        polycont $gate_x $y vertical
-        cut mcon [rule mcon] $gate_x $y
-        rect m1 [expr {$gate_x - $m1_end}] [expr {$y - $via_half}] [expr {$hold_b_x + $via_half + [rule via1_end]}] [expr {$y + $via_half}]
-        cut via1 [rule via1] $hold_b_x $y
-    }
+    rect m2 [expr {$hold_b_x - $via_half}] [expr {$n2_mid - $pad}] [expr {$hold_b_x + $via_half}] [expr {$gap3 + $pad}]
+    # The contact leans away from the Q column that passes the gap.
+    set driver_contact [expr {$a_x - 0.04}]
+    polycont $driver_contact $gap3 vertical
+    cut mcon [rule mcon] $driver_contact $gap3
+    rect m1 [expr {$driver_contact - $m1_end}] [expr {$gap3 - $via_half}] [expr {$hold_b_x + $pad}] [expr {$gap3 + $via_half}]
+    cut via1 [rule via1] $hold_b_x $gap3
 
-    # SAOB down to gate b of the first row, joined on li under hold
-    rect m2 [expr {$saob_x - $via_half}] [expr {$gap1 - $via_half - [rule via1_end]}] [expr {$saob_x + $via_half}] $height
+    # hold_b down to gate a of the first row on li, through the band
+    set band_contact [expr {$p1_y + $nand_p_w + [rule polycont_to_pdiff] + $half}]
+    rect poly [lindex $gate_a 0] [expr {$p1_y + $nand_p_w}] [lindex $gate_a 1] [expr {$band_contact + $half + [rule poly_over_licon]}]
+    polycont $left $band_contact
+    rect li [expr {$left - $half}] $band_contact [expr {$left + $half}] $p2_mid
+
+    # SAOB down to gate b of the first row, joined on metal1
+    rect m2 [expr {$saob_x - $via_half}] [expr {$gap1 - $pad}] [expr {$saob_x + $via_half}] $height
     polycont $b_x $gap1 vertical
+    cut mcon [rule mcon] $b_x $gap1
+    rect m1 [expr {$b_x - $m1_end}] [expr {$gap1 - $via_half}] [expr {$saob_x + $pad}] [expr {$gap1 + $via_half}]
     cut via1 [rule via1] $saob_x $gap1
-    rect m1 [expr {$saob_x - $via_half}] [expr {$gap1 - $via_half - [rule via1_end]}] [expr {$saob_x + $via_half}] [expr {$gap1 + $via_half + [rule via1_end]}]
-    cut mcon [rule mcon] $saob_x $gap1
-    rect li [expr {$b_x - $half}] [expr {$gap1 - $half}] [expr {$saob_x + $half}] [expr {$gap1 + $half}]
 
-    # SAO down to gate a of the second row. Its track runs on to the depth of
-    # SAOB's, so that both outputs of the sense amplifier carry the same wire;
-    # without the stub SAOB carried about 4 um more, which gave the amplifier a
-    # mean offset of about 20 mV after extraction.
-    set sao_y [expr {$gap2}]
-    rect m2 [expr {$sao_x - $via_half}] [expr {$gap1 - $via_half - [rule via1_end]}] [expr {$sao_x + $via_half}] $height
+    # SAO down to gate a of the second row. Its track runs on below SAOB's
+    # via, so that both outputs carry the same load, and the last 0.65 um makes
+    # up for SAOB's longer joint on metal1. Without the stub SAOB carried about
+    # 4 um more wire, which gave a mean offset of about 20 mV after extraction.
+    set sao_y $gap2
+    set sao_end [expr {$gap1 - $pad - 0.65}]
+    rect m2 [expr {$sao_x - $via_half}] $sao_end [expr {$sao_x + $via_half}] $height
     polycont $a_x $sao_y vertical
     cut mcon [rule mcon] $a_x $sao_y
     rect m1 [expr {$sao_x - $via_half - [rule via1_end]}] [expr {$sao_y - $via_half}] [expr {$a_x + $m1_end}] [expr {$sao_y + $via_half}]

@@ -119,7 +119,20 @@ proc mim::latch::layout {sizes plan} {
     set sae_x [expr {([lindex $tail_gate 0] + [lindex $tail_gate 1]) / 2.0}]
     rect poly [lindex $tail_gate 0] [expr {$sae_y - $pad}] [lindex $tail_gate 1] $tail_y
     polycont $sae_x $sae_y
-    stack $sae_x $sae_y m3
+    # SAE's vias sit beside SAOB's track, so a via2 pad on the SAE line
+    # mirrors them beside SAO's track, and the sense enable edge couples
+    # equally into both outputs. The pad's via must stay inside the line at
+    # the column's edge, which sets the distance for both.
+    set sao_track [dict get $plan bl_x]
+    set saob_track [expr {[dict get $plan vpwr_x] - 0.4}]
+    set via2_half [expr {[rule via2] / 2.0}]
+    set sae_mirror [expr {[rule m3_over_via2] + $via2_half}]
+    set sae_via [expr {$saob_track - $sao_track + $sae_mirror}]
+    rect li [expr {$sae_x - $half}] [expr {$sae_y - $half}] [expr {$sae_via + $half}] [expr {$sae_y + $half}]
+    stack $sae_via $sae_y m3 vertical
+    rect m2 [expr {$sae_mirror - $via2_half}] [expr {$sae_y - $via2_half - [rule via2_end]}] \
+        [expr {$sae_mirror + $via2_half}] [expr {$sae_y + $via2_half + [rule via2_end]}]
+    cut via2 [rule via2] $sae_mirror $sae_y
     set vgnd_x [dict get $plan vgnd_x]
     cut mcon [rule mcon] $ground_x $tail_mid
     rect m1 [expr {$vgnd_x - $via_half - [rule via1_end]}] [expr {$tail_mid - $via_half}] \
@@ -159,12 +172,17 @@ proc mim::latch::layout {sizes plan} {
     foreach gate [list $left_gate $right_gate] {
         rect poly [lindex $gate 0] [expr {$isolation_y + $isolation_w}] [lindex $gate 1] $iso_bar
     }
-    # Clear of the BLB and VPWR tracks, for the pad on metal2
+    # The ISO contact is clear of the BLB and VPWR tracks, for the pad on
+    # metal2, and so sits over SAOB's column. A second contact, up to metal1
+    # only, mirrors it over SAO's column.
     set iso_x [expr {([dict get $plan blb_x] + [dict get $plan vpwr_x]) / 2.0}]
-    rect poly [expr {$iso_x - $half - [rule poly_over_licon]}] $iso_bar \
-        [expr {$iso_x + $half + [rule poly_over_licon]}] $iso_y
-    polycont $iso_x $iso_y
-    stack $iso_x $iso_y m3
+    set iso_mirror [expr {$sao_x + $saob_x - $iso_x}]
+    foreach x [list $iso_x $iso_mirror] top {m3 m1} {
+        rect poly [expr {$x - $half - [rule poly_over_licon]}] $iso_bar \
+            [expr {$x + $half + [rule poly_over_licon]}] $iso_y
+        polycont $x $iso_y
+        stack $x $iso_y $top
+    }
 
     # Bitlines into the isolation devices
     set bl_contact [lindex [dict get $left columns] 1]
@@ -185,8 +203,6 @@ proc mim::latch::layout {sizes plan} {
 
     # Outputs, down to the bottom edge on metal2 for the output latch
     set out_y [expr {($nmos_y + $pair_n_w + $cross_low) / 2.0}]
-    set sao_track [dict get $plan bl_x]
-    set saob_track [expr {[dict get $plan vpwr_x] - 0.4}]
     foreach x [list $sao_x $saob_x] track [list $sao_track $saob_track] {
         cut mcon [rule mcon] $x $out_y
         rect m1 [expr {$x - $m1_half}] [expr {$out_y - 0.2}] [expr {$x + $m1_half}] [expr {$out_y + 0.2}]
