@@ -73,11 +73,36 @@ These are the extracted figures of `signoff run signoff/colbuf16x12.toml -v` at 
 
 The PMOS term makes the hand figure about three times the sampled one. The nodes of this latch start near VDD, so the PMOS pair is off while the NMOS pair decides. The NMOS pair alone gives 9.22 mV against 8.73 mV sampled. The test that holds the full hand figure to the samples is kept and listed as a known miss. The sized pair meets the target by 0.1 mV, which is less than the 11% uncertainty of a 40-sample sigma. The tool's table states that the search stopped before it settled between 0.46 and 0.48 um.
 
-The saoffset bench bisects the signed bitline differential over plus and minus VDD/2 in one run and prints no figure when the decision does not flip (DR-3). signoff runs it for 40 samples at tt.
+The saoffset bench bisects the signed bitline differential over plus and minus VDD/2 in one run, in 11 steps to within 1 mV, and prints no figure when the decision does not flip (DR-3). signoff runs it for 40 samples at tt. `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 3` gives the same mean and sigma as the spec check of `signoff run signoff/colbuf16x12.toml -v -j 3` (both gave 0.94 and 17.71 mV at commit 118ea41), in about 3 minutes against 13 for the whole run, because it runs no other bench.
 
 | netlist | sigma (mV) | mean (mV) | run |
 |---|---|---|---|
-| schematic | 17.21 | -0.53 | `signoff sim ... saoffset --schematic` at commit 626bc71 |
-| extracted | 17.61 | 9.42 | `signoff run ... -v` at commit b0d151c |
+| schematic | 17.20 | -0.54 | `signoff sim signoff/colbuf16x12.toml saoffset --schematic --corner tt --samples 40 -j 3` at commit 118ea41 |
+| extracted, first routing | 17.60 | 9.40 | `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 3` at commit 14f5332 |
+| extracted, balanced pair | 17.71 | 0.94 | the same command at commit 118ea41 |
 
-The mean of 9.42 mV after extraction is a systematic imbalance of the wiring, not of the devices. In the extracted netlist SAOB carries 4.35 fF and SAO 4.13 fF, and most of the difference is SAOB's coupling to the latch node hold_b (0.55 fF against 0.22 fF), where SAOB's li joint passes under the hold_b route in the output latch. A first layout, in which SAO's track was about 4 um shorter than SAOB's, gave a mean of about 20 mV, and SAO's track now runs to the same depth. Against the least split of 120 mV that the replica aims for, 9.42 + 6 x 17.61 = 115.1 mV, which leaves little room in the goal split_over_offset_budget. The pattern bench will measure the real split.
+The mean must come from the devices, not from the wiring. In the first routing SAOB carried 0.22 fF more than SAO, mostly its coupling to the latch node hold_b (0.55 fF against 0.22 fF), because SAOB's li joint passed under the hold_b route in the output latch. That gave a mean of 9.40 mV. An earlier layout, in which SAO's track was about 4 um shorter than SAOB's, gave about 20 mV.
+
+SAO and SAOB are now routed as a balanced pair:
+
+- Each leaves the amplifier on metal2 beside a supply track (SAO beside VGND, SAOB beside VPWR) and joins its NAND input in the output latch through one via and a metal1 joint.
+- hold_b reaches the first NAND on li through the well tap band, and the Q driver on metal2, so no latch node crosses either joint.
+- SAO's track runs on 0.65 um below SAOB's via. The stub makes up for SAOB's longer metal1 joint, and the two totals agree within 0.01 fF.
+- The ISO contact sits over SAOB's column, clear of the BLB and VPWR tracks, and a second ISO contact up to metal1 mirrors it over SAO's column. SAE's vias sit beside SAOB's track, and a via2 pad on the SAE line mirrors them beside SAO's track.
+
+| coupling | SAO, first (fF) | SAOB, first (fF) | SAO, balanced (fF) | SAOB, balanced (fF) |
+|---|---|---|---|---|
+| total | 4.13 | 4.35 | 4.28 | 4.28 |
+| hold_b | 0.22 | 0.55 | 0.23 | 0.24 |
+| hold | 0.15 | 0.13 | 0.15 | 0.19 |
+| ISO | 0.043 | 0.071 | 0.068 | 0.073 |
+| SAE | 0.087 | 0.100 | 0.119 | 0.109 |
+| amplifier tail | 0.031 | 0.048 | 0.031 | 0.048 |
+
+The capacitances are from `make colslice` and `signoff extract signoff/colbuf16x12.toml colslice`, at commit 14f5332 for the first routing and 118ea41 for the balanced pair. Most of the rest of each total is the supply beside the track.
+
+The small couplings to ISO, SAE and the tail matter because those nodes switch as the decision starts. We ran the saoffset deck with mismatch off on the extracted netlist of commit 118ea41, adding one capacitor to SAOB at a time (each run resolves 0.6 mV). A static load of 0.1 fF, whether to VGND or to hold_b, moves the offset by +1.8 mV, because the latch nodes hold still during the decision. Only 0.05 fF moves it by +5.9 mV when it couples SAOB to ISO or SAE, and by -2.9 mV when it couples SAOB to the tail. The tail imbalance comes from the cross-coupled layout, so it is left, and it is worth about -1 mV. Without mismatch the offset is -0.29 mV on the schematic, 6.74 mV on the first routing (commit 14f5332) and -1.46 mV on the balanced pair (commit 118ea41).
+
+Note that the 40-sample mean on the extracted colslice sits about 2.5 mV above its offset without mismatch (2.66 mV on the first routing, 2.40 mV on the balanced pair), while on the schematic the two agree within 0.3 mV. The shift stays when every coupling of SAO and SAOB except their mutual one is removed from the first routing's netlist by hand (-0.29 mV without mismatch, 2.24 mV over the 40 samples). It depends instead on the order of the devices in the netlist, which decides how the fixed seeds fall on them: the balanced pair's netlist with its device lines reversed gives a mean of -2.29 mV against 0.94 mV. The standard error of a 40-sample mean is 2.8 mV, so the 3 mV limit on the extracted mean is about one standard error, and a change of the extraction's device order can move the mean by that much with the wiring unchanged.
+
+Against the least split of 120 mV that the replica aims for, 0.94 + 6 x 17.71 = 107.2 mV, which leaves 12.8 mV in the goal split_over_offset_budget. The pattern bench will measure the real split.
