@@ -119,7 +119,7 @@ These are the extracted figures of `signoff run signoff/colbuf16x12.toml -v` at 
 
 ## Sense amplifier sizing and offset
 
-`mimsize senseamp` sizes the NMOS pair so that 6 sigma of the offset fits in the 120 mV least split, less a 2 mV guard on sigma, which gives a target of 18 mV. The PMOS pair follows at half the NMOS width and never under 0.42 um.
+`mimsize senseamp` sizes the NMOS pair so that 6 sigma of the offset fits in a 120 mV split, less a 2 mV guard on sigma, which gives a target of 18 mV. The sizing keeps the 120 mV of the first plan, so the least split of 150 mV that the replica now aims for is about 8.5 sigma. The PMOS pair follows at half the NMOS width and never under 0.42 um.
 
 The hand figure uses Pelgrom's law with the kit's per-device constants (5.456 mV um for `nfet_01v8_lvt`, 10.89 mV um for `pfet_01v8_lvt`), sqrt(2) times that for a pair (DR-8). The input of this latch sits on its own output nodes, so its offset is the difference of the switching points of the two inverters. A threshold error moves a switching point by its device's share of gm_n + gm_p, so each pair's sigma is weighted by its share of the decision and the two weighted terms are added in quadrature. The shares are taken from one ngspice run of the latch without mismatch at the sizing corner (tt, 27 C), with BL 1 mV above BLB. The gm of both pairs are saved through the regeneration, and each gm is weighted by 1/(V(SAO) - V(SAOB)), because mismatch current counts for more while the differential is still small.
 
@@ -177,6 +177,6 @@ The capacitances are from `make colslice` and `signoff extract signoff/colbuf16x
 
 The small couplings to ISO, SAE and the tail matter because those nodes switch as the decision starts. We ran the saoffset deck with mismatch off on the extracted netlist of commit 118ea41, adding one capacitor to SAOB at a time (each run resolves 0.6 mV). A static load of 0.1 fF, whether to VGND or to hold_b, moves the offset by +1.8 mV, because the latch nodes hold still during the decision. Only 0.05 fF moves it by +5.9 mV when it couples SAOB to ISO or SAE, and by -2.9 mV when it couples SAOB to the tail. The tail imbalance comes from the cross-coupled layout, so it is left, and it is worth about -1 mV. Without mismatch the offset is -0.29 mV on the schematic, 6.74 mV on the first routing (commit 14f5332) and -1.46 mV on the balanced pair (commit 118ea41).
 
-Note that the 40-sample mean on the extracted colslice sits about 2.5 mV above its offset without mismatch (2.66 mV on the first routing, 2.40 mV on the balanced pair), while on the schematic the two agree within 0.3 mV. The shift stays when every coupling of SAO and SAOB except their mutual one is removed from the first routing's netlist by hand (-0.29 mV without mismatch, 2.24 mV over the 40 samples). It depends instead on the order of the devices in the netlist, which decides how the fixed seeds fall on them: the balanced pair's netlist with its device lines reversed gives a mean of -2.29 mV against 0.94 mV. The standard error of a 40-sample mean is 2.8 mV, so the 3 mV limit on the extracted mean is about one standard error, and a change of the extraction's device order can move the mean by that much with the wiring unchanged.
+Note that the 40-sample mean on the extracted colslice sits about 2.5 mV above its offset without mismatch (2.66 mV on the first routing, 2.40 mV on the balanced pair), while on the schematic the two agree within 0.3 mV. The shift stays when every coupling of SAO and SAOB except their mutual one is removed from the first routing's netlist (-0.29 mV without mismatch, 2.24 mV over the 40 samples). It depends instead on the order of the devices in the netlist, which decides how the fixed seeds fall on them: the balanced pair's netlist with its device lines reversed gives a mean of -2.29 mV against 0.94 mV. The standard error of a 40-sample mean is 2.8 mV, so the 3 mV limit on the extracted mean is about one standard error, and a change of the extraction's device order can move the mean by that much with the wiring unchanged.
 
-Against the least split of 120 mV that the replica aims for, 0.94 + 6 x 17.71 = 107.2 mV, which leaves 12.8 mV in the goal split_over_offset_budget. The pattern bench will measure the real split.
+Against the least split of 150 mV that the replica aims for, 0.94 + 6 x 17.71 = 107.2 mV, which leaves 42.8 mV in the goal split_over_offset_budget. The pattern bench will measure the real split.
