@@ -1,7 +1,8 @@
 SHELL := /bin/bash
 
 # The sizings are independent, and each leaves a core idle in its serial
-# search runs, so two run side by side. Their output is kept in one piece.
+# search runs, so two run side by side. Their output is kept in one piece, but
+# the check steps are marked with + so that theirs shows as it comes.
 MAKEFLAGS += --jobs=2 --output-sync=target
 
 LEAVES := bitcell taprow precharge writedriver senseamp outlatch
@@ -58,12 +59,12 @@ build/colslice/colslice.gds: $(LEAF_MAG) $(TCL)
 
 # CHECKS
 test: all
-	tclsh tests/all.tcl
-	signoff run signoff/colbuf16x12.toml
+	+tclsh tests/all.tcl
+	+signoff run signoff/colbuf16x12.toml
 	@$(MAKE) --no-print-directory pending
 
 signoff: all
-	signoff run signoff/colbuf16x12.toml
+	+signoff run signoff/colbuf16x12.toml
 
 pending:
 	@echo "== signoff/pending"

@@ -53,7 +53,6 @@ proc mim::bitcell::options {arguments} {
     return $options
 }
 
-
 proc mim::bitcell::targets {options} {
     dict with options {}
     return [dict create \

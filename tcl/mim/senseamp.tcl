@@ -108,7 +108,6 @@ proc mim::senseamp::options {arguments} {
     return $options
 }
 
-
 proc mim::senseamp::Sigmas {swing} {
     if {[regexp {^\s*-} $swing]} {
         fail SWING "-swing_min '$swing' is negative; give the split as a count of offset sigmas, such as 6sigma"

@@ -62,7 +62,6 @@ proc mim::writedriver::options {arguments} {
     return $options
 }
 
-
 proc mim::writedriver::target {options} {
     expr {[dict get $options margin_min] + [dict get $options guard]}
 }
@@ -379,7 +378,6 @@ proc mim::writedriver::monte_carlo_options {options} {
         fail USAGE "-seed '$seed' must be a whole number, 0 or more"
     }
 }
-
 
 # Write trip point in mV of one cell run. A cell that does not flip even with
 # its bitline at 0 V cannot be written, so the sample fails the command instead
