@@ -62,3 +62,23 @@ We keep one row for each finding of the design review of the column buffer plan.
      - medium
      - The word line is ended from the replica detector directly, in parallel with SAE.
      - Not built yet. The energy bench of the macro adds ``energy_read`` at tt, and ``bl_split_mv`` is held within 150 to 250 mV.
+   * - DR-11
+     - The sized cell's write trip point has a sigma of 35.7 mV at fs and 0 C, so a guard band of three sigma would put the driver's target at 347 mV, above the 299 mV that the cell reaches with no driver. The halving step of the driver fault would then no longer exceed the guard band.
+     - high
+     - The driver keeps its flat 10 mV guard band. Writability under mismatch is held by the margin less six sigma of the cell's spread, which must stay positive at the worst write corner.
+     - ``mimsize writedriver`` runs 40 samples of the cell's write trip point (seeds 7 to 46) at the worst write corner of the sized driver, and fails without writing when the margin less six sigma is 0 mV or below. At fs and 85 C the sigma is 36.0 mV and the margin less six sigma 34.1 mV, and the same seeds at fs and 0 C give 35.7 mV (doc/periphery.md, cell spread). tests/writedriver.test holds the sampled sigma against Pelgrom's law with the kit's threshold sigmas and slopes from ngspice (31.6 mV, a ratio of 0.88 within bounds of 0.67 to 1.5), and tests a margin less six sigma just above and just below 0 mV.
+   * - DR-12
+     - One NMOS of the latch pair narrowed to 0.42 um shifts the offset by about 27 mV, and against a 150 mV least split the planted budget still passes, so row 5 cannot catch the latch fault.
+     - high
+     - ``make offset-budget`` also holds the planted copy's 40-sample mean against the clean copy's mean over the same seeds and fails on a shift above 10 mV. The report will say that this balance check, not row 5, catches the fault. The check assumes that the clean mean comes from the devices, so SAO and SAOB are routed as a balanced pair.
+     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (doc/periphery.md, sense amplifier offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. ``make offset-budget`` with its mean-shift check and its tcltest come with the pattern bench, and signoff/pending holds fault:latch_input_narrowed until then.
+   * - DR-13
+     - The CI budget's rows summed to 62.5 minutes on two cores, with the sizings that ``make`` repeats taking 6.5 minutes of it.
+     - high
+     - ``mimsize senseamp`` spends its Monte Carlo only near the width that the hand bisection settles on, ``mimsize writedriver`` and ``mimsize bitcell`` search near their hand widths, and the saoffset bench stops its bisection at 1 mV. Every part lands with its measured cost.
+     - ``make`` took 151 s on two cores from an empty build/ (run H of doc/run_budget.md), against 387 s before, with the same sizes and tables. ``.ci/run`` prints the time of each step, and run K of the same note gives the whole CI run on two cores.
+   * - DR-14
+     - At fs and 85 C the output latch and Q driver PMOS alone leak about 25.5 uA with all Q low, over the 25 uA stretch bound, and they are on the read edge, so they must stay lvt.
+     - medium
+     - Off PMOS on the read edge are kept to the least width that meets the read time. The leakage row is a stretch row, measured and listed with its figure if it is missed.
+     - Not built yet. The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.

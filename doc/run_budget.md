@@ -13,6 +13,10 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | E | as run D, with a `.lib` call into the combined library instead | one pinned core, 2026-12-19 |
 | F | `bin/mimsize model` and `bin/mimsize bitcell` on the tree of commit 2af1fd1, once each with `-jobs 1` under `taskset -c 0` and once with every core | eight-core machine, 2026-12-19 |
 | G | `bin/mimsize senseamp` and `bin/mimsize writedriver` with the options of the Makefile, once each with every core, and `mimsize senseamp` once with `-jobs 1`, on the tree of commit 4e702a3 | eight-core machine, 2026-12-19 |
+| H | `make` from an empty build/ under `taskset -c 0,1` at commit 588e575, on an otherwise idle machine | two cores, 2026-12-20 |
+| I | each sizing alone with the options of the Makefile under `taskset -c 0,1`: `mimsize model` at commit 14f5332, `mimsize bitcell` at commit b86467a, `mimsize senseamp` at commit 09b3ccd, `mimsize writedriver` at commits 14f5332 and 96891ac, while the machine carried a load of 3 to 6 from other jobs | two cores, 2026-12-20 |
+| J | `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 3` and `signoff run signoff/colbuf16x12.toml -v -j 3` at commit 118ea41 | three jobs on the eight-core machine, 2026-12-20 |
+| K | `.ci/run` on a clean clone with an empty HOME, as run A, at commit 588e575 | two cores (`taskset -c 0,1`), 2026-12-20 |
 
 ## Drawn sizes
 
@@ -44,6 +48,7 @@ The plan's area table assumed 9 um2 for each bitcell, so the array comes to abou
 | ngspice start-up, `.lib` call into the combined library | 8.9 | run E |
 | one butterfly run (two extracted colslices without periphery, 1201 DC points), start-up included | 3.05 | run C, at commit d094cd7 |
 | one saoffset sample (extracted colslice, 16 transients in one run) | 14.5 | run C |
+| 40 saoffset samples with 13 transients each (1 mV resolution), extracted colslice, three jobs | 176 to 187 | run J |
 | one writetrip run (two extracted colslices, two 2 us ramps) | 8.2 | run C |
 | one `mimsize senseamp` sample (sense amplifier schematic) | 1.0 | run C |
 | one `mimsize writedriver` run (column schematic, one 2 us ramp) | 0.48 | run C |
@@ -51,19 +56,27 @@ The plan's area table assumed 9 um2 for each bitcell, so the array comes to abou
 | `mimsize bitcell`, one core / every core | 30.4 / 17.3 | run F |
 | `mimsize senseamp`, 320 runs, one core / every core | 392 / 65 | run G |
 | `mimsize writedriver`, every core | 62 | run G |
+| `mimsize model`, 15 runs, two cores | 14.4 | run I |
+| `mimsize bitcell`, searched from its hand width, two cores | 22.6 | run I |
+| `mimsize senseamp`, 124 runs with the Monte Carlo near the hand width, two cores | 66 | run I |
+| `mimsize writedriver`, 67 column runs from the widest driver, two cores | 174, 150 | run I, commit 14f5332 |
+| `mimsize writedriver`, 19 column runs and 41 cell runs from the hand width, two cores | 57, 62 | run I, commit 96891ac |
+| `make`, all four sizings two at a time, leaves and colslice, two cores | 151 | run H |
 
-The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. The 40 saoffset samples are now the largest single cost of a signoff run, about 10 core-minutes, and every fault that touches the offset rows will repeat them.
+The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. The 40 saoffset samples are the largest single cost of a signoff run, about 9 core-minutes with the bisection stopped at 1 mV, and every fault that touches the offset rows will repeat them.
+
+`make` reruns the four sizings so that signoff can hold the committed sizes and tables to them. They came to 6.5 minutes on two cores in run A and now take 2.5 minutes, with the same targets, guard bands and sizes. `mimsize senseamp` runs its 40-sample Monte Carlo only at and next to the width that its hand bisection settles on, `mimsize writedriver` and `mimsize bitcell` search outwards from their hand widths, and the Makefile runs the sizings two at a time, because each leaves a core idle during its serial search runs. `mimsize writedriver` now also runs 40 samples of the cell's write trip point, which take 15 s on two cores (`mim::writedriver::cell_trips` under `taskset`, at commit 588e575).
 
 ## CI
 
-| step | time on two cores, run A (s) |
-|---|---|
-| install packages and check tools | 1 |
-| make (model tables, the three sizings, leaves, colslice) | 387 |
-| make test, tcltest (188 cases) | 69 |
-| make test, signoff spec (61 runs) | 590 |
-| make test, signoff faults (5 faults) | 528 |
-| make test, whole | 1188 |
-| whole `.ci/run` | 1576 |
+| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) |
+|---|---|---|
+| install packages and check tools | 1 | 1 |
+| make (model tables, the sizings, leaves, colslice) | 387 | 147 |
+| make test, tcltest | 69 (188 cases) | 129 (317 cases) |
+| make test, signoff spec | 590 | 604 |
+| make test, signoff faults (5 faults) | 528 | 499 |
+| make test, whole | 1188 | 1234 |
+| whole `.ci/run` | 1576 | 1382 |
 
-Run A used commit cfb5bb0. The whole run takes 26 of its 60 minutes. The three sizings in `make` (rebuilt so that signoff can hold the committed sizes to them) take about 6 minutes, and the 40 saoffset samples most of the spec step.
+Both runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
