@@ -16,7 +16,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A read leaves Q[0] = 1, then a write of another word with D[0] = 0 passes the driven bitline to the sense amplifier, and Q[0] falls during the write.
      - high
      - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read, and the isolation devices stay off for the whole write.
-     - Partly built. The sense amplifier's isolation gate ISO is its own control, apart from SAE, and the writetrip bench holds ISO high and SAE low for the write (doc/periphery.md). The macro's control block and the pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge) are not built yet.
+     - Partly built. The sense amplifier's isolation gate ISO is its own control, apart from SAE, and the writetrip bench holds ISO high and SAE low for the write (Column periphery, section Design). The macro's control block and the pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge) are not built yet.
    * - DR-2
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
@@ -31,7 +31,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A cell ratio of 1 keeps a wide read SNM, so the cell-ratio fault cannot break the read SNM rows. Halving a marginal write driver may leave 240.3 mV.
      - high
      - We do not weaken the cell. The cell-ratio fault stays in and is listed as a miss, and it holds the release, which conflicts with the specification. The write driver is sized last to the least width that meets 240 mV plus a guard band.
-     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. With the cell that ``mimsize bitcell`` sized (access 0.58 um, pull-up L 0.30 um), ``signoff sim ... butterfly --schematic`` on the planted copy gives 159.3 mV at sf and 0 C and 215.0 mV at tt and 27 C, against 187.1 mV and 240.8 mV for the clean cell. The fault runs of run B in doc/run_budget.md give the same figures on the extracted colslice. Both faults stay on the pending list. ``mimsize writedriver`` sized the driver last, to 1.4 um with 250.9 mV at fs and 85 C on the schematic, and the halved driver gives 196.2 mV there, a step of 54.7 mV against the 10 mV guard band. The fault ``write_driver_halved`` runs in every signoff run.
+     - The faults ``cell_ratio_one_tt`` and ``cell_ratio_one_worst`` in signoff/colbuf16x12.toml. With the cell that ``mimsize bitcell`` sized (access 0.58 um, pull-up L 0.30 um), ``signoff sim ... butterfly --schematic`` on the planted copy gives 159.3 mV at sf and 0 C and 215.0 mV at tt and 27 C, against 187.1 mV and 240.8 mV for the clean cell. The fault runs of run B in the Run budget note give the same figures on the extracted colslice. Both faults stay on the pending list. ``mimsize writedriver`` sized the driver last, to 1.4 um with 250.9 mV at fs and 85 C on the schematic, and the halved driver gives 196.2 mV there, a step of 54.7 mV against the 10 mV guard band. The fault ``write_driver_halved`` runs in every signoff run.
    * - DR-5
      - At fs and 85 C an undriven BLB is discharged by the cell, and Q0 crosses VDD/2 at a level set by the pull-up to access ratio without a flip.
      - medium
@@ -46,12 +46,12 @@ We keep one row for each finding of the design review of the column buffer plan.
      - The plan's CI budget assumed 8 s of library loading per ngspice run and about 570 Liberty arc runs.
      - high
      - Every part measures its real cost when it lands. If the Liberty arcs do not fit they move to ``make release`` after a design review, with a pending row.
-     - ``.ci/run`` prints the time of each step, and doc/run_budget.md holds the measured figures. ngspice takes about 9 s to read a ``.lib`` call into the combined library, which matches the plan, but 0.3 s for the same corner written out as includes. signoff and ``mimsize`` both use the includes.
+     - ``.ci/run`` prints the time of each step, and the Run budget note holds the measured figures. ngspice takes about 9 s to read a ``.lib`` call into the combined library, which matches the plan, but 0.3 s for the same corner written out as includes. signoff and ``mimsize`` both use the includes.
    * - DR-8
      - The kit's mismatch constant applies to each device, so a pair has sqrt(2) times it, and the comparator needs twice the area first planned.
      - medium
      - ``mimsize`` uses sqrt(2) times the kit constant for a pair and counts each pair by its share of the decision.
-     - ``mimsize senseamp`` uses sqrt(2) times the kit's per-device constant for each pair. Each pair is weighted by its share of gm through the regeneration, taken from one schematic run of the latch (PMOS share 0.074 at the sized widths). tests/senseamp.test holds the hand sigma of the start sizes to the 40-sample sigma within 0.8 to 1.25, and it comes to 0.999 (doc/periphery.md, sense amplifier sizing). With the PMOS pair at full weight the same test gave 3.16.
+     - ``mimsize senseamp`` uses sqrt(2) times the kit's per-device constant for each pair. Each pair is weighted by its share of gm through the regeneration, taken from one schematic run of the latch (PMOS share 0.074 at the sized widths). tests/senseamp.test holds the hand sigma of the start sizes to the 40-sample sigma within 0.8 to 1.25, and it comes to 0.999 (Column periphery, section Sense amplifier sizing and offset). With the PMOS pair at full weight the same test gave 3.16.
    * - DR-9
      - About 48 um of off ``pfet_01v8_lvt`` leak 28 uA at fs and 85 C, over the 25 uA stretch bound.
      - medium
@@ -66,17 +66,17 @@ We keep one row for each finding of the design review of the column buffer plan.
      - The sized cell's write trip point has a sigma of 35.7 mV at fs and 0 C, so a guard band of three sigma would put the driver's target at 347 mV, above the 299 mV that the cell reaches with no driver. The halving step of the driver fault would then no longer exceed the guard band.
      - high
      - The driver keeps its flat 10 mV guard band. Writability under mismatch is held by the margin less six sigma of the cell's spread, which must stay positive at the worst write corner.
-     - ``mimsize writedriver`` runs 40 samples of the cell's write trip point (seeds 7 to 46) at the worst write corner of the sized driver, and fails without writing when the margin less six sigma is 0 mV or below. At fs and 85 C the sigma is 36.0 mV and the margin less six sigma 34.1 mV, and the same seeds at fs and 0 C give 35.7 mV (doc/periphery.md, cell spread). tests/writedriver.test holds the sampled sigma against Pelgrom's law with the kit's threshold sigmas and slopes from ngspice (31.6 mV, a ratio of 0.88 within bounds of 0.67 to 1.5), and tests a margin less six sigma just above and just below 0 mV.
+     - ``mimsize writedriver`` runs 40 samples of the cell's write trip point (seeds 7 to 46) at the worst write corner of the sized driver, and fails without writing when the margin less six sigma is 0 mV or below. At fs and 85 C the sigma is 36.0 mV and the margin less six sigma 34.1 mV, and the same seeds at fs and 0 C give 35.7 mV (Column periphery, section Cell spread). tests/writedriver.test holds the sampled sigma against Pelgrom's law with the kit's threshold sigmas and slopes from ngspice (31.6 mV, a ratio of 0.88 within bounds of 0.67 to 1.5), and tests a margin less six sigma just above and just below 0 mV.
    * - DR-12
      - One NMOS of the latch pair narrowed to 0.42 um shifts the offset by about 27 mV, and against a 150 mV least split the planted budget still passes, so row 5 cannot catch the latch fault.
      - high
      - ``make offset-budget`` also holds the planted copy's 40-sample mean against the clean copy's mean over the same seeds and fails on a shift above 10 mV. The report will say that this balance check, not row 5, catches the fault. The check assumes that the clean mean comes from the devices, so SAO and SAOB are routed as a balanced pair.
-     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (doc/periphery.md, sense amplifier offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. ``make offset-budget`` with its mean-shift check and its tcltest come with the pattern bench, and signoff/pending holds fault:latch_input_narrowed until then.
+     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (Column periphery, section Sense amplifier sizing and offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. ``make offset-budget`` with its mean-shift check and its tcltest come with the pattern bench, and signoff/pending holds fault:latch_input_narrowed until then.
    * - DR-13
      - The CI budget's rows summed to 62.5 minutes on two cores, with the sizings that ``make`` repeats taking 6.5 minutes of it.
      - high
      - ``mimsize senseamp`` spends its Monte Carlo only near the width that the hand bisection settles on, ``mimsize writedriver`` and ``mimsize bitcell`` search near their hand widths, and the saoffset bench stops its bisection at 1 mV. Every part lands with its measured cost.
-     - ``make`` took 151 s on two cores from an empty build/ (run H of doc/run_budget.md), against 387 s before, with the same sizes and tables. ``.ci/run`` prints the time of each step, and run K of the same note gives the whole CI run on two cores.
+     - ``make`` took 151 s on two cores from an empty build/ (run H of the Run budget note), against 387 s before, with the same sizes and tables. ``.ci/run`` prints the time of each step, and run K of the same note gives the whole CI run on two cores.
    * - DR-14
      - At fs and 85 C the output latch and Q driver PMOS alone leak about 25.5 uA with all Q low, over the 25 uA stretch bound, and they are on the read edge, so they must stay lvt.
      - medium
