@@ -1,0 +1,24 @@
+namespace eval leaf::replica {}
+
+# A bitcell whose QB is tied to VPWR, so that it always reads a 0 onto RBL
+# when RWL is high. It is drawn from the bitcell's plan and sizes.
+proc leaf::replica::schematic {sizes} {
+    return [cell_schematic replica RWL]
+}
+
+proc leaf::replica::cell_schematic {name gate} {
+    set sizes [mim::leaf::sizes bitcell]
+    dict with sizes {}
+    set n sky130_fd_pr__nfet_01v8
+    set p sky130_fd_pr__pfet_01v8
+    set ports [expr {$gate eq "RWL" ? "RBL RBLB RWL VPWR VGND" : "RBL RBLB VPWR VGND"}]
+    return [join [list \
+        ".subckt $name $ports" \
+        "XPD1 q VPWR VGND VGND $n w=$pull_down_w l=$pull_down_l" \
+        "XPD2 VPWR q VGND VGND $n w=$pull_down_w l=$pull_down_l" \
+        "XPG1 RBL $gate q VGND $n w=$access_w l=$access_l" \
+        "XPG2 RBLB $gate VPWR VGND $n w=$access_w l=$access_l" \
+        "XPU1 q VPWR VPWR VPWR $p w=$pull_up_w l=$pull_up_l" \
+        "XPU2 VPWR q VPWR VPWR $p w=$pull_up_w l=$pull_up_l" \
+        ".ends $name"] \n]
+}

@@ -1,0 +1,8 @@
+namespace eval leaf::replicaoff {}
+
+# A replica cell held off, with its access gates on VGND. It loads RBL as an
+# unselected cell loads BL.
+proc leaf::replicaoff::schematic {sizes} {
+    mim::leaf::load_script replica
+    return [leaf::replica::cell_schematic replicaoff VGND]
+}
