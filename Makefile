@@ -14,7 +14,8 @@ TEMPS := 0 27 85
 
 .PHONY: all sizes models leaves colslice test signoff pending clean
 
-SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl
+SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl
+REPLICA_TEMPS := 0 85
 VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef
 
 all: build/models/alpha.tsv $(SIZED) leaves colslice
@@ -36,11 +37,21 @@ build/sizes/senseamp.tcl: tests/cases/models/alpha.tsv $(TCL)
 build/sizes/writedriver.tcl: $(wildcard sizes/*.tcl) $(wildcard leaf/*.tcl) $(TCL)
 	bin/mimsize writedriver -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)' -out $@
 
-# The write driver is sized last, with the cell and the column around it.
+# The replica reads the bitline's wiring from the extracted column.
+build/sizes/replica.tcl: build/extracted/colslice.spice tests/cases/models/alpha.tsv $(wildcard sizes/*.tcl) $(wildcard leaf/*.tcl) $(TCL)
+	bin/mimsize replica -vdd 1.2 -corners '$(CORNERS)' -temp '$(REPLICA_TEMPS)' -split '150 250' -out $@
+
+build/extracted/colslice.spice: build/colslice/colslice.gds
+	signoff extract signoff/colbuf16x12.toml colslice
+
+# The write driver is sized last among the column's leaves, with the cell and
+# the column around it, and the replica after the column is drawn.
 sizes: models
 	bin/mimsize bitcell -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)'
 	bin/mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7
 	bin/mimsize writedriver -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)'
+	$(MAKE) colslice build/extracted/colslice.spice
+	bin/mimsize replica -vdd 1.2 -corners '$(CORNERS)' -temp '$(REPLICA_TEMPS)' -split '150 250'
 
 models:
 	bin/mimsize model -corners '$(CORNERS)' -temp '$(TEMPS)'

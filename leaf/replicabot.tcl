@@ -4,7 +4,6 @@ namespace eval leaf::replicabot {}
 # falls through its switching point. The replica's BLB track is tied to VPWR
 # here.
 proc leaf::replicabot::schematic {sizes} {
-    set sizes [mim::leaf::sizes replica]
     dict with sizes {}
     set precharge [mim::leaf::sizes precharge]
     set n sky130_fd_pr__nfet_01v8_lvt

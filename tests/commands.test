@@ -128,7 +128,6 @@ test commands-1.10 {mimsize -help lists the commands without failing} -body {
 
 foreach {number script name} {
     1 {mimsize comparator -style strongarm} {mimsize comparator}
-    2 {mimsize replica -help} {mimsize replica}
     3 {mimtile macro -words 16 -bits 12} {mimtile macro}
     4 {mimtile rows} {mimtile rows}
     5 {mimviews build/colbuf16x12 -lef} {mimviews}

@@ -8,7 +8,7 @@ namespace eval mim::commands {
             senseamp    {mim::senseamp::size    mim::senseamp    "pair width of the latch sense amplifier from its offset"}
             writedriver {mim::writedriver::size mim::writedriver "write driver width from the write trip margin"}
             comparator  {{} {} "StrongARM comparator of the SAR ADC"}
-            replica     {{} {} "replica column and its k for the bitline split"}
+            replica     {mim::replica::size     mim::replica     "replica k, detector and word line driver for the bitline split"}
         }
         mimtile {
             leaf        {mim::tile::leaf        mim::tile::leaf  "one leaf's layout and schematic from leaf/NAME.tcl"}

@@ -7,10 +7,10 @@ namespace eval mim::leaf {
         writedriver {driver_w driver_l inverter_w inverter_l}
         senseamp    {style pair_n_w pair_n_l pair_p_w pair_p_l isolation_w isolation_l tail_w tail_l}
         outlatch    {nand_n_w nand_p_w driver_n_w driver_p_w length}
-        decoder     {nand_n_w nand_p_w driver_n_w driver_p_w length}
-        replica     {k detector_n_w detector_p_w detector_l}
+        replica     {k detector_n_w detector_p_w detector_l nand_n_w nand_p_w driver_n_w driver_p_w length}
     }
     variable words {style}
+    variable sources {replicabot replica decoder replica}   ;# leaves that read another leaf's sizes file
     variable folder ""              ;# sizes folder, "" for the project's sizes/
 }
 
@@ -28,6 +28,10 @@ proc mim::leaf::sizes_path {name} {
 proc mim::leaf::sizes {name} {
     variable keys
     variable words
+    variable sources
+    if {[dict exists $sources $name]} {
+        set name [dict get $sources $name]
+    }
     if {![dict exists $keys $name]} {
         return {}
     }
