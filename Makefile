@@ -5,20 +5,20 @@ SHELL := /bin/bash
 # the check steps are marked with + so that theirs shows as it comes.
 MAKEFLAGS += --jobs=2 --output-sync=target
 
-LEAVES := bitcell taprow precharge writedriver senseamp outlatch
+LEAVES := bitcell taprow precharge writedriver senseamp outlatch decoder replica replicaoff replicabot
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
 
 CORNERS := tt ss ff sf fs
 TEMPS := 0 27 85
 
-.PHONY: all sizes models leaves colslice test signoff pending clean
+.PHONY: all sizes models leaves colslice rowslice test signoff pending clean
 
 SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl
 REPLICA_TEMPS := 0 85
-VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef
+VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef build/rowslice/rowslice.gds build/rowslice/rowslice.lef
 
-all: build/models/alpha.tsv $(SIZED) leaves colslice
+all: build/models/alpha.tsv $(SIZED) leaves colslice rowslice
 	@printf 'layout views:\n'
 	@printf '  %s\n' $(VIEWS)
 
@@ -67,6 +67,12 @@ colslice: build/colslice/colslice.gds
 
 build/colslice/colslice.gds: $(LEAF_MAG) $(TCL)
 	bin/mimtile column -rows 16 -tap_every 8 -leaves build/leaf -out build/colslice
+
+# ROWS
+rowslice: build/rowslice/rowslice.gds
+
+build/rowslice/rowslice.gds: $(LEAF_MAG) $(TCL)
+	bin/mimtile rows -rows 16 -tap_every 8 -leaves build/leaf -out build/rowslice
 
 # CHECKS
 test: all
