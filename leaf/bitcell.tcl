@@ -75,7 +75,14 @@ proc leaf::bitcell::schematic {sizes} {
 }
 
 # LAYOUT
-proc leaf::bitcell::layout {sizes} {
+# VARIANT is bitcell, or replica or replicaoff for the replica column. The
+# replica cells tie QB to VPWR and stop at metal1 over the word line contact,
+# because the array's word lines cross them on metal3 and the replica word
+# line runs up the column on metal1 at wl_x.
+proc leaf::bitcell::layout {sizes {variant bitcell}} {
+    if {$variant ni {bitcell replica replicaoff}} {
+        return -code error "bitcell layout: unknown variant '$variant'"
+    }
     foreach {key value} $::leaf::rules { set $key $value }
     dict with sizes {}
     set geometry [plan $sizes]
@@ -170,16 +177,37 @@ proc leaf::bitcell::layout {sizes} {
     rect poly [expr {$wl_x - $pad_side}] [expr {$wl_mid - $pad}] [expr {$wl_x + $pad_side}] [expr {$wl_mid + $pad}]
     cut pc $licon $wl_x $wl_mid
     rect li [expr {$wl_x - $half}] [expr {$wl_mid - $li_end}] [expr {$wl_x + $half}] [expr {$wl_mid + $li_end}]
-    cut mcon $mcon $wl_x $wl_mid
-    rect m1 [expr {$wl_x - $via_half - $via1_end}] [expr {$wl_mid - $via_half}] \
-        [expr {$wl_x + $via_half + $via1_end}] [expr {$wl_mid + $via_half}]
-    cut via1 $via1 $wl_x $wl_mid
-    set via2_half [expr {$via2 / 2.0}]
-    rect m2 [expr {$wl_x - $via2_half - $via2_end}] [expr {$wl_mid - $via2_half}] \
-        [expr {$wl_x + $via2_half + $via2_end}] [expr {$wl_mid + $via2_half}]
-    cut via2 $via2 $wl_x $wl_mid
-    set m3_half [expr {$via2 / 2.0 + $m3_over_via2}]
-    rect m3 0 [expr {$wl_mid - $m3_half}] $width [expr {$wl_mid + $m3_half}]
+    switch $variant {
+        bitcell {
+            set m3_half [expr {$via2 / 2.0 + $m3_over_via2}]
+            cut mcon $mcon $wl_x $wl_mid
+            rect m1 [expr {$wl_x - $via_half - $via1_end}] [expr {$wl_mid - $via_half}] \
+                [expr {$wl_x + $via_half + $via1_end}] [expr {$wl_mid + $via_half}]
+            cut via1 $via1 $wl_x $wl_mid
+            set via2_half [expr {$via2 / 2.0}]
+            rect m2 [expr {$wl_x - $via2_half - $via2_end}] [expr {$wl_mid - $via2_half}] \
+                [expr {$wl_x + $via2_half + $via2_end}] [expr {$wl_mid + $via2_half}]
+            cut via2 $via2 $wl_x $wl_mid
+            rect m3 0 [expr {$wl_mid - $m3_half}] $width [expr {$wl_mid + $m3_half}]
+        }
+        replica {
+            cut mcon $mcon $wl_x $wl_mid
+            set rwl_end [mim::draw::snap [expr {$m1_area / (4 * $m1_half)}]]
+            set rwl_pad [list [expr {$wl_x - $m1_half}] [expr {$wl_mid - $rwl_end}] \
+                [expr {$wl_x + $m1_half}] [expr {$wl_mid + $rwl_end}]]
+            rect m1 {*}$rwl_pad
+        }
+        replicaoff {
+            rect li [expr {$wl_x - $half}] [expr {$wl_mid - $half}] [expr {$contact_x + $half}] [expr {$wl_mid + $half}]
+        }
+    }
+
+    # QB tie of the replica cells
+    if {$variant ne "bitcell"} {
+        rect m1 [expr {$vpwr_x - $via_half}] [expr {$qb_mid - $via_half - $via1_end}] \
+            [expr {$vpwr_x + $via_half}] [expr {$qb_mid + $via_half + $via1_end}]
+        cut via1 $via1 $vpwr_x $qb_mid
+    }
 
     # Metal2 tracks
     foreach x [list $bl_x $vgnd_x $blb_x $vpwr_x] {
@@ -188,11 +216,16 @@ proc leaf::bitcell::layout {sizes} {
     }
 
     # PORTS
-    pin BL m2 [expr {$bl_x - $via_half}] 0 [expr {$bl_x + $via_half}] $height
-    pin BLB m2 [expr {$blb_x - $via_half}] 0 [expr {$blb_x + $via_half}] $height
-    pin WL m3 0 [expr {$wl_mid - $m3_half}] $width [expr {$wl_mid + $m3_half}]
-    pin Q m1 $contact_x [expr {$q_mid - $m1_half}] $pcontact_x [expr {$q_mid + $m1_half}]
-    pin QB m1 $contact_x [expr {$qb_mid - $m1_half}] $pcontact_x [expr {$qb_mid + $m1_half}]
+    lassign [expr {$variant eq "bitcell" ? {BL BLB} : {RBL RBLB}}] bl_name blb_name
+    pin $bl_name m2 [expr {$bl_x - $via_half}] 0 [expr {$bl_x + $via_half}] $height
+    pin $blb_name m2 [expr {$blb_x - $via_half}] 0 [expr {$blb_x + $via_half}] $height
+    if {$variant eq "bitcell"} {
+        pin WL m3 0 [expr {$wl_mid - $m3_half}] $width [expr {$wl_mid + $m3_half}]
+        pin Q m1 $contact_x [expr {$q_mid - $m1_half}] $pcontact_x [expr {$q_mid + $m1_half}]
+        pin QB m1 $contact_x [expr {$qb_mid - $m1_half}] $pcontact_x [expr {$qb_mid + $m1_half}]
+    } elseif {$variant eq "replica"} {
+        pin RWL m1 {*}$rwl_pad input
+    }
     pin VPWR m2 [expr {$vpwr_x - $via_half}] 0 [expr {$vpwr_x + $via_half}] $height inout power
     pin VGND m2 [expr {$vgnd_x - $via_half}] 0 [expr {$vgnd_x + $via_half}] $height inout ground
     mim::draw::fixed_box $width $height

@@ -5,7 +5,7 @@ proc leaf::column::plan {} {
     mim::leaf::load_script bitcell
     set cell [leaf::bitcell::plan [mim::leaf::sizes bitcell]]
     set plan {}
-    foreach key {width nwell_left bl_x vgnd_x blb_x vpwr_x} {
+    foreach key {width nwell_left wl_x bl_x vgnd_x blb_x vpwr_x} {
         dict set plan $key [dict get $cell $key]
     }
     return $plan

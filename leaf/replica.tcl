@@ -22,3 +22,8 @@ proc leaf::replica::cell_schematic {name gate} {
         "XPU2 VPWR q VPWR VPWR $p w=$pull_up_w l=$pull_up_l" \
         ".ends $name"] \n]
 }
+
+proc leaf::replica::layout {sizes} {
+    mim::leaf::load_script bitcell
+    leaf::bitcell::layout [mim::leaf::sizes bitcell] replica
+}

@@ -6,3 +6,8 @@ proc leaf::replicaoff::schematic {sizes} {
     mim::leaf::load_script replica
     return [leaf::replica::cell_schematic replicaoff VGND]
 }
+
+proc leaf::replicaoff::layout {sizes} {
+    mim::leaf::load_script bitcell
+    leaf::bitcell::layout [mim::leaf::sizes bitcell] replicaoff
+}

@@ -26,6 +26,7 @@ namespace eval leaf {
         m1_over_mcon_end   0.06
         m1_width           0.14
         m1_spacing         0.14
+        m1_area            0.083
         via1               0.26
         via1_end           0.03
         m2_width           0.14
