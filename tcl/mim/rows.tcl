@@ -207,7 +207,8 @@ proc mim::tile::rows {args} {
             set line_x [dict get $plan lines $line]
             set middle [expr {($y1 + $y2) / 2.0}]
             set half [expr {max(($y2 - $y1) / 2.0, $via1 / 2.0)}]
-            rect m1 [expr {$line_x - $pad_end}] [expr {$middle - $half}] $x2 [expr {$middle + $half}]
+            rect m1 [expr {$line_x - $pad_end}] [expr {$middle - $half}] $x [expr {$middle + $half}]
+            rect m1 [expr {$x - 0.01}] $y1 $x2 $y2
             cut via1 $via1 $line_x $middle
         }
         lassign [placed_pin $decoder_pins WL $x $y $cell_height $flipped] layer x1 y1 x2 y2
@@ -274,6 +275,7 @@ proc mim::tile::rows {args} {
     }
 
     # WRITE
+    mim::draw::fixed_box $width $height
     select top cell
     file mkdir $out
     mim::leaf::save_in $out $name {gds lef}
