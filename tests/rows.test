@@ -13,8 +13,9 @@ proc place_of {plan instance} {
 }
 
 # ROW PLAN
-# Bus of eleven lines at 0.46 um from a 0.3 um margin: 2 * 0.3 + 10 * 0.46 +
-# 0.26 = 5.46 um. Row 15 sits over the 3 um foot, two tap rows and 15 rows.
+# Bus of eleven lines at 0.46 um after a 0.03 um margin, then a 0.3 um gap:
+# 0.03 + 10 * 0.46 + 0.26 + 0.3 = 5.19 um. Row 15 sits over the 3 um foot,
+# two tap rows and 15 rows.
 test rows-1.1 {the first and last decoder slices sit where the hand puts them} -body {
     set plan [mim::tile::rows_plan 16 8 2 2.02 3.235 1.12 3.0 7.5]
     set first [place_of $plan dec0]
@@ -22,7 +23,7 @@ test rows-1.1 {the first and last decoder slices sit where the hand puts them} -
     list [lindex $first 2] [format %.3f [lindex $first 3]] [lindex $first 4] \
         [lindex $last 2] [format %.3f [lindex $last 3]] [lindex $last 4] \
         [dict get $plan replica_x] [dict get $plan width] [format %.3f [dict get $plan height]]
-} -result {5.460 4.120 0 5.460 35.540 1 12.960 16.195 38.680}
+} -result {5.190 4.120 0 5.190 35.540 1 12.690 15.925 38.680}
 
 test rows-1.2 {k active replica cells from the detector up, the rest held off} -body {
     set plan [mim::tile::rows_plan 16 8 3 2.02 3.235 1.12 3.0 7.5]
@@ -32,7 +33,7 @@ test rows-1.2 {k active replica cells from the detector up, the rest held off} -
 test rows-1.3 {the bus lines sit on their pitch} -body {
     set lines [dict get [mim::tile::rows_plan 16 8 2 2.02 3.235 1.12 3.0 7.5] lines]
     list [dict get $lines VGND] [dict get $lines PA0] [dict get $lines WLEN]
-} -result {0.430 1.350 5.030}
+} -result {0.160 1.080 4.760}
 
 test rows-1.4 {a row count other than 16 fails} -body {
     mim::tile::rows_plan 8 8 2 2.02 3.235 1.12 3.0 7.5

@@ -11,7 +11,8 @@ namespace eval mim::tile::rows {
     variable lines {VGND VPWR PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN}
     variable line_width 0.26            ;# a via1 wide
     variable line_pitch 0.46
-    variable line_margin 0.3
+    variable line_margin 0.03            ;# the first line's via pad meets the left edge
+    variable bus_gap 0.3                ;# last line to the decoder slices
     variable leaves {decoder replica replicaoff replicabot taprow}
 }
 
@@ -33,6 +34,7 @@ proc mim::tile::rows_plan {rows tap_every k cell_height cell_width tap_height bo
     variable rows::line_width
     variable rows::line_pitch
     variable rows::line_margin
+    variable rows::bus_gap
     if {$rows ne "16"} {
         fail "rows: -rows must be 16, because two 2-to-4 predecoders select one of 16 rows, got '$rows'"
     }
@@ -41,7 +43,7 @@ proc mim::tile::rows_plan {rows tap_every k cell_height cell_width tap_height bo
     }
     set column [column_plan $rows $tap_every $cell_height $tap_height [list [list replicabot $bottom_height]]]
 
-    set bus [mim::draw::snap [expr {2 * $line_margin + ([llength $lines] - 1) * $line_pitch + $line_width}]]
+    set bus [mim::draw::snap [expr {$line_margin + ([llength $lines] - 1) * $line_pitch + $line_width + $bus_gap}]]
     set line_x {}
     foreach name $lines index [lsearch -all $lines *] {
         dict set line_x $name [mim::draw::snap [expr {$line_margin + $line_width / 2.0 + $index * $line_pitch}]]
@@ -275,7 +277,6 @@ proc mim::tile::rows {args} {
     }
 
     # WRITE
-    mim::draw::fixed_box $width $height
     select top cell
     file mkdir $out
     mim::leaf::save_in $out $name {gds lef}
