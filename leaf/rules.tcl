@@ -7,6 +7,7 @@ namespace eval leaf {
         licon_spacing      0.17
         series_gate_spacing 0.28
         diff_over_licon    0.06
+        diff_over_licon_side 0.04
         diff_overhang      0.25
         diff_spacing       0.27
         tap_over_licon_end 0.12
@@ -36,7 +37,9 @@ namespace eval leaf {
         m3_over_via2       0.03
         m3_spacing         0.30
         nwell_over_pdiff   0.18
+        nwell_over_tap     0.18
         ndiff_to_nwell     0.34
         nwell_width        0.84
+        nwell_spacing      1.27
     }
 }

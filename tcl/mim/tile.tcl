@@ -10,7 +10,7 @@ namespace eval mim::tile {
 }
 
 namespace eval mim::tile::leaf {
-    variable positional {NAME "leaf script under leaf/ (bitcell, taprow, precharge, writedriver, senseamp, outlatch)"}
+    variable positional {NAME "leaf script under leaf/ (bitcell, taprow, precharge, writedriver, senseamp, outlatch, decoder)"}
     variable defaults {out build/leaf}
     variable help {
         out         {folder "where NAME.mag and NAME.spice are written"}
