@@ -7,6 +7,6 @@ return {
     nand_n_w    0.84
     nand_p_w    0.42
     driver_n_w  0.84
-    driver_p_w  1.76
+    driver_p_w  1.78
     length      0.35
 }

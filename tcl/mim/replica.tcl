@@ -38,7 +38,8 @@ namespace eval mim::replica {
     variable widest 4.0                 ;# widest word line driver pmos searched
     variable reach 0.2                  ;# um, first bracket around the hand driver width
     variable width_steps 6
-    variable measured                   ;# ngspice rows by candidate
+    variable measured                   ;# split rows by candidate and point
+    variable rise_rows                  ;# rise rows by driver width and point
     variable runs 0
 }
 
@@ -456,32 +457,38 @@ proc mim::replica::rise_deck {sizes driver_p_w corner temp vdd wires} {
     return [join $lines \n]\n
 }
 
-# Word line rise in ns at every point for one driver width, the slowest first.
+# Word line rise in ns at each point for one driver width, the slowest first.
+# Each width and point runs once.
 proc mim::replica::rises {sizes driver_p_w points options wires} {
+    variable rise_rows
     variable runs
     set jobs {}
     foreach point $points {
         lassign $point corner temp
+        if {[info exists rise_rows([list $driver_p_w {*}$point])]} {
+            continue
+        }
         lappend jobs [dict create name ${corner}_$temp \
             folder [file join [dict get $options work] rise_$driver_p_w ${corner}_$temp] \
             deck [rise_deck $sizes $driver_p_w $corner $temp [dict get $options vdd] $wires]]
     }
-    set results [mim::spice::run_all $jobs [dict get $options jobs]]
-    incr runs [llength $jobs]
-    set rows {}
-    foreach point $points {
-        lassign $point corner temp
-        set result [dict get $results ${corner}_$temp]
-        set values [mim::spice::values [dict get $result log]]
-        foreach key {t_en t_wl t_wl_low t_wl_high} {
-            if {![dict exists $values $key]} {
-                fail RUN "the word line never reached its levels in [dict get $result folder]"
+    if {[llength $jobs]} {
+        set results [mim::spice::run_all $jobs [dict get $options jobs]]
+        incr runs [llength $jobs]
+        dict for {name result} $results {
+            lassign [split $name _] corner temp
+            set values [mim::spice::values [dict get $result log]]
+            foreach key {t_en t_wl t_wl_low t_wl_high} {
+                if {![dict exists $values $key]} {
+                    fail RUN "the word line never reached its levels in [dict get $result folder]"
+                }
             }
+            set rise_rows([list $driver_p_w $corner $temp]) [dict create corner $corner temp $temp \
+                rise [expr {1e9 * ([dict get $values t_wl_high] - [dict get $values t_wl_low])}] \
+                delay [expr {1e9 * ([dict get $values t_wl] - [dict get $values t_en])}]]
         }
-        lappend rows [dict create corner $corner temp $temp \
-            rise [expr {1e9 * ([dict get $values t_wl_high] - [dict get $values t_wl_low])}] \
-            delay [expr {1e9 * ([dict get $values t_wl] - [dict get $values t_en])}]]
     }
+    set rows [lmap point $points {set rise_rows([list $driver_p_w {*}$point])}]
     return [lsort -real -decreasing -command {apply {{a b} {
         expr {[dict get $a rise] < [dict get $b rise] ? -1 : [dict get $a rise] > [dict get $b rise]}
     }}} $rows]
@@ -514,44 +521,50 @@ proc mim::replica::hand_driver {fits sizes points options wires} {
 }
 
 # SPLIT RUNS
-# Rows of corner, temp, split and the edge times in ns for one candidate, run
-# once each. A run in which SAE never fires has the split "".
+# Rows of corner, temp, split and the edge times in ns for one candidate at
+# each point, each run once. A run in which SAE never fires has the split "".
 proc mim::replica::splits {sizes candidate points options wires} {
     variable measured
     variable runs
     lassign $candidate k detector_n_w detector_p_w
     set key [list $k $detector_n_w $detector_p_w [dict get $sizes replica driver_p_w]]
-    if {[info exists measured($key)]} {
-        return $measured($key)
-    }
     set detector [dict create detector_n_w $detector_n_w detector_p_w $detector_p_w \
         detector_l [dict get $sizes replica detector_l]]
     set tag k${k}_n${detector_n_w}_p$detector_p_w
     set jobs {}
     foreach point $points {
         lassign $point corner temp
-        lappend jobs [dict create name ${corner}_$temp \
-            folder [file join [dict get $options work] $tag ${corner}_$temp] \
-            deck [deck $sizes $detector $k $corner $temp [dict get $options vdd] $wires]]
-    }
-    set results [mim::spice::run_all $jobs [dict get $options jobs]]
-    incr runs [llength $jobs]
-    set rows {}
-    foreach point $points {
-        lassign $point corner temp
-        set values [mim::spice::values [dict get $results ${corner}_$temp log]]
-        set row [dict create corner $corner temp $temp split ""]
-        if {[dict exists $values split_mv] && [dict exists $values t_sae]} {
-            dict set row split [format %.1f [dict get $values split_mv]]
+        if {![info exists measured([list {*}$key {*}$point])]} {
+            lappend jobs [dict create name ${corner}_$temp \
+                folder [file join [dict get $options work] $tag ${corner}_$temp] \
+                deck [deck $sizes $detector $k $corner $temp [dict get $options vdd] $wires]]
         }
-        foreach key {t_wl t_done t_sae} {
-            dict set row $key [expr {[dict exists $values $key] && [dict exists $values t_en]
-                ? 1e9 * ([dict get $values $key] - [dict get $values t_en]) : ""}]
-        }
-        lappend rows $row
     }
-    set measured($key) $rows
-    return $rows
+    if {[llength $jobs]} {
+        set results [mim::spice::run_all $jobs [dict get $options jobs]]
+        incr runs [llength $jobs]
+        dict for {name result} $results {
+            lassign [split $name _] corner temp
+            set values [mim::spice::values [dict get $result log]]
+            set row [dict create corner $corner temp $temp split ""]
+            if {[dict exists $values split_mv] && [dict exists $values t_sae]} {
+                dict set row split [format %.1f [dict get $values split_mv]]
+            }
+            foreach time {t_wl t_done t_sae} {
+                dict set row $time [expr {[dict exists $values $time] && [dict exists $values t_en]
+                    ? 1e9 * ([dict get $values $time] - [dict get $values t_en]) : ""}]
+            }
+            set measured([list {*}$key $corner $temp]) $row
+        }
+    }
+    return [lmap point $points {set measured([list {*}$key {*}$point])}]
+}
+
+# The points where the hand puts the least and the greatest split, first.
+proc mim::replica::extremes {hand_rows} {
+    lassign [spread $hand_rows] least greatest
+    return [lsort -unique [list [list [dict get $least corner] [dict get $least temp]] \
+        [list [dict get $greatest corner] [dict get $greatest temp]]]]
 }
 
 # Margin of a set of rows inside the window: the smaller of the least split's
@@ -750,25 +763,35 @@ proc mim::replica::size {args} {
     set target [dict get $options wl_rise]
 
     # Word line driver
+    # The search runs at the slowest point of the hand width, and the answer
+    # is checked at every point. A slower point found there takes over once.
+    array unset mim::replica::rise_rows
     set hand_width [hand_driver $fits $sizes $points $options $wires]
     mim::progress "replica: hand word line driver pmos $hand_width um for a [format %g $target] ns rise"
-    set evaluate [list apply {{sizes points options wires target width} {
-        set slowest [lindex [mim::replica::rises $sizes $width $points $options $wires] 0]
-        set rise [dict get $slowest rise]
-        mim::progress [format "replica: driver pmos %s um, slowest rise %.3f ns at %s %s C" \
-            $width $rise [dict get $slowest corner] [dict get $slowest temp]]
-        list [format %.3f $rise] [expr {$rise <= $target}]
-    }} $sizes $points $options $wires $target]
-    try {
-        set found [mim::search::least_passing_near $evaluate \
-            [expr {min($widest, max($narrowest, $hand_width))}] $narrowest $widest 0.01 $reach $width_steps \
-            "driver width"]
-    } trap {MIM SEARCH UNREACHABLE} {message} {
-        fail UNREACHABLE "the word line cannot rise in $target ns: $message"
+    set start [expr {min($widest, max($narrowest, $hand_width))}]
+    set slowest [lindex [rises $sizes $start $points $options $wires] 0]
+    for {set round 0} {$round < 2} {incr round} {
+        set point [list [dict get $slowest corner] [dict get $slowest temp]]
+        set evaluate [list apply {{sizes point options wires target width} {
+            set rise [dict get [lindex [mim::replica::rises $sizes $width [list $point] $options $wires] 0] rise]
+            mim::progress [format "replica: driver pmos %s um, rise %.3f ns at %s %s C" $width $rise {*}$point]
+            list [format %.3f $rise] [expr {$rise <= $target}]
+        }} $sizes $point $options $wires $target]
+        try {
+            set found [mim::search::least_passing_near $evaluate $start $narrowest $widest 0.01 $reach \
+                $width_steps "driver width"]
+        } trap {MIM SEARCH UNREACHABLE} {message} {
+            fail UNREACHABLE "the word line cannot rise in $target ns: $message"
+        }
+        set driver_p_w [mim::writedriver::Width [dict get $found value]]
+        set rise_rows [rises $sizes $driver_p_w $points $options $wires]
+        set slowest [lindex $rise_rows 0]
+        if {[dict get $slowest rise] <= $target} {
+            break
+        }
+        set start $driver_p_w
     }
-    set driver_p_w [mim::writedriver::Width [dict get $found value]]
     dict set sizes replica driver_p_w $driver_p_w
-    set rise_rows [rises $sizes $driver_p_w $points $options $wires]
 
     # k and detector
     variable detectors
@@ -786,19 +809,26 @@ proc mim::replica::size {args} {
         set ks [list $start_k]
     }
     mim::progress "replica: hand k $start_k with the [join $detector /] um detector"
-    set evaluate [list apply {{sizes points options wires candidate} {
-        set rows [mim::replica::splits $sizes $candidate $points $options $wires]
+    # A candidate runs first at the points where the hand puts its extremes,
+    # and at the others only when those fit the window.
+    set evaluate [list apply {{fits sizes points options wires candidate} {
+        set hand_rows [mim::replica::hand_rows $fits $sizes $candidate $points $options $wires]
+        set rows [mim::replica::splits $sizes $candidate [mim::replica::extremes $hand_rows] $options $wires]
+        if {[mim::replica::verdict $rows [dict get $options split]] eq ""} {
+            set rows [mim::replica::splits $sizes $candidate $points $options $wires]
+        }
         lassign [mim::replica::spread $rows] least greatest
         lassign $candidate k detector_n_w detector_p_w
-        mim::progress [format "replica: k %s, detector %s/%s um, split %s to %s mV" $k $detector_n_w $detector_p_w \
+        mim::progress [format "replica: k %s, detector %s/%s um, split %s to %s mV at %d points" \
+            $k $detector_n_w $detector_p_w \
             [expr {[dict get $least split] eq "" ? "none" : [dict get $least split]}] \
-            [expr {$greatest eq "" ? "none" : [dict get $greatest split]}]]
+            [expr {$greatest eq "" ? "none" : [dict get $greatest split]}] [llength $rows]]
         return $rows
-    }} $sizes $points $options $wires]
+    }} $fits $sizes $points $options $wires]
     set walked [walk $evaluate $start_k $ks $detectors $start_detector $window [dict get $options steps]]
     set candidate [dict get $walked chosen]
     lassign $candidate k detector_n_w detector_p_w
-    set rows [dict get $walked tried $candidate]
+    set rows [splits $sizes $candidate $points $options $wires]
     set hand_rows [hand_rows $fits $sizes $candidate $points $options $wires]
     lassign [spread $rows] least greatest
 
