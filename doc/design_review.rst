@@ -21,7 +21,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
      - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
-     - Not built yet. The replica and the pattern bench add ``bl_split_mv`` at 10 corner temperatures and a tcltest of the predicted split against one ngspice run.
+     - Partly built. RWL is a port of rowslice, driven from the pulse start, and ``mimsize replica`` counts the replica's lead (decoder and word line driver) and its lag (detector and a stand-in SAE buffer into 12 sense amplifiers) at every corner on a schematic deck with the extracted wiring. It chose k = 2, which gives SPLITRANGE over the ten corner temperatures (Row side, section Timing replica). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way (HANDRATIO). ``bl_split_mv`` on the extracted macro comes with the pattern bench.
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high
@@ -61,7 +61,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At tt the bitline keeps falling for about 0.95 ns after the replica trips, which costs 0.47 pJ of restore over 13 bitlines.
      - medium
      - The word line is ended from the replica detector directly, in parallel with SAE.
-     - Not built yet. The energy bench of the macro adds ``energy_read`` at tt, and ``bl_split_mv`` is held within 150 to 250 mV.
+     - Partly built. The replica detector in rowslice raises DONE, and the schematic split at SAE stays within 150 to 250 mV at every corner temperature (SPLITRANGE, Row side, section Timing replica). Ending the word line from DONE is the control block's, and the energy bench of the macro adds ``energy_read`` at tt.
    * - DR-11
      - The sized cell's write trip point has a sigma of 35.7 mV at fs and 0 C, so a guard band of three sigma would put the driver's target at 347 mV, above the 299 mV that the cell reaches with no driver. The halving step of the driver fault would then no longer exceed the guard band.
      - high

@@ -637,27 +637,15 @@ proc mim::replica::direction {rows window} {
 # k that came closest, lower for a larger split. EVALUATE maps a candidate to
 # its rows, and at most STEPS candidates are run.
 proc mim::replica::walk {evaluate start_k ks detectors start_detector window steps} {
-    set tried {}
-    set order {}
-    set count 0
-    set found ""
+    set walked [dict create tried {} order {} count 0 found ""]
 
     # K
     set k $start_k
     set last ""
-    while {$count < $steps} {
-        set candidate [list $k {*}[lindex $detectors $start_detector]]
-        set rows [{*}$evaluate $candidate]
-        dict set tried $candidate $rows
-        lappend order $candidate
-        incr count
-        set move [direction $rows $window]
-        if {$move eq ""} {
-            set found $candidate
-            break
-        }
+    while {[dict get $walked count] < $steps} {
+        set move [Try walked $evaluate [list $k {*}[lindex $detectors $start_detector]] $window]
         set next [expr {$move eq "up" ? $k - 1 : $k + 1}]
-        if {$next ni $ks || ($last ne "" && $last ne $move)} {
+        if {$move eq "" || $next ni $ks || ($last ne "" && $last ne $move)} {
             break
         }
         set last $move
@@ -665,33 +653,37 @@ proc mim::replica::walk {evaluate start_k ks detectors start_detector window ste
     }
 
     # DETECTOR
-    if {$found eq ""} {
-        set closest [Best $tried $window]
+    if {[dict get $walked found] eq ""} {
+        set closest [Best [dict get $walked tried] $window]
         set k [lindex $closest 0]
         set index $start_detector
-        set move [direction [dict get $tried $closest] $window]
-        while {$count < $steps} {
+        set move [direction [dict get $walked tried $closest] $window]
+        while {[dict get $walked count] < $steps} {
             set index [expr {$move eq "up" ? $index - 1 : $index + 1}]
-            if {$index < 0 || $index >= [llength $detectors]} {
-                break
-            }
-            set candidate [list $k {*}[lindex $detectors $index]]
-            set rows [{*}$evaluate $candidate]
-            dict set tried $candidate $rows
-            lappend order $candidate
-            incr count
-            set next [direction $rows $window]
-            if {$next eq ""} {
-                set found $candidate
-                break
-            }
-            if {$next ne $move} {
+            if {$index < 0 || $index >= [llength $detectors]
+                    || [Try walked $evaluate [list $k {*}[lindex $detectors $index]] $window] ne $move} {
                 break
             }
         }
     }
-    set chosen [expr {$found ne "" ? $found : [Best $tried $window]}]
-    return [dict create found $found chosen $chosen tried $tried order $order]
+    set found [dict get $walked found]
+    dict set walked chosen [expr {$found ne "" ? $found : [Best [dict get $walked tried] $window]}]
+    return $walked
+}
+
+# One candidate of the walk, recorded in the walk's dict. Returns the
+# direction that its rows ask for.
+proc mim::replica::Try {name evaluate candidate window} {
+    upvar 1 $name walked
+    set rows [{*}$evaluate $candidate]
+    dict set walked tried $candidate $rows
+    dict lappend walked order $candidate
+    dict incr walked count
+    set move [direction $rows $window]
+    if {$move eq ""} {
+        dict set walked found $candidate
+    }
+    return $move
 }
 
 proc mim::replica::Best {tried window} {

@@ -1,0 +1,61 @@
+# Row side
+
+## Design
+
+The row side of colbuf16x12 is one test cell, `rowslice`, the twin of colslice. It holds the 16 row decoder slices, the timing replica column and the vertical lines that feed them. From left to right it has a bus of eleven metal2 lines (VGND, VPWR, the predecoded lines PA0 to PA3 and PB0 to PB3, and the word line enable WLEN), the decoder slices at the bitcell's row pitch, and the replica column at the bitcell's width. The replica column stands where the array's first column would, so its rows and tap rows sit at the array's heights, and every word line leaves rowslice on metal3 at its right edge to meet the bitcells' word line track by abutment.
+
+Row r takes PA(r mod 4) and PB(r / 4), so the low address bits pick PA and the high bits PB. The tiler wires each slice's inputs from the bus on metal1 with one via each, and joins the slices' metal1 rails to the bus's VGND and VPWR lines. In each tap row a metal1 strap ties the bus's VGND line to the replica column's substrate tap, and a metal3 strap ties VPWR to the column's VPWR track.
+
+| port | layer | function |
+|---|---|---|
+| PA0 to PA3, PB0 to PB3 | metal2 | predecoded address lines, one of each set high |
+| WLEN | metal2 | word line enable, the pulse |
+| RWL | metal1 | replica word line, driven from the pulse start |
+| PCH_B | metal3 | precharge of the replica bitline, active low |
+| WL0 to WL15 | metal3 | word lines, at the right edge |
+| DONE | metal2 | replica detector output, rises when the replica bitline has fallen |
+| VPWR, VGND | metal2 | supplies |
+
+rowslice is 16.335 by 38.125 um (622.77 um2 by signoff's figure). The plan's estimate for the decoder slices and the replica column was 466 um2. The bus takes 5.19 um of the width.
+
+## Decoder slice
+
+Each slice is a NAND3 of its two predecoded lines and WLEN, and the word line driver, all `nfet_01v8_lvt` and `pfet_01v8_lvt` at L = 0.35 um. EN drives the device of the NMOS stack next to the output, because it arrives last. The slice is 7.91 by 2.02 um, one slice per row, flipped on odd rows like the bitcells so that neighbours share their rails and the nwell band. Each slice has its own well tap and substrate tap under its rails.
+
+| device | W (um) | fingers |
+|---|---|---|
+| NAND NMOS, three in series | 0.84 | 1 |
+| NAND PMOS, three in parallel | 0.42 | 1 |
+| driver NMOS | 0.84 | 1 |
+| driver PMOS | 1.78 | 2 |
+
+The driver PMOS rests off and is on the read edge, so it stays lvt and is kept to the least width that meets the word line's rise time (DR-14). `mimsize replica` searches for it against a 10 to 90 % rise of 0.5 ns into 12 cells' access gates and the extracted metal3 of 12 columns, and finds 1.78 um, with 0.498 ns at ss and 85 C, the slowest point. The NAND devices and the driver NMOS are hand sizes kept in sizes/replica.tcl.
+
+The standby leakage of one slice is 853 nA at fs and 85 C, with either both predecoded lines low or both high and WLEN low, from a schematic operating point with a driver PMOS of 1.76 um (ngspice, 2026-12-20). Nearly all of it is the off driver PMOS, so the 16 slices take about 13.6 uA of the 25 uA stretch bound.
+
+## Timing replica
+
+The replica column holds 16 replica cells on one replica bitline RBL, which is the BL track, with the array's tap rows. A replica cell is the bitcell drawn from its own plan with QB tied to VPWR, so it always reads a 0. The k cells nearest the detector take their access gates from RWL, and the rest have them on VGND, so that RBL carries a real bitline's load. The BLB track is tied to VPWR. Below the column, `replicabot` holds the RBL precharge (the precharge leaf's device, gate PCH_B) and the detector, an lvt inverter that raises DONE. The real word lines cross the column on metal3, and RWL runs up it on metal1 and hops to metal2 across each tap row's VGND strap.
+
+RWL is driven from the pulse start, ahead of the decoder, so the replica leads the selected word line by the NAND and driver delay. That lead offsets the lag of the detector and the SAE buffer, while the real bitlines keep falling.
+
+### Sizing
+
+`mimsize replica` chooses k, and the detector's switching point if k alone cannot fit the window, so that the least bitline split at SAE over the ten corner temperatures is at least 150 mV and the greatest at most 250 mV.
+
+- The hand estimate takes the cell's read current from the alpha-power fits of `mimsize model`, the bitline's wiring from the extracted colslice, and the stage delays from the lvt fits. The word line rises as a ramp, and the cell current follows it through the access device, so the real bitline starts late while the replica starts at the pulse.
+- ngspice then runs one schematic deck at each point: one column reading a 0 from row 0 through one decoder slice, the replica column, eleven more bitcells on the word line and eleven more sense amplifiers on SAE, with the extracted wiring added as capacitors. PCH_B, WLEN and RWL rise together. The split is V(SAOB) - V(SAO) when SAE crosses 50 %.
+- The SAE buffer belongs to the control block, which is not drawn yet. The deck stands in a NAND2 and an inverter sized from the counted load (186.6 fF of tails, isolation gates and their lines over 12 columns) at a stage effort of 4.
+- The search starts at the k whose hand split sits nearest the middle of the window and steps k while the runs ask for it. A candidate first runs at the two points where the hand puts its extremes, and at the other eight only when those fit.
+
+The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 85' -split '150 250'` at commit RUNCOMMIT, which wrote the committed sizes/replica.tcl: k = 2 with a detector of 0.42 um NMOS and 0.84 um PMOS. Times are from the control edge at 50 %.
+
+SPLITTABLE
+
+The hand split runs 1.0 to 1.35 times the ngspice split. It starts the search at k = 3, whose runs at ss and 0 C and at sf and 0 C gave 126.5 to 182.4 mV, so the search moved to k = 2. At ss and 85 C the word line reaches 50 % 0.485 ns after WLEN and rises in 0.498 ns, and SAE fires 0.945 ns after the pulse start.
+
+tests/replica.test holds the hand split at ss and 85 C against one ngspice run of the same deck within a factor of 1.5 either way, which catches a factor of 2 (DR-2), and the hand word line rise and delay against one run of the rise deck in the same way.
+
+## Checks
+
+rowslice passes drc, lvs, pex and lef in signoff, with 243 devices and 30 ports matched. The committed lef/rowslice.lef and sizes/replica.tcl are [[rebuilt]] views, so `make` builds both again on a clean clone and signoff compares them.
