@@ -9,9 +9,9 @@ VSWEEP forced 0 0
 
 * BL, BLB AND WL0 AT VDD, OTHER WORD LINES LOW, PERIPHERY IDLE
 XA vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 forced qb_a
-+ vpwr 0 0 0 vpwr 0 sao_a saob_a out_a vpwr vgnd colslice
++ vpwr 0 0 0 0 vpwr 0 sao_a saob_a out_a vpwr vgnd colslice
 XB vpwr vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b forced_b
-+ vpwr 0 0 0 vpwr 0 sao_b saob_b out_b vpwr vgnd colslice
++ vpwr 0 0 0 0 vpwr 0 sao_b saob_b out_b vpwr vgnd colslice
 EB forced_b 0 forced 0 1
 
 .dc VSWEEP 0 {vdd} 0.001

@@ -10,7 +10,7 @@ VISO iso 0 pwl(0 0 1n 0 1.05n {vdd})
 VSAE sae 0 pwl(0 0 1n 0 1.05n {vdd})
 
 * WORD LINES LOW, PRECHARGE AND WRITE DRIVER OFF
-XC bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 qb0 vpwr 0 0 0 iso sae sao saob out vpwr 0 colslice
+XC bl blb 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q0 qb0 vpwr 0 0 0 0 iso sae sao saob out vpwr 0 colslice
 
 * BISECTION OF V(BL) - V(BLB)
 * A run in which the decision does not flip prints no offset_mv, which voids

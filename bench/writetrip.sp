@@ -10,11 +10,11 @@ VSS vgnd 0 0
 
 * COPY A, DRIVER WRITES A 0
 VWGND wgnd 0 pwl(0 {vdd} 5n {vdd} 2005n 0)
-XA bl_a vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_a qb_a vpwr vpwr 0 wgnd vpwr 0 sao_a saob_a out_a vpwr vgnd colslice
+XA bl_a vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_a qb_a vpwr vpwr 0 0 wgnd vpwr 0 sao_a saob_a out_a vpwr vgnd colslice
 
 * COPY B, IDEAL SOURCE ON BL
 VBL bl_b 0 pwl(0 {vdd} 5n {vdd} 2005n 0)
-XB bl_b vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b qb_b vpwr 0 0 vgnd vpwr 0 sao_b saob_b out_b vpwr vgnd colslice
+XB bl_b vpwr vpwr 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 q_b qb_b vpwr 0 0 0 vgnd vpwr 0 sao_b saob_b out_b vpwr vgnd colslice
 
 * A slow ramp, not a DC sweep, because with the kit's HSPICE compatibility
 * mode a DC sweep of the whole column falls back to gmin stepping at many

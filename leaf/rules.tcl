@@ -35,6 +35,9 @@ namespace eval leaf {
         m3_width           0.30
         m3_over_via2       0.03
         m3_spacing         0.30
+        m3_area            0.24
+        via3               0.32
+        via3_end           0.03
         nwell_over_pdiff   0.18
         ndiff_to_nwell     0.34
         nwell_width        0.84

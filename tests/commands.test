@@ -359,7 +359,7 @@ foreach kind [dict keys $broken] {
 test commands-8.9 {a broken sizes file fails mimtile column before it writes} -setup {
     set mim::leaf::folder [break_sizes number]
     set leaves [file join $scratch column_leaves]
-    foreach name {bitcell taprow outlatch senseamp writedriver precharge} {
+    foreach name {bitcell taprow datalatch outlatch senseamp writedriver precharge} {
         foreach suffix {mag spice} {
             write_file [file join $leaves $name.$suffix] ""
         }

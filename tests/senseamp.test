@@ -378,7 +378,7 @@ test senseamp-5.3 {the bench on a stand-in colslice agrees with the sizing deck}
     for {set row 0} {$row < 16} {incr row} {
         lappend ports WL$row
     }
-    lappend ports Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND
+    lappend ports Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND
     set lines [split [read_file [file join $root bench saoffset.sp]] \n]
     set folder [file join $scratch bench]
     file mkdir $folder

@@ -84,7 +84,7 @@ test tile-2.6 {a missing periphery leaf names the file it looked for} -setup {
     mimtile column -leaves $folder
 } -cleanup {
     removeDirectory noperiphery
-} -returnCodes error -match glob -result {*leaf outlatch has no */noperiphery/outlatch.mag*}
+} -returnCodes error -match glob -result {*leaf datalatch has no */noperiphery/datalatch.mag*}
 
 test tile-2.7 {port labels of a leaf come out in um} -setup {
     set folder [makeDirectory labels]
@@ -103,6 +103,7 @@ test tile-3.1 {the column schematic brings out row 0 and every word line} -setup
     set folder [makeDirectory schematic]
     foreach {leaf ports} {
         bitcell {BL BLB WL Q QB VPWR VGND}
+        datalatch {D CLK DI VPWR VGND}
         outlatch {SAO SAOB Q VPWR VGND}
         senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
         writedriver {BL BLB WEN D WGND VPWR VGND}
@@ -118,10 +119,11 @@ test tile-3.1 {the column schematic brings out row 0 and every word line} -setup
     list [llength $ports] [lindex $ports 2] [lrange $ports 18 end] \
         [regexp -all -line {^Xrow[0-9]+ } $text] \
         [regexp -line {^Xrow0 BL BLB WL0 Q0 QB0 VPWR VGND bitcell$} $text] \
-        [regexp -line {^Xwritedriver BL BLB WEN D WGND VPWR VGND writedriver$} $text]
+        [regexp -line {^Xdatalatch D CLK DI VPWR VGND datalatch$} $text] \
+        [regexp -line {^Xwritedriver BL BLB WEN DI WGND VPWR VGND writedriver$} $text]
 } -cleanup {
     removeDirectory schematic
-} -result {31 WL0 {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND} 16 1 1}
+} -result {32 WL0 {Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND} 16 1 1 1}
 
 # WRAPPER
 test tile-4.1 {the wrapper fails on a wrong row count with the message} -constraints magic -body {

@@ -164,7 +164,8 @@ test writedriver-3.1 {the halved width is rounded up to the grid} -body {
 
 # BENCH AGAINST A SECOND SIMULATION
 # The bench runs on a colslice made of the row 0 cell and the write driver,
-# with the header and the supply that signoff would give it.
+# with the header and the supply that signoff would give it. The bench holds
+# CLK low, so D stands in for the output of the open data latch.
 proc standin_colslice {} {
     mim::leaf::load_script bitcell
     mim::leaf::load_script writedriver
@@ -172,7 +173,7 @@ proc standin_colslice {} {
     for {set row 0} {$row < 16} {incr row} {
         lappend ports WL$row
     }
-    lappend ports Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND
+    lappend ports Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND
     join [list \
         [::leaf::bitcell::schematic [mim::leaf::sizes bitcell]] \
         [::leaf::writedriver::schematic [mim::leaf::sizes writedriver]] \

@@ -145,13 +145,16 @@ proc mim::draw::polycont {x y {direction horizontal}} {
     cut pc [rule licon] $x $y
 }
 
-# Vias from li up to TOP (m1, m2 or m3) centred on X Y, with pads that meet
-# each via's enclosure along DIRECTION.
-proc mim::draw::stack {x y top {direction horizontal}} {
+# Vias from BOTTOM (li or m1) up to TOP (m1 to m4) centred on X Y, with pads
+# that meet each via's enclosure along DIRECTION. A stack to m4 returns the
+# half sizes of its top pad.
+proc mim::draw::stack {x y top {direction horizontal} {bottom li}} {
     set mcon [rule mcon]
     set via1 [rule via1]
     set via2 [rule via2]
-    cut mcon $mcon $x $y
+    if {$bottom eq "li"} {
+        cut mcon $mcon $x $y
+    }
     set half [expr {$via1 / 2.0}]
     set long [expr {$half + [rule via1_end]}]
     if {$direction eq "horizontal"} {
@@ -180,5 +183,24 @@ proc mim::draw::stack {x y top {direction horizontal}} {
     }
     cut via2 $via2 $x $y
     set m3_half [expr {$half2 + [rule m3_over_via2]}]
-    rect m3 [expr {$x - $m3_half}] [expr {$y - $m3_half}] [expr {$x + $m3_half}] [expr {$y + $m3_half}]
+    if {$top eq "m3"} {
+        rect m3 [expr {$x - $m3_half}] [expr {$y - $m3_half}] [expr {$x + $m3_half}] [expr {$y + $m3_half}]
+        return
+    }
+
+    # The metal3 and metal4 pads reach the least area on their own, so that
+    # the stack passes DRC before a route joins it.
+    set via3 [rule via3]
+    set side [expr {max($m3_half, $via3 / 2.0 + [rule via3_end])}]
+    set long [snap [expr {max($side, [rule m3_area] / (4.0 * $side))}]]
+    if {$direction eq "horizontal"} {
+        lassign [list $long $side] half_x half_y
+    } else {
+        lassign [list $side $long] half_x half_y
+    }
+    foreach layer {m3 m4} {
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+    cut via3 $via3 $x $y
+    return [list $half_x $half_y]
 }

@@ -7,6 +7,7 @@ namespace eval mim::leaf {
         writedriver {driver_w driver_l inverter_w inverter_l}
         senseamp    {style pair_n_w pair_n_l pair_p_w pair_p_l isolation_w isolation_l tail_w tail_l}
         outlatch    {nand_n_w nand_p_w driver_n_w driver_p_w length}
+        datalatch   {nmos_w pmos_w length}
         decoder     {nand_n_w nand_p_w driver_n_w driver_p_w length}
         replica     {k detector_n_w detector_p_w detector_l}
     }

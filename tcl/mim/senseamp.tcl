@@ -390,7 +390,7 @@ proc mim::senseamp::bench {} {
         [stimulus] \
         "" \
         "* WORD LINES LOW, PRECHARGE AND WRITE DRIVER OFF" \
-        "XC bl blb [join $ties] q0 qb0 vpwr 0 0 0 iso sae sao saob out vpwr 0 colslice" \
+        "XC bl blb [join $ties] q0 qb0 vpwr 0 0 0 0 iso sae sao saob out vpwr 0 colslice" \
         "" \
         [control] \
         "" \

@@ -2,15 +2,20 @@ namespace eval mim::tile {
     namespace export column
     # periphery leaves from the bottom up, with their nets in port order
     variable periphery_nets {
+        datalatch {D CLK DI VPWR VGND}
         outlatch {SAO SAOB Q VPWR VGND}
         senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
-        writedriver {BL BLB WEN D WGND VPWR VGND}
+        writedriver {BL BLB WEN DI WGND VPWR VGND}
         precharge {BL BLB PCH_B VPWR VGND}
     }
+    # The data latch comes last in the netlists, so that the devices of the
+    # other leaves keep their places and fixed seeds give them the same
+    # mismatch samples with or without it.
+    variable netlist_order {outlatch senseamp writedriver precharge datalatch}
 }
 
 namespace eval mim::tile::leaf {
-    variable positional {NAME "leaf script under leaf/ (bitcell, taprow, precharge, writedriver, senseamp, outlatch)"}
+    variable positional {NAME "leaf script under leaf/ (bitcell, taprow, precharge, writedriver, senseamp, outlatch, datalatch)"}
     variable defaults {out build/leaf}
     variable help {
         out         {folder "where NAME.mag and NAME.spice are written"}
@@ -114,14 +119,15 @@ proc mim::tile::column_ports {rows} {
     for {set row 0} {$row < $rows} {incr row} {
         lappend ports WL$row
     }
-    return [concat $ports {Q0 QB0 PCH_B WEN D WGND ISO SAE SAO SAOB Q VPWR VGND}]
+    return [concat $ports {Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND}]
 }
 
 proc mim::tile::column_schematic {rows leaves} {
     variable periphery_nets
+    variable netlist_order
     set ports [column_ports $rows]
     set lines [list "* colslice, written by mimtile column"]
-    foreach leaf [concat bitcell [dict keys $periphery_nets]] {
+    foreach leaf [concat bitcell $netlist_order] {
         set channel [open [file join $leaves $leaf.spice]]
         lappend lines [string trim [read $channel]] ""
         close $channel
@@ -135,8 +141,8 @@ proc mim::tile::column_schematic {rows leaves} {
         }
         lappend lines "Xrow$row BL BLB WL$row [join $nodes] VPWR VGND bitcell"
     }
-    dict for {leaf nets} $periphery_nets {
-        lappend lines "X$leaf [join $nets] $leaf"
+    foreach leaf $netlist_order {
+        lappend lines "X$leaf [join [dict get $periphery_nets $leaf]] $leaf"
     }
     lappend lines ".ends colslice"
     return [join $lines \n]\n
@@ -146,8 +152,9 @@ proc mim::tile::column_schematic {rows leaves} {
 # ({leaf {key value ...}}) merged over the sizes files. Sizing decks use it.
 proc mim::tile::column_text {rows {overrides {}}} {
     variable periphery_nets
+    variable netlist_order
     set lines {}
-    foreach leaf [concat bitcell [dict keys $periphery_nets]] {
+    foreach leaf [concat bitcell $netlist_order] {
         mim::leaf::load_script $leaf
         set sizes [mim::leaf::sizes $leaf]
         if {[dict exists $overrides $leaf]} {
@@ -160,8 +167,8 @@ proc mim::tile::column_text {rows {overrides {}}} {
         set nodes [expr {$row == 0 ? {Q0 QB0} : [list q_$row qb_$row]}]
         lappend lines "Xrow$row BL BLB WL$row [join $nodes] VPWR VGND bitcell"
     }
-    dict for {leaf nets} $periphery_nets {
-        lappend lines "X$leaf [join $nets] $leaf"
+    foreach leaf $netlist_order {
+        lappend lines "X$leaf [join [dict get $periphery_nets $leaf]] $leaf"
     }
     lappend lines ".ends colslice"
     return [join $lines \n]
@@ -179,6 +186,28 @@ proc mim::tile::leaf_pins {path} {
         lappend pins [list $name $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
     }
     return $pins
+}
+
+# DI leaves the data latch on metal4, climbs over the output latch and the
+# sense amplifier, and comes down through a via stack beside the write
+# driver's D contact, between the BLB and VPWR tracks. Metal4 is used nowhere
+# else in the column.
+proc mim::tile::data_route {plan leaf_pins blb_x vpwr_x} {
+    namespace import -force ::mim::draw::rect ::mim::draw::stack ::mim::draw::rule ::mim::draw::snap
+    foreach place [dict get $plan places] {
+        lassign $place leaf - y
+        set bottom($leaf) $y
+    }
+    lassign [lsearch -inline -index 0 [dict get $leaf_pins datalatch] DI] - - x1 - x2 y2
+    lassign [lsearch -inline -index 0 [dict get $leaf_pins writedriver] D] - - d_x1 d_y1 - d_y2
+    set d_y [expr {$bottom(writedriver) + ($d_y1 + $d_y2) / 2.0}]
+    set stack_x [snap [expr {($blb_x + $vpwr_x) / 2.0}]]
+    set via_half [expr {[rule via1] / 2.0}]
+    rect m1 $d_x1 [expr {$d_y - $via_half}] [expr {$stack_x + $via_half + [rule via1_end]}] [expr {$d_y + $via_half}]
+    stack $stack_x $d_y m4 horizontal m1
+    set half [expr {($x2 - $x1) / 2.0}]
+    rect m4 $x1 [expr {$bottom(datalatch) + $y2}] $x2 [expr {$d_y + $half}]
+    rect m4 $x1 [expr {$d_y - $half}] [expr {$stack_x + $half}] [expr {$d_y + $half}]
 }
 
 # COLUMN
@@ -274,11 +303,14 @@ proc mim::tile::column {args} {
             fail "column: no leaf brings out port $port"
         }
         lassign [dict get $found $port] layer x1 y1 x2 y2
-        set class [expr {[string match WL* $port] || $port in {PCH_B WEN D ISO SAE} ? "input" : "inout"}]
+        set class [expr {[string match WL* $port] || $port in {PCH_B WEN D CLK ISO SAE} ? "input" : "inout"}]
         set use [expr {$port eq "VPWR" ? "power" : $port eq "VGND" ? "ground" : "signal"}]
         rect $layer $x1 $y1 $x2 $y2
         pin $port $layer $x1 $y1 $x2 $y2 $class $use
     }
+
+    # DATA ROUTE
+    data_route $plan $leaf_pins [dict get $cell blb_x] [dict get $cell vpwr_x]
 
     # WRITE
     select top cell
