@@ -111,25 +111,26 @@ test replica-3.8 {splits too wide for the window} -body {
 # WALK
 # A made-up column whose split is 420 mV over k, times a corner factor, plus
 # 20 mV for each step of the detector below the committed one.
+set start [lsearch -exact $mim::replica::detectors {0.42 0.84}]
 proc made_up {candidate} {
     lassign $candidate k n p
     set index [lsearch -exact $mim::replica::detectors [list $n $p]]
-    set base [expr {420.0 / $k + 20.0 * (3 - $index)}]
+    set base [expr {420.0 / $k + 20.0 * ($::start - $index)}]
     rows tt/0 [format %.1f [expr {0.85 * $base}]] ff/0 [format %.1f [expr {1.1 * $base}]]
 }
 
-test replica-4.1 {the walk moves k to the window} -body {
-    set walked [mim::replica::walk made_up 4 {1 2 3 4 5 6} $mim::replica::detectors 3 {150 250} 8]
+test replica-4.1 {the walk moves k to the window and keeps a fit that a detector step does not centre} -body {
+    set walked [mim::replica::walk made_up 4 {1 2 3 4 5 6} $mim::replica::detectors $start {150 250} 8]
     list [dict get $walked found] [dict get $walked order]
-} -result {{2 0.42 0.84} {{4 0.42 0.84} {3 0.42 0.84} {2 0.42 0.84}}}
+} -result {{2 0.42 0.84} {{4 0.42 0.84} {3 0.42 0.84} {2 0.42 0.84} {2 0.42 0.92}}}
 
-test replica-4.2 {the walk turns to the detector when no k fits} -body {
-    set walked [mim::replica::walk made_up 3 {3} $mim::replica::detectors 3 {150 250} 8]
-    list [dict get $walked found] [llength [dict get $walked order]]
-} -result {{3 0.84 0.42} 3}
+test replica-4.2 {the walk turns to the detector when no k fits, then centres the fit} -body {
+    set walked [mim::replica::walk made_up 3 {3} $mim::replica::detectors $start {150 250} 8]
+    list [dict get $walked found] [dict get $walked order]
+} -result {{3 0.42 0.42} {{3 0.42 0.84} {3 0.42 0.74} {3 0.42 0.63} {3 0.42 0.42} {3 0.84 0.42}}}
 
 test replica-4.3 {the walk stops at its step count with the closest candidate} -body {
-    set walked [mim::replica::walk made_up 16 [mim::replica::Range 1 16] $mim::replica::detectors 3 {150 250} 2]
+    set walked [mim::replica::walk made_up 16 [mim::replica::Range 1 16] $mim::replica::detectors $start {150 250} 2]
     list [dict get $walked found] [dict get $walked chosen]
 } -result {{} {15 0.42 0.84}}
 

@@ -34,7 +34,10 @@ namespace eval mim::replica {
     variable narrowest 0.42
     # Detector pmos widths tried in turn when no k fits the window, from a
     # low switching point to a high one.
-    variable detectors {{1.26 0.42} {0.84 0.42} {0.42 0.42} {0.42 0.84} {0.42 1.26} {0.42 1.68} {0.42 2.52}}
+    variable detectors {
+        {1.26 0.42} {0.84 0.42} {0.42 0.42} {0.42 0.63} {0.42 0.74} {0.42 0.84}
+        {0.42 0.92} {0.42 1.0} {0.42 1.26} {0.42 1.68} {0.42 2.52}
+    }
     variable widest 4.0                 ;# widest word line driver pmos searched
     variable reach 0.2                  ;# um, first bracket around the hand driver width
     variable width_steps 6
@@ -664,6 +667,32 @@ proc mim::replica::walk {evaluate start_k ks detectors start_detector window ste
                     || [Try walked $evaluate [list $k {*}[lindex $detectors $index]] $window] ne $move} {
                 break
             }
+        }
+    }
+    # CENTRE
+    # A fit is moved along the detectors while that widens its smaller
+    # margin, so that extraction can shift the splits without leaving the
+    # window.
+    set found [dict get $walked found]
+    if {$found ne ""} {
+        set k [lindex $found 0]
+        set index [lsearch -exact $detectors [lrange $found 1 2]]
+        set rows [dict get $walked tried $found]
+        lassign [spread $rows] least greatest
+        set step [expr {[dict get $least split] - [lindex $window 0] < [lindex $window 1] - [dict get $greatest split] ? -1 : 1}]
+        while {[dict get $walked count] < $steps} {
+            set index [expr {$index + $step}]
+            if {$index < 0 || $index >= [llength $detectors]} {
+                break
+            }
+            set candidate [list $k {*}[lindex $detectors $index]]
+            set before [dict get $walked found]
+            Try walked $evaluate $candidate $window
+            if {[margin [dict get $walked tried $candidate] $window] <= [margin [dict get $walked tried $before] $window]} {
+                dict set walked found $before
+                break
+            }
+            dict set walked found $candidate
         }
     }
     set found [dict get $walked found]

@@ -132,23 +132,8 @@ proc mim::tile::rows {args} {
     dict with options {}
     rows_plan $rows $tap_every 1 1.0 1.0 1.0 1.0 1.0
     set leaf_folder $leaves
-    foreach leaf $mim::tile::rows::leaves {
-        foreach suffix {mag spice} {
-            set path [file join $leaf_folder $leaf.$suffix]
-            if {![file exists $path]} {
-                fail "rows: leaf $leaf has no $path (run 'make leaves' first)"
-            }
-        }
-    }
-    try {
-        mim::leaf::check_sizes
-        set k [dict get [mim::leaf::sizes replica] k]
-    } trap {MIM SIZES} {message} {
-        fail "rows: $message"
-    }
-    if {[info commands ::getcell] eq ""} {
-        fail "rows: the layout must be placed inside Magic (bin/mimtile runs it there)"
-    }
+    ready rows $leaf_folder $mim::tile::rows::leaves
+    set k [dict get [mim::leaf::sizes replica] k]
 
     mim::leaf::load_script bitcell
     mim::leaf::load_script taprow

@@ -103,14 +103,24 @@ proc mim::tile::column_plan {rows tap_every cell_height tap_height {periphery {}
     return [dict create places $places height [mim::draw::snap $y]]
 }
 
-proc mim::tile::find_leaves {folder names} {
+# Every leaf's layout and schematic in FOLDER, sound sizes files and Magic,
+# before COMMAND places anything.
+proc mim::tile::ready {command folder names} {
     foreach name $names {
         foreach suffix {mag spice} {
             set path [file join $folder $name.$suffix]
             if {![file exists $path]} {
-                fail "column: leaf $name has no $path (run 'make leaves' first)"
+                fail "$command: leaf $name has no $path (run 'make leaves' first)"
             }
         }
+    }
+    try {
+        mim::leaf::check_sizes
+    } trap {MIM SIZES} {message} {
+        fail "$command: $message"
+    }
+    if {[info commands ::getcell] eq ""} {
+        fail "$command: the layout must be placed inside Magic (bin/mimtile runs it there)"
     }
 }
 
@@ -217,15 +227,7 @@ proc mim::tile::column {args} {
     dict with options {}
     column_plan $rows $tap_every 1.0 1.0
     set periphery [dict keys $periphery_nets]
-    find_leaves $leaves [concat bitcell taprow $periphery]
-    try {
-        mim::leaf::check_sizes
-    } trap {MIM SIZES} {message} {
-        fail "column: $message"
-    }
-    if {[info commands ::getcell] eq ""} {
-        fail "column: the layout must be placed inside Magic (bin/mimtile runs it there)"
-    }
+    ready column $leaves [concat bitcell taprow $periphery]
 
     mim::leaf::load_script bitcell
     mim::leaf::load_script taprow
