@@ -21,7 +21,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
      - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
-     - Partly built. RWL is a port of rowslice, driven from the pulse start, and ``mimsize replica`` counts the replica's lead (decoder and word line driver) and its lag (detector and a stand-in SAE buffer into 12 sense amplifiers) at every corner on a schematic deck with the extracted wiring. It chose k = 2, which gives SPLITRANGE over the ten corner temperatures (Row side, section Timing replica). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way (HANDRATIO). ``bl_split_mv`` on the extracted macro comes with the pattern bench.
+     - Partly built. RWL is a port of rowslice, driven from the pulse start, and ``mimsize replica`` counts the replica's lead (decoder and word line driver) and its lag (detector and a stand-in SAE buffer into 12 sense amplifiers) at every corner on a schematic deck with the extracted wiring. It chose k = 2, which gives 163.1 to 234.7 mV over the ten corner temperatures (Row side, section Timing replica). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way (1.22 in the run of the Row side note). ``bl_split_mv`` on the extracted macro comes with the pattern bench.
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high
@@ -56,12 +56,12 @@ We keep one row for each finding of the design review of the column buffer plan.
      - About 48 um of off ``pfet_01v8_lvt`` leak 28 uA at fs and 85 C, over the 25 uA stretch bound.
      - medium
      - Devices that rest off and are not on the read edge use L = 0.5 um or standard Vt, and each leaf keeps a leakage line.
-     - Not built yet. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures. The bitcell uses standard Vt throughout.
+     - Partly built. The bitcell and the data input latch use standard Vt throughout, and the latch leaks at most 10.1 nA at fs and 85 C (Column periphery, section Design). The row side's leakage lines are in the Row side note. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures.
    * - DR-10
      - At tt the bitline keeps falling for about 0.95 ns after the replica trips, which costs 0.47 pJ of restore over 13 bitlines.
      - medium
      - The word line is ended from the replica detector directly, in parallel with SAE.
-     - Partly built. The replica detector in rowslice raises DONE, and the schematic split at SAE stays within 150 to 250 mV at every corner temperature (SPLITRANGE, Row side, section Timing replica). Ending the word line from DONE is the control block's, and the energy bench of the macro adds ``energy_read`` at tt.
+     - Partly built. The replica detector in rowslice raises DONE, and the schematic split at SAE stays within 150 to 250 mV at every corner temperature (163.1 to 234.7 mV, Row side, section Timing replica). Ending the word line from DONE is the control block's, and the energy bench of the macro adds ``energy_read`` at tt.
    * - DR-11
      - The sized cell's write trip point has a sigma of 35.7 mV at fs and 0 C, so a guard band of three sigma would put the driver's target at 347 mV, above the 299 mV that the cell reaches with no driver. The halving step of the driver fault would then no longer exceed the guard band.
      - high
@@ -81,4 +81,4 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At fs and 85 C the output latch and Q driver PMOS alone leak about 25.5 uA with all Q low, over the 25 uA stretch bound, and they are on the read edge, so they must stay lvt.
      - medium
      - Off PMOS on the read edge are kept to the least width that meets the read time. The leakage row is a stretch row, measured and listed with its figure if it is missed.
-     - Not built yet. The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.
+     - Partly built. The word line driver's PMOS is the least width that meets a 10 to 90 % word line rise of 0.5 ns at every corner temperature, 1.78 um, searched by ``mimsize replica``. One decoder slice then leaks 1.12 uA at fs and 85 C, so the 16 slices take about 17.8 uA (Row side, section Decoder slice). The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.

@@ -16,7 +16,7 @@ Row r takes PA(r mod 4) and PB(r / 4), so the low address bits pick PA and the h
 | DONE | metal2 | replica detector output, rises when the replica bitline has fallen |
 | VPWR, VGND | metal2 | supplies |
 
-rowslice is 16.335 by 38.125 um (622.77 um2 by signoff's figure). The plan's estimate for the decoder slices and the replica column was 466 um2. The bus takes 5.19 um of the width.
+rowslice is 16.335 by 38.125 um (622.77 um2 by signoff's figure). The plan's estimate for the decoder slices and the replica column was 466 um2. The bus takes 5.19 um of the width and replicabot 2.445 um of the height.
 
 ## Decoder slice
 
@@ -31,7 +31,7 @@ Each slice is a NAND3 of its two predecoded lines and WLEN, and the word line dr
 
 The driver PMOS rests off and is on the read edge, so it stays lvt and is kept to the least width that meets the word line's rise time (DR-14). `mimsize replica` searches for it against a 10 to 90 % rise of 0.5 ns into 12 cells' access gates and the extracted metal3 of 12 columns, and finds 1.78 um, with 0.498 ns at ss and 85 C, the slowest point. The NAND devices and the driver NMOS are hand sizes kept in sizes/replica.tcl.
 
-The standby leakage of one slice is 853 nA at fs and 85 C, with either both predecoded lines low or both high and WLEN low, from a schematic operating point with a driver PMOS of 1.76 um (ngspice, 2026-12-20). Nearly all of it is the off driver PMOS, so the 16 slices take about 13.6 uA of the 25 uA stretch bound.
+The standby leakage of one slice is 1.12 uA at fs and 85 C and 4.5 nA at tt and 27 C, with WLEN low and either both predecoded lines low or both high, from a schematic operating point of the committed slice (ngspice, 2026-12-20). Nearly all of it is the off driver PMOS, so the 16 slices take about 17.8 uA of the 25 uA stretch bound, and the Q drivers come on top (DR-14). replicabot with one replica cell leaks 0.55 uA at fs and 85 C in the same run, mostly through the detector's off PMOS.
 
 ## Timing replica
 
@@ -48,11 +48,24 @@ RWL is driven from the pulse start, ahead of the decoder, so the replica leads t
 - The SAE buffer belongs to the control block, which is not drawn yet. The deck stands in a NAND2 and an inverter sized from the counted load (186.6 fF of tails, isolation gates and their lines over 12 columns) at a stage effort of 4.
 - The search starts at the k whose hand split sits nearest the middle of the window and steps k while the runs ask for it. A candidate first runs at the two points where the hand puts its extremes, and at the other eight only when those fit.
 
-The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 85' -split '150 250'` at commit RUNCOMMIT, which wrote the committed sizes/replica.tcl: k = 2 with a detector of 0.42 um NMOS and 0.84 um PMOS. Times are from the control edge at 50 %.
+The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 85' -split '150 250'` on the tree of commit 26a28e0 (2026-12-20), whose result is the committed sizes/replica.tcl: k = 2 with a detector of 0.42 um NMOS and 0.92 um PMOS, which leaves 13.1 mV above the floor and 15.3 mV under the ceiling. Times are from the control edge at 50 %.
 
-SPLITTABLE
+| corner | C | hand split (mV) | split (mV) | WL at 50 % (ns) | WL rise (ns) | DONE (ns) | SAE (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 226.3 | 199.5 | 0.372 | 0.389 | 0.310 | 0.726 |
+| tt | 85 | 243.8 | 215.9 | 0.406 | 0.426 | 0.314 | 0.782 |
+| ss | 0 | 215.9 | 168.4 | 0.456 | 0.477 | 0.401 | 0.885 |
+| ss | 85 | 239.7 | 196.9 | 0.485 | 0.498 | 0.398 | 0.931 |
+| ff | 0 | 236.5 | 234.7 (greatest) | 0.314 | 0.333 | 0.242 | 0.608 |
+| ff | 85 | 245.7 | 232.0 | 0.348 | 0.377 | 0.249 | 0.668 |
+| sf | 0 | 258.1 | 163.1 (least) | 0.421 | 0.493 | 0.301 | 0.753 |
+| sf | 85 | 285.7 | 223.1 | 0.435 | 0.497 | 0.303 | 0.794 |
+| fs | 0 | 200.2 | 199.5 | 0.365 | 0.351 | 0.355 | 0.775 |
+| fs | 85 | 204.9 | 168.0 | 0.410 | 0.408 | 0.351 | 0.831 |
 
-The hand split runs 1.0 to 1.35 times the ngspice split. It starts the search at k = 3, whose runs at ss and 0 C and at sf and 0 C gave 126.5 to 182.4 mV, so the search moved to k = 2. At ss and 85 C the word line reaches 50 % 0.485 ns after WLEN and rises in 0.498 ns, and SAE fires 0.945 ns after the pulse start.
+The split spreads by about 72 mV over the corners, so the 100 mV window leaves little room, and the detector's switching point moves it by about 30 mV for each step of its PMOS width. That run started from the detector of 0.84 um. The hand put k at 3, whose runs at the hand's extreme points gave 127.7 to 184.7 mV, so the search moved to k = 2, which gave 178.2 to 248.8 mV. Centring then raised the detector's PMOS to 0.92 um, and 1.0 um gave 149.4 to 222.6 mV, below the floor. The run took 56 ngspice runs.
+
+The hand split is 1.00 to 1.58 times the ngspice split, highest at sf and 0 C, where the hand's detector and buffer delays are short of the runs. At ss and 85 C the word line reaches 50 % 0.485 ns after WLEN and rises in 0.498 ns, and SAE fires 0.931 ns after the pulse start.
 
 tests/replica.test holds the hand split at ss and 85 C against one ngspice run of the same deck within a factor of 1.5 either way, which catches a factor of 2 (DR-2), and the hand word line rise and delay against one run of the rise deck in the same way.
 
