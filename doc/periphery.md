@@ -2,16 +2,21 @@
 
 ## Design
 
-Each column of colbuf16x12 ends in four leaves below its bottom tap row. From the array down they are the precharge, the write driver, the latch sense amplifier and the output latch with its Q driver. They are drawn at the bitcell pitch of 3.235 um, carry BL, BLB, VGND and VPWR through on the column's metal2 tracks, and take their control lines on metal3 across the full width, so that the columns of the macro join by abutment.
+Each column of colbuf16x12 ends in five leaves below its bottom tap row. From the array down they are the precharge, the write driver, the latch sense amplifier, the output latch with its Q driver and the data input latch. They are drawn at the bitcell pitch of 3.235 um, carry BL, BLB, VGND and VPWR through on the column's metal2 tracks, and take their control lines on metal3 across the full width, so that the columns of the macro join by abutment.
 
 | leaf | devices | control | notes |
 |---|---|---|---|
 | precharge | 3 `pfet_01v8_lvt`, W 1.0, L 0.35 | PCH_B | two precharge devices and the equaliser in one strip, in the nwell that the column's pull-ups use |
-| writedriver | 4 `nfet_01v8_lvt`, W 1.4, L 0.5, and a standard-Vt data inverter | WEN, D, WGND | one two-device stack on each bitline to WGND, gated by WEN and by D or its complement |
+| writedriver | 4 `nfet_01v8_lvt`, W 1.4, L 0.5, and a standard-Vt data inverter | WEN, DI, WGND | one two-device stack on each bitline to WGND, gated by WEN and by DI or its complement |
 | senseamp | latch style, all lvt at L 0.35 | ISO, SAE | PMOS isolation from the bitlines, cross-coupled inverters, NMOS tail on SAE, with its own well tap and substrate tap |
 | outlatch | two NAND gates and an inverter, all lvt at L 0.35 | | NAND latch set by SAOB and reset by SAO, Q driver of W 1.0 and 2.0 um |
+| datalatch | 6 `nfet_01v8` and 6 `pfet_01v8`, W 0.42, L 0.15 | D, CLK | clocked-inverter D latch, transparent while CLK is low, with its own CLK inverter, well tap and substrate tap |
 
 The write driver's stacks rest off, so they use L = 0.5 um (DR-9), and the data inverter is standard Vt. The sense amplifier is drawn by the latch generator (`mim::latch::layout`) from sizes/senseamp.tcl. Its isolation gate ISO is a separate control from SAE. ISO must stay high and SAE low for the whole of a write, so that the driven bitlines never reach the amplifier and Q keeps the last word read (DR-1). The control block of the macro will drive it that way, and the writetrip bench holds it so.
+
+The data input latch is a clocked-inverter latch with its own CLK inverter and an output inverter, so that DI has the sense of D and the write driver is unchanged. Its twelve devices are standard Vt at W 0.42 and L 0.15 um, in two vertical strips with the gates running across between them, and the leaf is 4.085 um high (13.2 um2). DI leaves on metal4, which no other leaf uses, and climbs over the VGND track, across the output latch and the sense amplifier, to a via stack beside the write driver's D contact. At tt and 27 C, DI follows a rising D in 0.51 ns into 10 fF, and test datalatch-2.1 checks that D passes while CLK is low and is held while CLK is high.
+
+At fs and 85 C the latch leaks 10.1 nA at most, with CLK high, DI held high and D low, and 4.8 nA at most with CLK low. The figures come from one operating-point run of the leaf's schematic at commit 1b070b0, with six copies on their own supplies: both levels of D with CLK low, and each held state against both levels of D with CLK high.
 
 The sense amplifier hands SAO and SAOB to the output latch on metal2, on the BL track's place and beside the VPWR track, where the bitlines have ended. Between reads both outputs rest high, so the latch holds the last word read. The Q driver is on the read edge and stays lvt at L 0.35 um.
 
@@ -24,7 +29,8 @@ The sense amplifier hands SAO and SAOB to the output latch on metal2, on the BL 
 | Q0, QB0 | metal1 | storage nodes of row 0 |
 | PCH_B | metal3 | precharge, active low |
 | WEN | metal3 | write enable |
-| D | metal1 | write data |
+| D | metal2 | write data, at the bottom edge, held by the data latch while CLK is high |
+| CLK | metal3 | clock of the data latch |
 | WGND | metal3 | foot rail of the write driver |
 | ISO | metal3 | isolation of the sense amplifier, high isolates |
 | SAE | metal3 | sense enable |
@@ -32,7 +38,7 @@ The sense amplifier hands SAO and SAOB to the output latch on metal2, on the BL 
 | Q | metal1 | read data |
 | VPWR, VGND | metal2 | supplies |
 
-colslice is 3.235 by 63.775 um (206.31 um2 by signoff's figure), of which the periphery takes 28.1 um in height.
+colslice is 3.235 by 67.86 um (219.53 um2 by signoff's figure), of which the periphery takes 32.18 um in height.
 
 ## Write driver sizing
 
@@ -46,7 +52,7 @@ colslice is 3.235 by 63.775 um (206.31 um2 by signoff's figure), of which the pe
 | sf | 519.5 | 510.3 | 488.1 |
 | fs | 276.0 | 271.4 | 250.3 (worst) |
 
-The table is the output of `taskset -c 0,1 bin/mimsize writedriver -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 27 85' -out /tmp/wd.tcl -work /tmp/wd_work` at commit 96891ac, which gives the committed driver of 1.4 um. `make` at commit 4e702a3 gave 250.9 mV at fs and 85 C. With the driver halved to 0.7 um the worst margin falls to 195.8 mV at fs and 85 C, a step of 54.5 mV against the 10 mV guard band, so the fault `write_driver_halved` can be caught (DR-4). The halved driver is run at the worst corner only, and at every corner when it still passes there.
+The table is the output of `taskset -c 0,1 bin/mimsize writedriver -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 27 85' -out /tmp/wd.tcl -work /tmp/wd_work` at commit 96891ac, which gives the committed driver of 1.4 um. `make` at commit 4e702a3 gave 250.9 mV at fs and 85 C. With the data latch in the column's netlist, `make` at commit 1b070b0 gives 250.4 mV there for 1.4 um. Note that the schematic margin moves by a few tenths of a mV with the order of the netlist's lines, which is about one step of the width grid. With the latch's instance ahead of the other leaves, 1.39 um gave 250.2 mV and became the answer, and with it last 1.39 um gives 249.9 mV. The latch is therefore written last in the netlists, which also keeps the devices of the other leaves in their places for fixed Monte Carlo seeds. With the driver halved to 0.7 um the worst margin falls to 195.8 mV at fs and 85 C, a step of 54.5 mV against the 10 mV guard band, so the fault `write_driver_halved` can be caught (DR-4). The halved driver is run at the worst corner only, and at every corner when it still passes there.
 
 ### Search from the hand width
 
@@ -105,7 +111,7 @@ Both were measured with the command above under `taskset -c 0,1` on the eight-co
 
 ## Write trip margin after extraction
 
-The writetrip bench stores a 1 in row 0, holds PCH_B and ISO high, SAE low and BLB at VDD through its port, raises WL0 and WEN with D low, and lets WGND fall from VDD to 0 in 2 us. The margin is the WGND level at which Q0 and QB0 cross. A second copy with its driver off and an ideal source on BL gives the cell's own trip point. The ramp replaces the DC sweep that we first used, because under the kit's HSPICE compatibility mode, which signoff sets, a DC sweep of the whole column fell back to gmin stepping at many points and sometimes landed in the written state. The ramp's lag lowers the figures by about 3 to 4 mV against a DC sweep (2.8 mV at tt and 27 C, measured against `mim::bitcell::check` in tests/writedriver.test).
+The writetrip bench stores a 1 in row 0, holds PCH_B and ISO high, SAE low and BLB at VDD through its port, raises WL0 and WEN with D and CLK low, so that the data latch passes D to the driver, and lets WGND fall from VDD to 0 in 2 us. The margin is the WGND level at which Q0 and QB0 cross. A second copy with its driver off and an ideal source on BL gives the cell's own trip point. The ramp replaces the DC sweep that we first used, because under the kit's HSPICE compatibility mode, which signoff sets, a DC sweep of the whole column fell back to gmin stepping at many points and sometimes landed in the written state. The ramp's lag lowers the figures by about 3 to 4 mV against a DC sweep (2.8 mV at tt and 27 C, measured against `mim::bitcell::check` in tests/writedriver.test).
 
 | corner | margin 0 C (mV) | margin 85 C (mV) | cell trip 0 C (mV) | cell trip 85 C (mV) |
 |---|---|---|---|---|
@@ -179,4 +185,20 @@ The small couplings to ISO, SAE and the tail matter because those nodes switch a
 
 Note that the 40-sample mean on the extracted colslice sits about 2.5 mV above its offset without mismatch (2.66 mV on the first routing, 2.40 mV on the balanced pair), while on the schematic the two agree within 0.3 mV. The shift stays when every coupling of SAO and SAOB except their mutual one is removed from the first routing's netlist (-0.29 mV without mismatch, 2.24 mV over the 40 samples). It depends instead on the order of the devices in the netlist, which decides how the fixed seeds fall on them: the balanced pair's netlist with its device lines reversed gives a mean of -2.29 mV against 0.94 mV. The standard error of a 40-sample mean is 2.8 mV, so the 3 mV limit on the extracted mean is about one standard error, and a change of the extraction's device order can move the mean by that much with the wiring unchanged.
 
-Against the least split of 150 mV that the replica aims for, 0.94 + 6 x 17.71 = 107.2 mV, which leaves 42.8 mV in the goal split_over_offset_budget. The pattern bench will measure the real split.
+The data latch's metal4 route crosses the leaves of both outputs. Over the VGND track its coupling to SAO and SAOB is 0.062 and 0.081 fF, and the totals of the two nets stay equal (4.348 and 4.349 fF, against 4.281 and 4.279 fF without the latch). Without mismatch the offset on the extracted column moved from -1.51 to -1.45 mV, by the saoffset deck with 22 bisection steps on the netlists of commits 7f6a1de and 1b070b0. The same route in the middle of the column, 0.5 um further right, gave +0.7 mV, because there it couples more to SAOB.
+
+The 40 samples of `signoff run signoff/colbuf16x12.toml -v -j 2` at commit 1b070b0 give a sigma of 20.85 mV and a mean of -7.35 mV, against 17.71 and 0.94 mV from `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 2` at commit 7f6a1de. The latch's devices change the order of the extracted netlist, so the fixed seeds fall on other devices. We ran the sample decks of that signoff run in ngspice with signoff's start-up file, on other netlists and seeds:
+
+| netlist | seeds | sigma (mV) | mean (mV) |
+|---|---|---|---|
+| 7f6a1de | 1 to 40 | 17.71 | 0.94 |
+| 7f6a1de | 41 to 120 | 19.27 | -2.87 |
+| 7f6a1de | 1 to 120 | 18.77 | -1.60 |
+| 1b070b0 | 1 to 40 | 20.85 | -7.35 |
+| 1b070b0 | 41 to 120 | 18.33 | -3.16 |
+| 1b070b0 | 1 to 120 | 19.22 | -4.56 |
+| 1b070b0, device lines reversed | 1 to 40 | 17.65 | 2.39 |
+
+Over 120 seeds the means differ by 2.96 mV, which is 1.2 standard errors, and the sigmas by 2%. The latch therefore leaves the offset where it was, and the 40-sample figures move with the device order, as noted above.
+
+Against the least split of 150 mV that the replica aims for, the figures of commit 1b070b0 give 7.35 + 6 x 20.85 = 132.5 mV, which leaves 17.5 mV in the goal split_over_offset_budget (0.94 + 6 x 17.71 = 107.2 mV at commit 7f6a1de). The pattern bench will measure the real split.
