@@ -17,6 +17,8 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | I | each sizing alone with the options of the Makefile under `taskset -c 0,1`: `mimsize model` at commit 14f5332, `mimsize bitcell` at commit b86467a, `mimsize senseamp` at commit 09b3ccd, `mimsize writedriver` at commits 14f5332 and 96891ac, while the machine carried a load of 3 to 6 from other jobs | two cores, 2026-12-20 |
 | J | `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 3` and `signoff run signoff/colbuf16x12.toml -v -j 3` at commit 118ea41 | three jobs on the eight-core machine, 2026-12-20 |
 | K | `.ci/run` on a clean clone with an empty HOME, as run A, at commit 588e575 | two cores (`taskset -c 0,1`), 2026-12-20 |
+| L | `.ci/run` on a clean clone with an empty HOME, as run A, at commit 26a28e0, while two other ngspice jobs shared the machine | two cores (`taskset -c 0,1`), 2026-12-20 |
+| M | `farm-bench -n 1 --pin 0,1` of `bin/mimsize replica` with the options of the Makefile, on the tree of commit 614dcda, on an otherwise idle machine | two cores, 2026-12-20 |
 
 ## Drawn sizes
 
@@ -25,6 +27,9 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | bitcell | 3.235 x 2.020 um | 6.53 | leaf plan, run B |
 | tap row | 3.235 x 1.120 um | 3.62 | leaf plan, run B |
 | colslice, 16 bitcells, 3 tap rows and the periphery | 3.235 x 63.775 um | 206.31 | `colslice.area_um2`, run B |
+| colslice with the data input latch | 3.235 x 67.86 um | 219.53 | `colslice.area_um2`, run L |
+| decoder slice | 7.91 x 2.02 um | 15.98 | leaf size, run L |
+| rowslice, 16 decoder slices, the replica column, its foot and the bus | 16.335 x 38.125 um | 622.77 | `rowslice.area_um2`, run L |
 
 The plan's area table assumed 9 um2 for each bitcell, so the array comes to about 1250 um2 instead of 1730 um2. The column periphery is 3.235 by 28.1 um (91 um2), against the plan's 160 um2.
 
@@ -62,6 +67,7 @@ The plan's area table assumed 9 um2 for each bitcell, so the array comes to abou
 | `mimsize writedriver`, 67 column runs from the widest driver, two cores | 174, 150 | run I, commit 14f5332 |
 | `mimsize writedriver`, 19 column runs and 41 cell runs from the hand width, two cores | 57, 62 | run I, commit 96891ac |
 | `make`, all four sizings two at a time, leaves and colslice, two cores | 151 | run H |
+| `mimsize replica` from the committed sizes, 24 rise runs and 20 split runs, two cores | 97 (172 s of CPU) | run M |
 
 The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. The 40 saoffset samples are the largest single cost of a signoff run, about 9 core-minutes with the bisection stopped at 1 mV, and every fault that touches the offset rows will repeat them.
 
@@ -69,14 +75,15 @@ The plan assumed about 8 s of library loading per ngspice run, which is what a `
 
 ## CI
 
-| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) |
-|---|---|---|
-| install packages and check tools | 1 | 1 |
-| make (model tables, the sizings, leaves, colslice) | 387 | 147 |
-| make test, tcltest | 69 (188 cases) | 129 (317 cases) |
-| make test, signoff spec | 590 | 604 |
-| make test, signoff faults (5 faults) | 528 | 499 |
-| make test, whole | 1188 | 1234 |
-| whole `.ci/run` | 1576 | 1382 |
+| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) |
+|---|---|---|---|
+| install packages and check tools | 1 | 1 | 0 |
+| make (model tables, the sizings, leaves, colslice, and in run L the colslice extraction, the replica and rowslice) | 387 | 147 | 259 |
+| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) |
+| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L) | | | 19 |
+| make test, signoff spec | 590 | 604 | 547 |
+| make test, signoff faults (5 faults) | 528 | 499 | 451 |
+| make test, whole | 1188 | 1234 | 1140 |
+| whole `.ci/run` | 1576 | 1382 | 1399 |
 
-Both runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
+All three runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes, and run L 23.3. In run L, `make` grew by about 110 s over run K. Most of it is `mimsize replica`, which `make` repeats for the [[rebuilt]] check (97 s alone on two cores in run M), and the rest the extraction of colslice, four more leaves and rowslice. Its search starts from the committed detector at the hand's k, so when nothing has changed it runs the committed candidate and one neighbour. rowslice's drc, lvs, pex and lef add a few seconds to signoff. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
