@@ -8,7 +8,7 @@ The design is described in doc/, starting with the design review table (doc/desi
 
 On a fresh machine with the tools below:
 
-    make          # model tables, sizes, leaves and colslice, with its GDS and LEF, named at the end
+    make          # model tables, sizes, leaves, colslice and rowslice, with their GDS and LEF, named at the end
     make test     # tcltest, then signoff on every configuration, then signoff/pending
 
 `make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first. The macro, the comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
@@ -38,9 +38,11 @@ The shell wrappers in bin/ take the same arguments (`bin/mimsize bitcell -help`)
 | `mimsize senseamp` | `mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7` |
 | `mimsize writedriver` | `mimsize writedriver -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 27 85}` |
 | `mimtile leaf` | `mimtile leaf outlatch -out build/leaf` |
+| `mimsize replica` | `mimsize replica -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 85} -split {150 250}` |
 | `mimtile column` | `mimtile column -rows 16 -tap_every 8 -leaves build/leaf -out build/colslice` |
+| `mimtile rows` | `mimtile rows -rows 16 -tap_every 8 -leaves build/leaf -out build/rowslice` |
 
-A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize comparator`, `mimsize replica`, `mimtile rows`, `mimtile macro` and `mimviews` are not built yet and say so.
+A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first). `mimsize comparator`, `mimtile macro` and `mimviews` are not built yet and say so.
 
 ## Tools
 
