@@ -174,4 +174,20 @@ test replica-5.2 {hand word line rise and delay against one ngspice run at ss an
     file delete -force [file join [temporaryDirectory] replica]
 } -match glob -result {1 1 *}
 
+test replica-5.3 {hand DONE and SAE times against one ngspice run at ss and 85 C} -body {
+    set sizes [committed_sizes]
+    set wires [mim::replica::wiring [file join $root build extracted colslice.spice]]
+    set fits [mim::model::load_fits [file join $root tests cases models]]
+    set replica [dict get $sizes replica]
+    set candidate [list [dict get $replica k] [dict get $replica detector_n_w] [dict get $replica detector_p_w]]
+    set options [dict create vdd 1.2 work [file join [temporaryDirectory] replica] jobs 1]
+    set run [lindex [mim::replica::splits $sizes $candidate {{ss 85}} $options $wires] 0]
+    set hand [lindex [mim::replica::hand_rows $fits $sizes $candidate {{ss 85}} $options $wires] 0]
+    set done [expr {1e9 * [dict get $hand t_done] / [dict get $run t_done]}]
+    set sae [expr {1e9 * [dict get $hand t_sae] / [dict get $run t_sae]}]
+    list [expr {$done > 0.67 && $done < 1.5}] [expr {$sae > 0.67 && $sae < 1.5}] [format "%.2f %.2f" $done $sae]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] replica]
+} -match glob -result {1 1 *}
+
 cleanupTests
