@@ -45,7 +45,7 @@ RWL is driven from the pulse start, ahead of the decoder, so the replica leads t
 
 - The hand estimate takes the cell's read current from the alpha-power fits of `mimsize model`, the bitline's wiring from the extracted colslice, and the stage delays from the lvt fits. The word line rises as a ramp, and the cell current follows it through the access device, so the real bitline starts late while the replica starts at the pulse.
 - ngspice then runs one schematic deck at each point: one column reading a 0 from row 0 through one decoder slice, the replica column, eleven more bitcells on the word line and eleven more sense amplifiers on SAE, with the extracted wiring added as capacitors. PCH_B, WLEN and RWL rise together. The split is V(SAOB) - V(SAO) when SAE crosses 50 %.
-- The SAE buffer belongs to the control block, which is not drawn yet. The deck stands in a NAND2 and an inverter sized from the counted load (186.6 fF of tails, isolation gates and their lines over 12 columns) at a stage effort of 4.
+- The SAE buffer belongs to the control block, which is not drawn yet. The deck stands in a NAND2 and an inverter sized from the counted load (188.6 fF of tails, isolation gates and their lines over 12 columns) at a stage effort of 4.
 - The search starts at the k whose hand split sits nearest the middle of the window and steps k while the runs ask for it. A candidate first runs at the two points where the hand puts its extremes, and at the other eight only when those fit.
 
 The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 85' -split '150 250'` on the tree of commit 26a28e0 (2026-12-20), whose result is the committed sizes/replica.tcl: k = 2 with a detector of 0.42 um NMOS and 0.92 um PMOS, which leaves 13.1 mV above the floor and 15.3 mV under the ceiling. Times are from the control edge at 50 %.
@@ -63,12 +63,12 @@ The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf f
 | fs | 0 | 200.2 | 199.5 | 0.365 | 0.351 | 0.355 | 0.775 |
 | fs | 85 | 204.9 | 168.0 | 0.410 | 0.408 | 0.351 | 0.831 |
 
-The split spreads by about 72 mV over the corners, so the 100 mV window leaves little room, and the detector's switching point moves it by about 30 mV for each step of its PMOS width. That run started from the detector of 0.84 um. The hand put k at 3, whose runs at the hand's extreme points gave 127.7 to 184.7 mV, so the search moved to k = 2, which gave 178.2 to 248.8 mV. Centring then raised the detector's PMOS to 0.92 um, and 1.0 um gave 149.4 to 222.6 mV, below the floor. The run took 56 ngspice runs.
+The split spreads by about 72 mV over the corners, so the 100 mV window leaves little room, and the detector's switching point moves it by about 14 mV for each 0.08 um of its PMOS width. That run started from the detector of 0.84 um. The hand put k at 3, whose runs at the hand's extreme points gave 127.7 to 184.7 mV, so the search moved to k = 2, which gave 178.2 to 248.8 mV. Centring then raised the detector's PMOS to 0.92 um, and 1.0 um gave 149.4 to 222.6 mV, below the floor. The run took 56 ngspice runs.
 
 The hand split is 1.00 to 1.58 times the ngspice split, highest at sf and 0 C, where the hand's detector and buffer delays are short of the runs. At ss and 85 C the word line reaches 50 % 0.485 ns after WLEN and rises in 0.498 ns, and SAE fires 0.931 ns after the pulse start.
 
-tests/replica.test holds the hand split at ss and 85 C against one ngspice run of the same deck within a factor of 1.5 either way, which catches a factor of 2 (DR-2), and the hand word line rise and delay against one run of the rise deck in the same way.
+tests/replica.test holds the hand split at ss and 85 C against one ngspice run of the same deck within a factor of 1.5 either way, which catches a factor of 2 (DR-2), the hand DONE and SAE times against the same run, and the hand word line rise and delay against one run of the rise deck, all in the same way.
 
 ## Checks
 
-rowslice passes drc, lvs, pex and lef in signoff, with 243 devices and 30 ports matched. The committed lef/rowslice.lef and sizes/replica.tcl are [[rebuilt]] views, so `make` builds both again on a clean clone and signoff compares them.
+rowslice passes drc, lvs, pex and lef in signoff, with 243 devices and 30 ports matched (run L of the Run budget note). The committed lef/rowslice.lef and sizes/replica.tcl are [[rebuilt]] views, so `make` builds both again on a clean clone and signoff compares them.
