@@ -9,6 +9,9 @@ namespace eval mim::leaf {
         outlatch    {nand_n_w nand_p_w driver_n_w driver_p_w length}
         datalatch   {nmos_w pmos_w length}
         replica     {k detector_n_w detector_p_w detector_l nand_n_w nand_p_w driver_n_w driver_p_w length}
+        control     {ck1_n ck1_p lclk_n lclk_p predecode_n predecode_p pulse_n pulse_p wlen_n wlen_p
+                     rwl_n rwl_p pch_n pch_p wenn_n wenn_p wen_n wen_p saen_n saen_p sae_n sae_p iso_n iso_p
+                     finish_n finish_p restore_l write_delay_stages write_delay_l length}
     }
     variable words {style}
     variable sources {replicabot replica decoder replica}   ;# leaves that read another leaf's sizes file

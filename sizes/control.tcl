@@ -1,0 +1,33 @@
+# hand sizes for the control block, before mimsize control sizes its drivers
+return {
+    ck1_n       0.42
+    ck1_p       0.84
+    lclk_n      1.0
+    lclk_p      2.0
+    predecode_n 0.42
+    predecode_p 1.26
+    pulse_n     1.26
+    pulse_p     0.84
+    wlen_n      1.0
+    wlen_p      2.0
+    rwl_n       0.42
+    rwl_p       0.84
+    pch_n       2.0
+    pch_p       2.0
+    wenn_n      0.42
+    wenn_p      0.42
+    wen_n       1.0
+    wen_p       1.0
+    saen_n      0.84
+    saen_p      0.42
+    sae_n       1.0
+    sae_p       2.0
+    iso_n       1.0
+    iso_p       2.0
+    finish_n    0.42
+    finish_p    0.84
+    restore_l   0.5
+    write_delay_stages 4
+    write_delay_l 0.5
+    length      0.35
+}
