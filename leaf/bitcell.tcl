@@ -1,5 +1,13 @@
 namespace eval leaf::bitcell {
-    variable ports {BL BLB WL Q QB VPWR VGND}
+    variable ports {
+        {BL   inout m2 signal}
+        {BLB  inout m2 signal}
+        {WL   input m3 signal}
+        {Q    inout m1 signal}
+        {QB   inout m1 signal}
+        {VPWR inout m2 power}
+        {VGND inout m2 ground}
+    }
 }
 
 # PLAN
@@ -64,7 +72,7 @@ proc leaf::bitcell::schematic {sizes} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
     return [join [list \
-        ".subckt bitcell BL BLB WL Q QB VPWR VGND" \
+        [mim::leaf::subckt bitcell] \
         "XPD1 Q QB VGND VGND $n w=$pull_down_w l=$pull_down_l" \
         "XPD2 QB Q VGND VGND $n w=$pull_down_w l=$pull_down_l" \
         "XPG1 BL WL Q VGND $n w=$access_w l=$access_l" \
@@ -224,9 +232,9 @@ proc leaf::bitcell::layout {sizes {variant bitcell}} {
         pin Q m1 $contact_x [expr {$q_mid - $m1_half}] $pcontact_x [expr {$q_mid + $m1_half}]
         pin QB m1 $contact_x [expr {$qb_mid - $m1_half}] $pcontact_x [expr {$qb_mid + $m1_half}]
     } elseif {$variant eq "replica"} {
-        pin RWL m1 {*}$rwl_pad input
+        pin RWL m1 {*}$rwl_pad
     }
-    pin VPWR m2 [expr {$vpwr_x - $via_half}] 0 [expr {$vpwr_x + $via_half}] $height inout power
-    pin VGND m2 [expr {$vgnd_x - $via_half}] 0 [expr {$vgnd_x + $via_half}] $height inout ground
+    pin VPWR m2 [expr {$vpwr_x - $via_half}] 0 [expr {$vpwr_x + $via_half}] $height
+    pin VGND m2 [expr {$vgnd_x - $via_half}] 0 [expr {$vgnd_x + $via_half}] $height
     mim::draw::fixed_box $width $height
 }

@@ -20,16 +20,16 @@ proc leaf::column::tracks {plan y0 y1 names} {
     }
 }
 
-proc leaf::column::track_pin {plan name y0 y1 {class inout} {use signal}} {
+proc leaf::column::track_pin {plan name y0 y1} {
     set half [expr {[mim::draw::rule via1] / 2.0}]
     set x [dict get $plan [string tolower $name]_x]
-    mim::draw::pin $name m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1 $class $use
+    mim::draw::pin $name m2 [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
 # A horizontal metal3 control line across the leaf, centred on Y.
-proc leaf::column::line {plan name y {class input}} {
+proc leaf::column::line {plan name y} {
     set half [expr {[mim::draw::rule via2] / 2.0 + [mim::draw::rule m3_over_via2]}]
     set width [dict get $plan width]
     mim::draw::rect m3 0 [expr {$y - $half}] $width [expr {$y + $half}]
-    mim::draw::pin $name m3 0 [expr {$y - $half}] $width [expr {$y + $half}] $class
+    mim::draw::pin $name m3 0 [expr {$y - $half}] $width [expr {$y + $half}]
 }

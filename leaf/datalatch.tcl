@@ -1,4 +1,12 @@
-namespace eval leaf::datalatch {}
+namespace eval leaf::datalatch {
+    variable ports {
+        {D    input  m2 signal}
+        {CLK  input  m3 signal}
+        {DI   output m4 signal}
+        {VPWR inout  m2 power}
+        {VGND inout  m2 ground}
+    }
+}
 
 # A clocked-inverter latch, transparent while CLK is low. The input stage
 # inverts D into data_b and the output inverter restores it, so DI follows D.
@@ -8,7 +16,7 @@ proc leaf::datalatch::schematic {sizes} {
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
     return [join [list \
-        ".subckt datalatch D CLK DI VPWR VGND" \
+        [mim::leaf::subckt datalatch] \
         "XN0 clock_b CLK VGND VGND $n w=$nmos_w l=$length" \
         "XP0 clock_b CLK VPWR VPWR $p w=$pmos_w l=$length" \
         "XN1 pass_n clock_b VGND VGND $n w=$nmos_w l=$length" \
@@ -223,9 +231,9 @@ proc leaf::datalatch::layout {sizes} {
 
     # Tracks and ports
     leaf::column::tracks $plan 0 $height {vgnd vpwr}
-    pin D m2 [expr {$d_x - $via_half}] 0 [expr {$d_x + $via_half}] [expr {$r0 + $via_half}] input
-    pin DI m4 [expr {$di_x - $m4_half}] [expr {$height - 0.5}] [expr {$di_x + $m4_half}] $height output
-    leaf::column::track_pin $plan VPWR 0 $height inout power
-    leaf::column::track_pin $plan VGND 0 $height inout ground
+    pin D m2 [expr {$d_x - $via_half}] 0 [expr {$d_x + $via_half}] [expr {$r0 + $via_half}]
+    pin DI m4 [expr {$di_x - $m4_half}] [expr {$height - 0.5}] [expr {$di_x + $m4_half}] $height
+    leaf::column::track_pin $plan VPWR 0 $height
+    leaf::column::track_pin $plan VGND 0 $height
     fixed_box $column_width $height
 }

@@ -1,4 +1,13 @@
-namespace eval leaf::decoder {}
+namespace eval leaf::decoder {
+    variable ports {
+        {A    input  m1 signal}
+        {B    input  m1 signal}
+        {EN   input  m1 signal}
+        {WL   output m3 signal}
+        {VPWR inout  m1 power}
+        {VGND inout  m1 ground}
+    }
+}
 
 # PLAN
 # One slice per bitcell row. The nmos sit on the VGND side, below an nwell
@@ -66,7 +75,7 @@ proc leaf::decoder::schematic {sizes} {
     dict with sizes {}
     set n sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8_lvt
-    set lines [list ".subckt decoder A B EN WL VPWR VGND"]
+    set lines [list [mim::leaf::subckt decoder]]
 
     set widths [dict get $plan nand_n]
     foreach w $widths suffix [suffixes $widths] index [lsearch -all $widths *] {
@@ -471,10 +480,10 @@ proc leaf::decoder::layout {sizes} {
 
     # PORTS
     foreach {name y} [list A $pin_a B $pin_b EN $pin_en] {
-        pin $name m1 0 [expr {$y - $wire}] 0.3 [expr {$y + $wire}] input
+        pin $name m1 0 [expr {$y - $wire}] 0.3 [expr {$y + $wire}]
     }
-    pin WL m3 $wl_left [expr {$wl_y - $m3_half}] $width [expr {$wl_y + $m3_half}] output
-    pin VPWR m1 0 [expr {$height - $rail_half}] $rail_end [expr {$height + $rail_half}] inout power
-    pin VGND m1 0 [expr {-$rail_half}] $rail_end $rail_half inout ground
+    pin WL m3 $wl_left [expr {$wl_y - $m3_half}] $width [expr {$wl_y + $m3_half}]
+    pin VPWR m1 0 [expr {$height - $rail_half}] $rail_end [expr {$height + $rail_half}]
+    pin VGND m1 0 [expr {-$rail_half}] $rail_end $rail_half
     fixed_box $width $height
 }

@@ -1,4 +1,12 @@
-namespace eval leaf::outlatch {}
+namespace eval leaf::outlatch {
+    variable ports {
+        {SAO  input  m2 signal}
+        {SAOB input  m2 signal}
+        {Q    output m1 signal}
+        {VPWR inout  m2 power}
+        {VGND inout  m2 ground}
+    }
+}
 
 # A NAND latch set by SAOB and reset by SAO, both active low, holds the word
 # between reads. The sense amplifier outputs drive the devices next to ground.
@@ -8,7 +16,7 @@ proc leaf::outlatch::schematic {sizes} {
     set n sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8_lvt
     return [join [list \
-        ".subckt outlatch SAO SAOB Q VPWR VGND" \
+        [mim::leaf::subckt outlatch] \
         "XP1 hold SAOB VPWR VPWR $p w=$nand_p_w l=$length" \
         "XP2 hold hold_b VPWR VPWR $p w=$nand_p_w l=$length" \
         "XN1 hold hold_b set_mid VGND $n w=$nand_n_w l=$length" \
@@ -195,10 +203,10 @@ proc leaf::outlatch::layout {sizes} {
     # Tracks and ports
     leaf::column::tracks $plan 0 $height {vgnd vpwr}
     foreach {name x} [list SAO $sao_x SAOB $saob_x] {
-        pin $name m2 [expr {$x - $via_half}] [expr {$height - 0.5}] [expr {$x + $via_half}] $height input
+        pin $name m2 [expr {$x - $via_half}] [expr {$height - 0.5}] [expr {$x + $via_half}] $height
     }
-    pin Q m1 [expr {$q_x - $m1_half}] [expr {$p3_low - $m1_end}] [expr {$q_x + $m1_half}] [expr {$p3_low + 0.25}] output
-    leaf::column::track_pin $plan VPWR 0 $height inout power
-    leaf::column::track_pin $plan VGND 0 $height inout ground
+    pin Q m1 [expr {$q_x - $m1_half}] [expr {$p3_low - $m1_end}] [expr {$q_x + $m1_half}] [expr {$p3_low + 0.25}]
+    leaf::column::track_pin $plan VPWR 0 $height
+    leaf::column::track_pin $plan VGND 0 $height
     fixed_box $column_width $height
 }

@@ -1,4 +1,12 @@
-namespace eval leaf::precharge {}
+namespace eval leaf::precharge {
+    variable ports {
+        {BL    inout m2 signal}
+        {BLB   inout m2 signal}
+        {PCH_B input m3 signal}
+        {VPWR  inout m2 power}
+        {VGND  inout m2 ground}
+    }
+}
 
 # The two precharge devices and the equaliser share one strip: VPWR, BL, BLB
 # and VPWR again, with PCH_B on all three gates.
@@ -6,7 +14,7 @@ proc leaf::precharge::schematic {sizes} {
     dict with sizes {}
     set p sky130_fd_pr__pfet_01v8_lvt
     return [join [list \
-        ".subckt precharge BL BLB PCH_B VPWR VGND" \
+        [mim::leaf::subckt precharge] \
         "XP1 BL PCH_B VPWR VPWR $p w=$width l=$length" \
         "XP2 BLB PCH_B VPWR VPWR $p w=$width l=$length" \
         "XP3 BL PCH_B BLB VPWR $p w=$width l=$length" \
@@ -70,7 +78,7 @@ proc leaf::precharge::layout {sizes} {
     leaf::column::track_pin $plan BL 0 $height
     leaf::column::track_pin $plan BLB 0 $height
     leaf::column::line $plan PCH_B $contact_y
-    leaf::column::track_pin $plan VPWR 0 $height inout power
-    leaf::column::track_pin $plan VGND 0 $height inout ground
+    leaf::column::track_pin $plan VPWR 0 $height
+    leaf::column::track_pin $plan VGND 0 $height
     fixed_box $column_width $height
 }

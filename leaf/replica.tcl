@@ -1,4 +1,12 @@
-namespace eval leaf::replica {}
+namespace eval leaf::replica {
+    variable ports {
+        {RBL  inout m2 signal}
+        {RBLB inout m2 signal}
+        {RWL  input m1 signal}
+        {VPWR inout m2 power}
+        {VGND inout m2 ground}
+    }
+}
 
 # A bitcell whose QB is tied to VPWR, so that it always reads a 0 onto RBL
 # when RWL is high. It is drawn from the bitcell's plan and sizes.
@@ -11,9 +19,8 @@ proc leaf::replica::cell_schematic {name gate} {
     dict with sizes {}
     set n sky130_fd_pr__nfet_01v8
     set p sky130_fd_pr__pfet_01v8
-    set ports [expr {$gate eq "RWL" ? "RBL RBLB RWL VPWR VGND" : "RBL RBLB VPWR VGND"}]
     return [join [list \
-        ".subckt $name $ports" \
+        [mim::leaf::subckt $name] \
         "XPD1 q VPWR VGND VGND $n w=$pull_down_w l=$pull_down_l" \
         "XPD2 VPWR q VGND VGND $n w=$pull_down_w l=$pull_down_l" \
         "XPG1 RBL $gate q VGND $n w=$access_w l=$access_l" \

@@ -1,4 +1,12 @@
-namespace eval leaf::replicabot {}
+namespace eval leaf::replicabot {
+    variable ports {
+        {RBL   inout  m2 signal}
+        {PCH_B input  m3 signal}
+        {DONE  output m2 signal}
+        {VPWR  inout  m2 power}
+        {VGND  inout  m2 ground}
+    }
+}
 
 # The replica bitline's precharge and the detector that raises DONE when RBL
 # falls through its switching point. The replica's BLB track is tied to VPWR
@@ -9,7 +17,7 @@ proc leaf::replicabot::schematic {sizes} {
     set n sky130_fd_pr__nfet_01v8_lvt
     set p sky130_fd_pr__pfet_01v8_lvt
     return [join [list \
-        ".subckt replicabot RBL PCH_B DONE VPWR VGND" \
+        [mim::leaf::subckt replicabot] \
         "XP1 RBL PCH_B VPWR VPWR $p w=[dict get $precharge width] l=[dict get $precharge length]" \
         "XN2 DONE RBL VGND VGND $n w=$detector_n_w l=$detector_l" \
         "XP2 DONE RBL VPWR VPWR $p w=$detector_p_w l=$detector_l" \
@@ -110,8 +118,8 @@ proc leaf::replicabot::layout {sizes} {
     leaf::column::tracks $plan 0 $height {vgnd vpwr}
     leaf::column::tracks $plan $stub_bottom $height {bl blb}
     pin RBL m2 [expr {$bl_x - $via_half}] $stub_bottom [expr {$bl_x + $via_half}] $height
-    pin DONE m2 [expr {$done_x - $via_half}] 0 [expr {$done_x + $via_half}] [expr {$n_mid + $via_long}] output
-    leaf::column::track_pin $plan VPWR 0 $height inout power
-    leaf::column::track_pin $plan VGND 0 $height inout ground
+    pin DONE m2 [expr {$done_x - $via_half}] 0 [expr {$done_x + $via_half}] [expr {$n_mid + $via_long}]
+    leaf::column::track_pin $plan VPWR 0 $height
+    leaf::column::track_pin $plan VGND 0 $height
     fixed_box $column_width $height
 }

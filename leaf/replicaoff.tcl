@@ -1,4 +1,11 @@
-namespace eval leaf::replicaoff {}
+namespace eval leaf::replicaoff {
+    variable ports {
+        {RBL  inout m2 signal}
+        {RBLB inout m2 signal}
+        {VPWR inout m2 power}
+        {VGND inout m2 ground}
+    }
+}
 
 # A replica cell held off, with its access gates on VGND. It loads RBL as an
 # unselected cell loads BL.

@@ -1,5 +1,10 @@
 namespace eval leaf::taprow {
-    variable ports {BL BLB VPWR VGND}
+    variable ports {
+        {BL   inout m2 signal}
+        {BLB  inout m2 signal}
+        {VPWR inout m2 power}
+        {VGND inout m2 ground}
+    }
 }
 
 # The bitline contacts of the rows on either side reach into the tap row, so it
@@ -13,7 +18,7 @@ proc leaf::taprow::height {} {
 # The tap row carries the column's metal2 tracks and nwell through, and ties
 # the substrate to VGND and the nwell to VPWR.
 proc leaf::taprow::schematic {sizes} {
-    return ".subckt taprow BL BLB VPWR VGND\n.ends taprow"
+    return "[mim::leaf::subckt taprow]\n.ends taprow"
 }
 
 proc leaf::taprow::layout {sizes} {
@@ -61,7 +66,7 @@ proc leaf::taprow::layout {sizes} {
     # PORTS
     pin BL m2 [expr {$bl_x - $via_half}] 0 [expr {$bl_x + $via_half}] $height
     pin BLB m2 [expr {$blb_x - $via_half}] 0 [expr {$blb_x + $via_half}] $height
-    pin VPWR m2 [expr {$vpwr_x - $via_half}] 0 [expr {$vpwr_x + $via_half}] $height inout power
-    pin VGND m2 [expr {$vgnd_x - $via_half}] 0 [expr {$vgnd_x + $via_half}] $height inout ground
+    pin VPWR m2 [expr {$vpwr_x - $via_half}] 0 [expr {$vpwr_x + $via_half}] $height
+    pin VGND m2 [expr {$vgnd_x - $via_half}] 0 [expr {$vgnd_x + $via_half}] $height
     mim::draw::fixed_box $width $height
 }

@@ -1,4 +1,14 @@
-namespace eval leaf::writedriver {}
+namespace eval leaf::writedriver {
+    variable ports {
+        {BL   inout m2 signal}
+        {BLB  inout m2 signal}
+        {WEN  input m3 signal}
+        {D    input m1 signal}
+        {WGND inout m3 signal}
+        {VPWR inout m2 power}
+        {VGND inout m2 ground}
+    }
+}
 
 # Each bitline has its own stack to WGND, enabled by WEN and by the data or
 # its complement. The drivers rest off, so they use L = 0.5 um (DR-9), and
@@ -7,7 +17,7 @@ proc leaf::writedriver::schematic {sizes} {
     dict with sizes {}
     set n sky130_fd_pr__nfet_01v8_lvt
     return [join [list \
-        ".subckt writedriver BL BLB WEN D WGND VPWR VGND" \
+        [mim::leaf::subckt writedriver] \
         "XN0 DB D VGND VGND sky130_fd_pr__nfet_01v8 w=$inverter_w l=$inverter_l" \
         "XP0 DB D VPWR VPWR sky130_fd_pr__pfet_01v8 w=$inverter_w l=$inverter_l" \
         "XN1 BL WEN bl_foot VGND $n w=$driver_w l=$driver_l" \
@@ -74,7 +84,7 @@ proc leaf::writedriver::layout {sizes} {
     # WGND from both stacks
     rect li [expr {$wgnd_x - $half}] $a_mid [expr {$wgnd_x + $half}] $b_mid
     stack $wgnd_x $a_mid m3
-    leaf::column::line $plan WGND $a_mid inout
+    leaf::column::line $plan WGND $a_mid
 
     # Bitlines to their tracks
     stack $bl_contact $a_mid m2 vertical
@@ -130,8 +140,8 @@ proc leaf::writedriver::layout {sizes} {
     leaf::column::tracks $plan 0 $height {bl vgnd blb vpwr}
     leaf::column::track_pin $plan BL 0 $height
     leaf::column::track_pin $plan BLB 0 $height
-    pin D m1 [expr {$gate_x - $m1_half}] [expr {$data_y - $m1_half}] [expr {$gate_x + $m1_half}] [expr {$data_y + $m1_half}] input
-    leaf::column::track_pin $plan VPWR 0 $height inout power
-    leaf::column::track_pin $plan VGND 0 $height inout ground
+    pin D m1 [expr {$gate_x - $m1_half}] [expr {$data_y - $m1_half}] [expr {$gate_x + $m1_half}] [expr {$data_y + $m1_half}]
+    leaf::column::track_pin $plan VPWR 0 $height
+    leaf::column::track_pin $plan VGND 0 $height
     fixed_box $column_width $height
 }

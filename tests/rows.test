@@ -61,30 +61,24 @@ test rows-1.9 {a missing pin fails} -body {
 } -returnCodes error -match glob -result {*has no pin EN}
 
 # SCHEMATIC
-test rows-2.1 {the row schematic wires each slice to its predecoded lines} -setup {
-    set folder [makeDirectory rowleaves]
-    foreach {leaf ports} {
-        decoder {A B EN WL VPWR VGND}
-        replica {RBL RBLB RWL VPWR VGND}
-        replicaoff {RBL RBLB VPWR VGND}
-        replicabot {RBL PCH_B DONE VPWR VGND}
-        taprow {BL BLB VPWR VGND}
-    } {
-        set channel [open [file join $folder $leaf.spice] w]
-        puts $channel ".subckt $leaf $ports\n.ends $leaf"
-        close $channel
-    }
-} -body {
-    set text [mim::tile::rows_schematic 16 8 2 $folder rowslice]
+test rows-2.1 {the row schematic wires each slice to its predecoded lines} -body {
+    set text [mim::tile::rows_schematic 16 8 2 rowslice]
     list [regexp -line {^\.subckt rowslice PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN RWL PCH_B WL0 .* WL15 DONE VPWR VGND$} $text] \
         [regexp -all -line {^Xdec} $text] \
         [regexp -line {^Xdec6 PA2 PB1 WLEN WL6 VPWR VGND decoder$} $text] \
         [regexp -all -line {^X.* replica$} $text] \
         [regexp -all -line {^X.* replicaoff$} $text] \
-        [regexp -all -line {^X.* taprow$} $text]
-} -cleanup {
-    removeDirectory rowleaves
-} -result {1 16 1 2 14 3}
+        [regexp -all -line {^X.* taprow$} $text] \
+        [regexp -line {^Xtap1 RBL VPWR VPWR VGND taprow$} $text] \
+        [regexp -line {^Xrow1 RBL VPWR RWL VPWR VGND replica$} $text] \
+        [regexp -line {^Xbottom RBL PCH_B DONE VPWR VGND replicabot$} $text]
+} -result {1 16 1 2 14 3 1 1 1}
+
+test rows-2.2 {the row slice's port table gives every port a direction and use} -body {
+    set table [mim::tile::rows_table 16]
+    list [llength $table] [lsearch -inline -index 0 $table PB2] [lsearch -inline -index 0 $table WL15] \
+        [lsearch -inline -index 0 $table DONE] [lsearch -inline -index 0 $table VPWR]
+} -result {30 {PB2 input m2 signal} {WL15 output m3 signal} {DONE output m2 signal} {VPWR inout m2 power}}
 
 # COMMAND
 test rows-3.1 {a wrong row count fails before any leaf is read} -body {

@@ -86,44 +86,36 @@ test tile-2.6 {a missing periphery leaf names the file it looked for} -setup {
     removeDirectory noperiphery
 } -returnCodes error -match glob -result {*leaf datalatch has no */noperiphery/datalatch.mag*}
 
-test tile-2.7 {port labels of a leaf come out in um} -setup {
-    set folder [makeDirectory labels]
-    set path [file join $folder leaf.mag]
-    set channel [open $path w]
-    puts $channel "magic\ntech sky130A\nmagscale 1 2\n<< labels >>\nrlabel metal3 0 29 647 97 0 SAE\nport 4 nsew signal input\nrlabel metal1 170 1214 216 1294 0 SAO"
-    close $channel
-} -body {
-    mim::tile::leaf_pins $path
-} -cleanup {
-    removeDirectory labels
-} -result {{SAE metal3 0.0 0.145 3.235 0.485} {SAO metal1 0.85 6.07 1.08 6.47}}
-
 # SCHEMATIC
-test tile-3.1 {the column schematic brings out row 0 and every word line} -setup {
-    set folder [makeDirectory schematic]
-    foreach {leaf ports} {
-        bitcell {BL BLB WL Q QB VPWR VGND}
-        datalatch {D CLK DI VPWR VGND}
-        outlatch {SAO SAOB Q VPWR VGND}
-        senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
-        writedriver {BL BLB WEN D WGND VPWR VGND}
-        precharge {BL BLB PCH_B VPWR VGND}
-    } {
-        set channel [open [file join $folder $leaf.spice] w]
-        puts $channel ".subckt $leaf $ports\n.ends $leaf"
-        close $channel
-    }
-} -body {
-    set text [mim::tile::column_schematic 16 $folder]
+test tile-3.1 {the column schematic brings out row 0 and every word line} -body {
+    set text [mim::tile::column_schematic 16]
     set ports [mim::tile::column_ports 16]
     list [llength $ports] [lindex $ports 2] [lrange $ports 18 end] \
         [regexp -all -line {^Xrow[0-9]+ } $text] \
         [regexp -line {^Xrow0 BL BLB WL0 Q0 QB0 VPWR VGND bitcell$} $text] \
+        [regexp -line {^Xrow5 BL BLB WL5 q_5 qb_5 VPWR VGND bitcell$} $text] \
         [regexp -line {^Xdatalatch D CLK DI VPWR VGND datalatch$} $text] \
         [regexp -line {^Xwritedriver BL BLB WEN DI WGND VPWR VGND writedriver$} $text]
-} -cleanup {
-    removeDirectory schematic
-} -result {32 WL0 {Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND} 16 1 1 1}
+} -result {32 WL0 {Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND} 16 1 1 1 1}
+
+# The Monte Carlo seeds of the sizing decks follow this order.
+test tile-3.2 {subckts and instances keep the device order} -body {
+    set text [mim::tile::column_schematic 16]
+    list [regexp -all -inline -line {^\.subckt \S+} $text] \
+        [lmap line [regexp -all -inline -line {^X[a-z]+ .*$} $text] {lindex $line 0}]
+} -result {{{.subckt bitcell} {.subckt outlatch} {.subckt senseamp} {.subckt writedriver} {.subckt precharge} {.subckt datalatch} {.subckt colslice}} {Xoutlatch Xsenseamp Xwritedriver Xprecharge Xdatalatch}}
+
+test tile-3.3 {overrides replace the sizes of their leaf only} -body {
+    set text [mim::tile::column_schematic 16 {writedriver {driver_w 2.5}}]
+    set driver [dict get [mim::leaf::sizes writedriver] driver_w]
+    list [regexp -all -line {^XN[1-4] .* w=2\.5 } $text] [regexp -all -line " w=$driver " $text]
+} -result {4 0}
+
+test tile-3.4 {the column's port table gives every port a direction and use} -body {
+    set table [mim::tile::column_table 16]
+    list [lsearch -inline -index 0 $table WL3] [lsearch -inline -index 0 $table WGND] \
+        [lsearch -inline -index 0 $table VGND]
+} -result {{WL3 input m3 signal} {WGND inout m3 signal} {VGND inout m2 ground}}
 
 # WRAPPER
 test tile-4.1 {the wrapper fails on a wrong row count with the message} -constraints magic -body {

@@ -1,5 +1,11 @@
 namespace eval mim::draw {
     variable grid 0.005
+    variable recording 0            ;# 1 while shapes are recorded instead of painted
+    variable record {}              ;# shapes, pins and size of the recorded drawing
+    variable cell ""                ;# cell whose port table is in use
+    variable ports {}               ;# that table as name -> {direction layer use}
+    variable pinned {}              ;# ports given a pin so far
+    variable layer_names {locali li metal1 m1 metal2 m2 metal3 m3 metal4 m4}
     namespace export rect cut pin snap fixed_box strip polycont stack rule
 }
 
@@ -15,6 +21,12 @@ proc mim::draw::snap {value} {
 }
 
 proc mim::draw::rect {layer x1 y1 x2 y2} {
+    variable recording
+    if {$recording} {
+        variable record
+        dict lappend record shapes [list $layer [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+        return
+    }
     box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
     paint $layer
 }
@@ -25,16 +37,58 @@ proc mim::draw::cut {cut size x y} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-proc mim::draw::pin {name layer x1 y1 x2 y2 {class inout} {use signal}} {
-    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+# The port's class and use come from the port table in use, and its layer
+# must be the table's.
+proc mim::draw::pin {name layer x1 y1 x2 y2} {
+    variable cell
+    variable ports
+    variable pinned
+    variable recording
+    if {$cell eq ""} {
+        return -code error -errorcode {MIM PORTS TABLE} \
+            "pin $name: no port table is in use, so its direction and use are unknown"
+    }
+    if {![dict exists $ports $name]} {
+        return -code error -errorcode {MIM PORTS UNKNOWN} "pin $name: $cell has no port $name in its port table"
+    }
+    lassign [dict get $ports $name] direction table_layer use
+    if {[layer_name $layer] ne $table_layer} {
+        return -code error -errorcode {MIM PORTS LAYER} \
+            "pin $name of $cell is drawn on $layer, but its port table puts it on $table_layer"
+    }
+    lappend pinned $name
+    set box [list [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+    if {$recording} {
+        variable record
+        dict lappend record pins [list $name $table_layer {*}$box]
+        return
+    }
+    box values {*}[lmap value $box {string cat $value um}]
     label $name c $layer
     port make
-    port class $class
-    port use $use
+    # A label whose box holds another label is named here, because Magic
+    # finds no single label under such a box.
+    port $name class $direction
+    port $name use $use
+}
+
+proc mim::draw::layer_name {layer} {
+    variable layer_names
+    if {[dict exists $layer_names $layer]} {
+        return [dict get $layer_names $layer]
+    }
+    return $layer
 }
 
 # Internal units change as finer geometry is painted, so the box does the scaling.
 proc mim::draw::fixed_box {width height} {
+    variable recording
+    if {$recording} {
+        variable record
+        dict set record width [snap $width]
+        dict set record height [snap $height]
+        return
+    }
     box values 0um 0um [snap $width]um [snap $height]um
     property FIXED_BBOX [box values]
     property mim_size "[snap $width] [snap $height]"
@@ -55,6 +109,56 @@ proc mim::draw::mend_fixed_box {path} {
     set channel [open $path w]
     puts -nonewline $channel $text
     close $channel
+}
+
+# RECORDING AND PORT TABLES
+# SCRIPT runs in the caller's scope with the drawing commands recording
+# instead of painting, so a layout can be planned in plain tclsh. Returns the
+# shapes and pins as {layer x1 y1 x2 y2} and {name layer x1 y1 x2 y2} on the
+# grid, and the fixed box's width and height.
+proc mim::draw::record {script} {
+    variable recording
+    variable record
+    set saved [list $recording $record]
+    set recording 1
+    set record [dict create shapes {} pins {} width "" height ""]
+    try {
+        uplevel 1 $script
+        return $record
+    } finally {
+        lassign $saved recording record
+    }
+}
+
+# SCRIPT runs in the caller's scope with TABLE, the port table of cell NAME
+# as {name direction layer use} entries, in use by pin. Every port must get a
+# pin.
+proc mim::draw::with_ports {name table script} {
+    variable cell
+    variable ports
+    variable pinned
+    set saved [list $cell $ports $pinned]
+    set cell $name
+    set ports {}
+    foreach entry $table {
+        dict set ports [lindex $entry 0] [lrange $entry 1 3]
+    }
+    set pinned {}
+    try {
+        set result [uplevel 1 $script]
+        set missing {}
+        foreach port [dict keys $ports] {
+            if {$port ni $pinned} {
+                lappend missing $port
+            }
+        }
+        if {[llength $missing]} {
+            return -code error -errorcode {MIM PORTS PIN} "$name: no pin is drawn for [join $missing {, }]"
+        }
+        return $result
+    } finally {
+        lassign $saved cell ports pinned
+    }
 }
 
 # DEVICES AND STACKS

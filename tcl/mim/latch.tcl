@@ -22,7 +22,7 @@ proc mim::latch::schematic {name sizes} {
     switch -- $style {
         latch {
             set lines [list \
-                ".subckt $name BL BLB ISO SAE SAO SAOB VPWR VGND" \
+                [mim::leaf::subckt $name] \
                 "XI1 BL ISO SAO VPWR $p w=$isolation_w l=$isolation_l" \
                 "XI2 BLB ISO SAOB VPWR $p w=$isolation_w l=$isolation_l" \
                 "XP1 SAO SAOB VPWR VPWR $p w=$pair_p_w l=$pair_p_l" \

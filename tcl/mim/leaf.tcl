@@ -16,6 +16,9 @@ namespace eval mim::leaf {
     variable words {style}
     variable sources {replicabot replica decoder replica}   ;# leaves that read another leaf's sizes file
     variable folder ""              ;# sizes folder, "" for the project's sizes/
+    variable directions {input output inout}
+    variable layers {li m1 m2 m3 m4}
+    variable uses {signal power ground}
 }
 
 proc mim::leaf::fail {code message} {
@@ -134,6 +137,91 @@ proc mim::leaf::load_script {name {folder ""}} {
     uplevel #0 [list source $path]
 }
 
+# PORT TABLES
+# Each leaf declares its ports once, in subckt order, as {name direction
+# layer use} in the variable ports of its namespace. Blocks build theirs.
+proc mim::leaf::port_fail {code message} {
+    return -code error -errorcode [list MIM PORTS $code] $message
+}
+
+# The checked port table of leaf NAME, read from its script if need be.
+proc mim::leaf::ports {name} {
+    set table ::leaf::${name}::ports
+    if {![info exists $table] && [file exists [file join $mim::root leaf $name.tcl]]} {
+        load_script $name
+    }
+    if {![info exists $table]} {
+        port_fail MISSING "leaf $name has no port table (variable ports in namespace leaf::$name)"
+    }
+    return [check_ports $name [set $table]]
+}
+
+proc mim::leaf::check_ports {name table} {
+    variable directions
+    variable layers
+    variable uses
+    if {[catch {llength $table} count] || $count == 0} {
+        port_fail EMPTY "the port table of $name is empty or not a list"
+    }
+    set seen {}
+    foreach entry $table {
+        if {[catch {llength $entry} fields] || $fields == 0} {
+            port_fail FIELDS "the port table of $name has an entry '$entry' that is no list of fields"
+        }
+        lassign $entry port direction layer use
+        if {$port in $seen} {
+            port_fail DUPLICATE "the port table of $name lists $port twice"
+        }
+        if {$direction ni $directions} {
+            if {$fields < 4} {
+                port_fail DIRECTION "port $port of $name has no direction (input, output or inout)"
+            }
+            port_fail DIRECTION "port $port of $name has the unknown direction '$direction' (known: [join $directions {, }])"
+        }
+        if {$fields != 4} {
+            port_fail FIELDS "port $port of $name has $fields fields, not the four of name, direction, layer and use"
+        }
+        if {$layer ni $layers} {
+            port_fail LAYER "port $port of $name has the unknown layer '$layer' (known: [join $layers {, }])"
+        }
+        if {$use ni $uses} {
+            port_fail USE "port $port of $name has the unknown use '$use' (known: [join $uses {, }])"
+        }
+        lappend seen $port
+    }
+    return [lmap entry $table {list {*}$entry}]
+}
+
+proc mim::leaf::port_names {name} {
+    lmap entry [ports $name] {lindex $entry 0}
+}
+
+proc mim::leaf::subckt {name} {
+    return ".subckt $name [join [port_names $name]]"
+}
+
+# The X line of INSTANCE (without its X) of leaf NAME, with CONNECTIONS
+# (port -> net) placed in the leaf's port order.
+proc mim::leaf::instance {instance name connections} {
+    set names [port_names $name]
+    if {[catch {dict size $connections}]} {
+        port_fail CONNECTIONS "instance $instance of $name: the connections are no dict of port and net"
+    }
+    foreach port [dict keys $connections] {
+        if {$port ni $names} {
+            port_fail UNKNOWN "instance $instance connects $port, but $name has no such port"
+        }
+    }
+    set nets {}
+    foreach port $names {
+        if {![dict exists $connections $port]} {
+            port_fail UNCONNECTED "instance $instance of $name leaves port $port unconnected"
+        }
+        lappend nets [dict get $connections $port]
+    }
+    return "X$instance [join $nets] $name"
+}
+
 proc mim::leaf::schematic_text {name} {
     load_script $name
     return "* $name, written by mim::leaf::schematic from leaf/$name.tcl\n[::leaf::${name}::schematic [sizes $name]]\n"
@@ -147,14 +235,33 @@ proc mim::leaf::write_text {path text} {
     return $path
 }
 
+# PLAN
+# The width, height and pins ({name layer x1 y1 x2 y2} in um) of leaf NAME,
+# as its layout would draw them, recorded without Magic.
+proc mim::leaf::plan {name} {
+    load_script $name
+    set table [ports $name]
+    set sizes [sizes $name]
+    set record [mim::draw::record {
+        mim::draw::with_ports $name $table [list ::leaf::${name}::layout $sizes]
+    }]
+    if {[dict get $record width] eq ""} {
+        return -code error -errorcode {MIM LEAF PLAN} "leaf $name: the layout sets no fixed box"
+    }
+    return [dict create width [dict get $record width] height [dict get $record height] \
+        pins [dict get $record pins]]
+}
+
 # Runs inside Magic.
 proc mim::leaf::layout {name outdir} {
     load_script $name
+    set table [ports $name]
+    set sizes [sizes $name]
     file mkdir $outdir
     load $name -silent
     cellname delete $name
     load $name -silent
-    ::leaf::${name}::layout [sizes $name]
+    mim::draw::with_ports $name $table [list ::leaf::${name}::layout $sizes]
     select top cell
     save_in $outdir $name
     return [file join $outdir $name.mag]

@@ -364,7 +364,7 @@ proc mim::replica::deck {sizes detector k corner temp vdd wires} {
 
     set lines [list "* replica split at $corner, $temp C with k = $k" \
         [mim::spice::header $corner $temp] \
-        [mim::tile::column_text $rows [dict create bitcell [dict get $sizes bitcell]]]]
+        [mim::tile::column_schematic $rows [dict create bitcell [dict get $sizes bitcell]]]]
     foreach leaf {decoder replica replicaoff replicabot} leaf_sizes [list $replica {} {} $replica] {
         mim::leaf::load_script $leaf
         lappend lines [::leaf::${leaf}::schematic $leaf_sizes]

@@ -3,7 +3,7 @@ namespace eval mim::tile::rows {
     variable help {
         rows        {count  "word lines, one decoder slice each"}
         tap_every   {count  "rows between tap rows, as in the array"}
-        leaves      {folder "where the leaves' .mag and .spice are read"}
+        leaves      {folder "where the drawn leaves (.mag and .spice) are found"}
         out         {folder "where rowslice's .mag, .gds, .lef and .spice are written"}
         name        {word   "cell name"}
     }
@@ -16,12 +16,24 @@ namespace eval mim::tile::rows {
     variable leaves {decoder replica replicaoff replicabot taprow}
 }
 
-proc mim::tile::rows_ports {rows} {
-    set ports {PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN RWL PCH_B}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend ports WL$row
+# The ports of the row slice in subckt order, as a port table. WLEN is an
+# output in the committed LEF, so it stays one until that view is written
+# anew.
+proc mim::tile::rows_table {rows} {
+    set table {}
+    foreach line {PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3} {
+        lappend table [list $line input m2 signal]
     }
-    return [concat $ports {DONE VPWR VGND}]
+    lappend table {WLEN output m2 signal} {RWL input m1 signal} {PCH_B input m3 signal}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend table [list WL$row output m3 signal]
+    }
+    lappend table {DONE output m2 signal} {VPWR inout m2 power} {VGND inout m2 ground}
+    return [mim::leaf::check_ports rowslice $table]
+}
+
+proc mim::tile::rows_ports {rows} {
+    lmap entry [rows_table $rows] {lindex $entry 0}
 }
 
 # ROW PLAN
@@ -72,42 +84,29 @@ proc mim::tile::row_lines {row} {
 }
 
 # ROW SCHEMATIC
-proc mim::tile::rows_schematic {rows tap_every k leaves name} {
-    set lines [list "* $name, written by mimtile rows"]
-    foreach leaf $mim::tile::rows::leaves {
-        set channel [open [file join $leaves $leaf.spice]]
-        lappend lines [string trim [read $channel]] ""
-        close $channel
-    }
+# The replica column's BLB track is tied to VPWR.
+proc mim::tile::rows_schematic {rows tap_every k name} {
+    set lines [list "* $name, written by mimtile rows" {*}[leaf_subckts $mim::tile::rows::leaves]]
     lappend lines ".subckt $name [join [rows_ports $rows]]"
+    set supplies {VPWR VPWR VGND VGND}
     foreach place [dict get [column_plan $rows $tap_every 1.0 1.0] places] {
         lassign $place leaf instance
         if {$leaf eq "taprow"} {
-            lappend lines "X$instance RBL VPWR VPWR VGND taprow"
+            lappend lines [mim::leaf::instance $instance taprow [list BL RBL BLB VPWR {*}$supplies]]
             continue
         }
         set row [string range $instance 3 end]
         lassign [row_lines $row] a b
-        lappend lines "Xdec$row $a $b WLEN WL$row VPWR VGND decoder"
+        lappend lines [mim::leaf::instance dec$row decoder [list A $a B $b EN WLEN WL WL$row {*}$supplies]]
         if {$row < $k} {
-            lappend lines "X$instance RBL VPWR RWL VPWR VGND replica"
+            lappend lines [mim::leaf::instance $instance replica [list RBL RBL RBLB VPWR RWL RWL {*}$supplies]]
         } else {
-            lappend lines "X$instance RBL VPWR VPWR VGND replicaoff"
+            lappend lines [mim::leaf::instance $instance replicaoff [list RBL RBL RBLB VPWR {*}$supplies]]
         }
     }
-    lappend lines "Xbottom RBL PCH_B DONE VPWR VGND replicabot" ".ends $name"
+    lappend lines [mim::leaf::instance bottom replicabot [list RBL RBL PCH_B PCH_B DONE DONE {*}$supplies]] \
+        ".ends $name"
     return [join $lines \n]\n
-}
-
-# Size of a saved leaf from its mim_size property.
-proc mim::tile::leaf_size {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {string mim_size ([0-9.]+) ([0-9.]+)} $text -> width height]} {
-        fail "rows: leaf [file rootname [file tail $path]] has no size in $path"
-    }
-    return [list $width $height]
 }
 
 # A pin of a leaf placed at X Y, flipped or not, as {layer x1 y1 x2 y2}.
@@ -140,15 +139,18 @@ proc mim::tile::rows {args} {
     set cell [leaf::bitcell::plan [mim::leaf::sizes bitcell]]
     set cell_height [dict get $cell height]
     set tap_height [::leaf::taprow::height]
-    lassign [leaf_size [file join $leaf_folder decoder.mag]] decoder_width decoder_height
-    lassign [leaf_size [file join $leaf_folder replicabot.mag]] - bottom_height
+    set decoder [mim::leaf::plan decoder]
+    set bottom [mim::leaf::plan replicabot]
+    set decoder_width [dict get $decoder width]
+    set decoder_height [dict get $decoder height]
+    set bottom_height [dict get $bottom height]
     if {abs($decoder_height - $cell_height) > 1e-6} {
         fail "rows: the decoder slice is $decoder_height um tall, not the row pitch of $cell_height um"
     }
     set plan [rows_plan $rows $tap_every $k $cell_height [dict get $cell width] $tap_height $bottom_height $decoder_width]
-    set schematic [rows_schematic $rows $tap_every $k $leaf_folder $name]
-    set decoder_pins [leaf_pins [file join $leaf_folder decoder.mag]]
-    set bottom_pins [leaf_pins [file join $leaf_folder replicabot.mag]]
+    set schematic [rows_schematic $rows $tap_every $k $name]
+    set decoder_pins [dict get $decoder pins]
+    set bottom_pins [dict get $bottom pins]
     set width [dict get $plan width]
     set height [dict get $plan height]
     set replica_x [dict get $plan replica_x]
@@ -254,11 +256,13 @@ proc mim::tile::rows {args} {
         if {![dict exists $found $port]} {
             fail "rows: nothing brings out port $port"
         }
-        lassign [dict get $found $port] layer x1 y1 x2 y2
-        set class [expr {[string match WL* $port] || $port eq "DONE" ? "output" : $port in {VPWR VGND} ? "inout" : "input"}]
-        set use [expr {$port eq "VPWR" ? "power" : $port eq "VGND" ? "ground" : "signal"}]
-        rect $layer $x1 $y1 $x2 $y2
-        pin $port $layer $x1 $y1 $x2 $y2 $class $use
+    }
+    mim::draw::with_ports $name [rows_table $rows] {
+        foreach port [rows_ports $rows] {
+            lassign [dict get $found $port] layer x1 y1 x2 y2
+            rect $layer $x1 $y1 $x2 $y2
+            pin $port $layer $x1 $y1 $x2 $y2
+        }
     }
 
     # WRITE

@@ -1,12 +1,12 @@
 namespace eval mim::tile {
     namespace export column
-    # periphery leaves from the bottom up, with their nets in port order
+    # periphery leaves from the bottom up, with the net of each port
     variable periphery_nets {
-        datalatch {D CLK DI VPWR VGND}
-        outlatch {SAO SAOB Q VPWR VGND}
-        senseamp {BL BLB ISO SAE SAO SAOB VPWR VGND}
-        writedriver {BL BLB WEN DI WGND VPWR VGND}
-        precharge {BL BLB PCH_B VPWR VGND}
+        datalatch   {D D CLK CLK DI DI VPWR VPWR VGND VGND}
+        outlatch    {SAO SAO SAOB SAOB Q Q VPWR VPWR VGND VGND}
+        senseamp    {BL BL BLB BLB ISO ISO SAE SAE SAO SAO SAOB SAOB VPWR VPWR VGND VGND}
+        writedriver {BL BL BLB BLB WEN WEN D DI WGND WGND VPWR VPWR VGND VGND}
+        precharge   {BL BL BLB BLB PCH_B PCH_B VPWR VPWR VGND VGND}
     }
     # The data latch comes last in the netlists, so that the devices of the
     # other leaves keep their places and fixed seeds give them the same
@@ -27,7 +27,7 @@ namespace eval mim::tile::column {
     variable help {
         rows        {count  "bitcell rows, in mirrored pairs"}
         tap_every   {count  "rows between tap rows"}
-        leaves      {folder "where the leaves' .mag and .spice are read"}
+        leaves      {folder "where the drawn leaves (.mag and .spice) are found"}
         out         {folder "where the column's .mag, .gds, .lef and .spice are written"}
         name        {word   "cell name"}
     }
@@ -124,47 +124,29 @@ proc mim::tile::ready {command folder names} {
     }
 }
 
+# The column's ports in subckt order, as a port table. SAO, SAOB and Q are
+# kept inout, as the column's LEF has them.
+proc mim::tile::column_table {rows} {
+    set table {{BL inout m2 signal} {BLB inout m2 signal}}
+    for {set row 0} {$row < $rows} {incr row} {
+        lappend table [list WL$row input m3 signal]
+    }
+    lappend table {Q0 inout m1 signal} {QB0 inout m1 signal} {PCH_B input m3 signal} {WEN input m3 signal} \
+        {D input m2 signal} {CLK input m3 signal} {WGND inout m3 signal} {ISO input m3 signal} \
+        {SAE input m3 signal} {SAO inout m2 signal} {SAOB inout m2 signal} {Q inout m1 signal} \
+        {VPWR inout m2 power} {VGND inout m2 ground}
+    return [mim::leaf::check_ports colslice $table]
+}
+
 proc mim::tile::column_ports {rows} {
-    set ports {BL BLB}
-    for {set row 0} {$row < $rows} {incr row} {
-        lappend ports WL$row
-    }
-    return [concat $ports {Q0 QB0 PCH_B WEN D CLK WGND ISO SAE SAO SAOB Q VPWR VGND}]
+    lmap entry [column_table $rows] {lindex $entry 0}
 }
 
-proc mim::tile::column_schematic {rows leaves} {
-    variable periphery_nets
-    variable netlist_order
-    set ports [column_ports $rows]
-    set lines [list "* colslice, written by mimtile column"]
-    foreach leaf [concat bitcell $netlist_order] {
-        set channel [open [file join $leaves $leaf.spice]]
-        lappend lines [string trim [read $channel]] ""
-        close $channel
-    }
-    lappend lines ".subckt colslice [join $ports]"
-    for {set row 0} {$row < $rows} {incr row} {
-        if {$row == 0} {
-            set nodes {Q0 QB0}
-        } else {
-            set nodes [list q_$row qb_$row]
-        }
-        lappend lines "Xrow$row BL BLB WL$row [join $nodes] VPWR VGND bitcell"
-    }
-    foreach leaf $netlist_order {
-        lappend lines "X$leaf [join [dict get $periphery_nets $leaf]] $leaf"
-    }
-    lappend lines ".ends colslice"
-    return [join $lines \n]\n
-}
-
-# The same schematic written straight from the leaf scripts, with OVERRIDES
-# ({leaf {key value ...}}) merged over the sizes files. Sizing decks use it.
-proc mim::tile::column_text {rows {overrides {}}} {
-    variable periphery_nets
-    variable netlist_order
+# Subckts of LEAVES from their scripts and sizes files, each followed by a
+# blank line, with OVERRIDES ({leaf {key value ...}}) merged over the sizes.
+proc mim::tile::leaf_subckts {leaves {overrides {}}} {
     set lines {}
-    foreach leaf [concat bitcell $netlist_order] {
+    foreach leaf $leaves {
         mim::leaf::load_script $leaf
         set sizes [mim::leaf::sizes $leaf]
         if {[dict exists $overrides $leaf]} {
@@ -172,30 +154,28 @@ proc mim::tile::column_text {rows {overrides {}}} {
         }
         lappend lines [::leaf::${leaf}::schematic $sizes] ""
     }
+    return $lines
+}
+
+# COLUMN SCHEMATIC
+# mimtile column writes it, and the sizing decks take it with their
+# OVERRIDES. Monte Carlo seeds follow the device order, so the leaves keep
+# the order of netlist_order.
+proc mim::tile::column_schematic {rows {overrides {}}} {
+    variable periphery_nets
+    variable netlist_order
+    set lines [leaf_subckts [concat bitcell $netlist_order] $overrides]
     lappend lines ".subckt colslice [join [column_ports $rows]]"
     for {set row 0} {$row < $rows} {incr row} {
         set nodes [expr {$row == 0 ? {Q0 QB0} : [list q_$row qb_$row]}]
-        lappend lines "Xrow$row BL BLB WL$row [join $nodes] VPWR VGND bitcell"
+        lappend lines [mim::leaf::instance row$row bitcell \
+            [dict create BL BL BLB BLB WL WL$row Q [lindex $nodes 0] QB [lindex $nodes 1] VPWR VPWR VGND VGND]]
     }
     foreach leaf $netlist_order {
-        lappend lines "X$leaf [join [dict get $periphery_nets $leaf]] $leaf"
+        lappend lines [mim::leaf::instance $leaf $leaf [dict get $periphery_nets $leaf]]
     }
     lappend lines ".ends colslice"
     return [join $lines \n]
-}
-
-# Port labels of a saved leaf, as {name layer x1 y1 x2 y2} in um.
-proc mim::tile::leaf_pins {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
-    set pins {}
-    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
-            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        lappend pins [list $name $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
-    }
-    return $pins
 }
 
 # DI leaves the data latch on metal4, climbs over the output latch and the
@@ -237,19 +217,13 @@ proc mim::tile::column {args} {
     set stack {}
     set leaf_pins {}
     foreach leaf $periphery {
-        set path [file join $leaves $leaf.mag]
-        set channel [open $path]
-        set text [read $channel]
-        close $channel
-        if {![regexp {string mim_size [0-9.]+ ([0-9.]+)} $text -> leaf_height]} {
-            fail "column: leaf $leaf has no size in $path"
-        }
-        lappend stack [list $leaf $leaf_height]
-        dict set leaf_pins $leaf [leaf_pins $path]
+        set leaf_plan [mim::leaf::plan $leaf]
+        lappend stack [list $leaf [dict get $leaf_plan height]]
+        dict set leaf_pins $leaf [dict get $leaf_plan pins]
     }
     set tap_height [::leaf::taprow::height]
     set plan [column_plan $rows $tap_every $cell_height $tap_height $stack]
-    set schematic [column_schematic $rows $leaves]
+    set schematic "* colslice, written by mimtile column\n[column_schematic $rows]\n"
 
     # PLACE
     addpath [file normalize $leaves]
@@ -304,11 +278,13 @@ proc mim::tile::column {args} {
         if {![dict exists $found $port]} {
             fail "column: no leaf brings out port $port"
         }
-        lassign [dict get $found $port] layer x1 y1 x2 y2
-        set class [expr {[string match WL* $port] || $port in {PCH_B WEN D CLK ISO SAE} ? "input" : "inout"}]
-        set use [expr {$port eq "VPWR" ? "power" : $port eq "VGND" ? "ground" : "signal"}]
-        rect $layer $x1 $y1 $x2 $y2
-        pin $port $layer $x1 $y1 $x2 $y2 $class $use
+    }
+    mim::draw::with_ports $name [column_table $rows] {
+        foreach port [column_ports $rows] {
+            lassign [dict get $found $port] layer x1 y1 x2 y2
+            rect $layer $x1 $y1 $x2 $y2
+            pin $port $layer $x1 $y1 $x2 $y2
+        }
     }
 
     # DATA ROUTE

@@ -98,7 +98,7 @@ proc mim::writedriver::deck {bitcell driver corner temp vdd} {
     return [join [list \
         "* write driver margin at $corner, $temp C" \
         [mim::spice::header $corner $temp] \
-        [mim::tile::column_text 16 [dict create bitcell $bitcell writedriver $driver]] \
+        [mim::tile::column_schematic 16 [dict create bitcell $bitcell writedriver $driver]] \
         "VDD vpwr 0 $vdd" \
         "VWGND wgnd 0 pwl(0 $vdd 5n $vdd 2005n 0)" \
         "XA bl_a vpwr vpwr [join $idle] q_a qb_a vpwr vpwr 0 0 wgnd vpwr 0 sao_a saob_a out_a vpwr 0 colslice" \
