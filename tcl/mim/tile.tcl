@@ -56,6 +56,8 @@ proc mim::tile::leaf {name args} {
         set text [mim::leaf::schematic_text $name]
     } trap {MIM SIZES} {message} {
         fail "leaf $name: $message"
+    } trap {MIM PORTS} {message} {
+        fail "leaf $name: $message"
     }
     if {[info commands ::getcell] eq ""} {
         fail "leaf $name: the layout must be drawn inside Magic (bin/mimtile runs it there)"
