@@ -5,7 +5,7 @@ SHELL := /bin/bash
 # the check steps are marked with + so that theirs shows as it comes.
 MAKEFLAGS += --jobs=2 --output-sync=target
 
-LEAVES := bitcell taprow precharge writedriver senseamp outlatch datalatch decoder replica replicaoff replicabot
+LEAVES := bitcell taprow precharge writedriver senseamp outlatch datalatch decoder replica replicaoff replicabot control
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
 

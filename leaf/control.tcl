@@ -18,7 +18,7 @@ namespace eval leaf::control {
         {PB2    output m2 signal}
         {PB3    output m2 signal}
         {WLEN   output m2 signal}
-        {RWL    output m2 signal}
+        {RWL    output m1 signal}
         {PCH_B  output m4 signal}
         {WEN    output m3 signal}
         {SAE    output m3 signal}
@@ -105,4 +105,274 @@ proc leaf::control::schematic {sizes} {
     }
     lappend lines ".ends control"
     return [join $lines \n]
+}
+
+# LAYOUT
+namespace eval leaf::control {
+    # Gate rows from the bottom up, as patterns of gate names in the order
+    # drawn. Odd rows have VGND below, even rows are mirrored.
+    variable rows {
+        {ck1 ck2 pg el2 el1}
+        {fin wd4 wd3 wd2 wd1 pd1 pd2}
+        {rd saen sae pi wenn}
+        {ia* wlen rwl pch wen iso}
+        {pa* pb*}
+    }
+    variable width 19.41
+    variable height 25.65
+    variable pitch 3.235            ;# data latch width
+    variable row_left 1.3
+    variable row_right 17.2
+    variable taps {0.6 17.65}
+    variable vpwr_spine 0.43
+    variable vgnd_spine 1.04
+    variable keep_right 1.3         ;# column 0's wells and devices
+}
+
+# Edge pins that the router reaches, by net.
+proc leaf::control::edges {} {
+    variable pitch
+    set edges [dict create \
+        CSL [list {bottom m4 1.04 0.4}] \
+        CLK [list {bottom m4 1.75 0.3}] \
+        LCLK [list {bottom m4 2.6 0.4}] \
+        DONE [list {top m2 18.585 0.26}] \
+        PCH_B [list {top m4 17.8 0.4}] \
+        SAE [list {right m3 10.99}] \
+        ISO [list {right m3 17.935}] \
+        WEN [list {right m3 21.12}]]
+    foreach name {WEL AL0 AL1 AL2 AL3} index {1 2 3 4 5} {
+        dict set edges $name [list [list bottom m4 [expr {1.04 + $pitch * $index}] 0.4]]
+    }
+    foreach name {PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN} index {2 3 4 5 6 7 8 9 10} {
+        dict set edges $name [list [list top m2 [expr {$pitch + 0.46 * $index}] 0.26]]
+    }
+    return $edges
+}
+
+# Copies of the gates of each row, found by the row patterns.
+proc leaf::control::placement {sizes} {
+    variable rows
+    set gates [gates $sizes]
+    set placed {}
+    set result {}
+    foreach row $rows {
+        set copies {}
+        foreach pattern $row {
+            set found 0
+            foreach gate $gates {
+                set name [dict get $gate name]
+                if {[string match $pattern $name]} {
+                    if {$name in $placed} {
+                        return -code error "control: gate $name is placed twice"
+                    }
+                    lappend placed $name
+                    lappend copies {*}[mim::gates::copies $gate]
+                    set found 1
+                }
+            }
+            if {!$found} {
+                return -code error "control: no gate matches the row entry $pattern"
+            }
+        }
+        lappend result $copies
+    }
+    foreach gate $gates {
+        if {[dict get $gate name] ni $placed} {
+            return -code error "control: gate [dict get $gate name] is in no row"
+        }
+    }
+    return $result
+}
+
+proc leaf::control::port_pin {name layer x1 y1 x2 y2} {
+    variable ports
+    set port [lsearch -inline -index 0 $ports $name]
+    if {$port eq ""} {
+        return -code error "control: $name is not a port"
+    }
+    lassign $port - direction table_layer use
+    if {$table_layer ne $layer} {
+        return -code error "control: port $name is drawn on $layer, the table says $table_layer"
+    }
+    mim::draw::pin $name $layer $x1 $y1 $x2 $y2 $direction $use
+}
+
+proc leaf::control::layout {sizes} {
+    variable width
+    variable height
+    variable pitch
+    variable row_left
+    variable row_right
+    variable taps
+    variable vpwr_spine
+    variable vgnd_spine
+    variable keep_right
+    namespace import -force ::mim::draw::*
+    set rail $mim::gates::rail
+    set half [expr {[rule licon] / 2.0}]
+    set via1 [expr {[rule via1] / 2.0}]
+    set via1_long [expr {$via1 + [rule via1_end]}]
+    set via2 [expr {[rule via2] / 2.0}]
+    set via2_long [expr {$via2 + [rule via2_end]}]
+    set track [expr {$via2 + [rule m3_over_via2]}]
+    set edge 0.3                    ;# keep-out along the shared edges
+    mim::route::reset
+
+    # ROWS
+    set base [expr {$edge + $rail}]
+    set rails [list $base]
+    set pins {}
+    set wells {}
+    set placement [placement $sizes]
+    foreach copies $placement index [lsearch -all $placement *] {
+        set flipped [expr {$index % 2}]
+        set lanes [dict get [mim::gates::row_plan $copies $row_left $row_right] lanes]
+        set row_height [dict get $lanes height]
+        set top [expr {[lindex $rails end] + $row_height}]
+        set vgnd [expr {$flipped ? $top : [lindex $rails end]}]
+        set row [mim::gates::draw_row $copies $row_left $row_right $vgnd $flipped]
+        foreach pin [dict get $row pins] {
+            lappend pins [concat $pin $index]
+        }
+        lappend wells [mim::gates::at $vgnd $flipped [dict get $lanes well]] [mim::gates::at $vgnd $flipped $row_height]
+        lappend rails $top
+    }
+    set top_rail [lindex $rails end]
+    if {[llength $rails] % 2} {
+        return -code error "control: the rows must be an odd number, so that VPWR is the top rail"
+    }
+
+    # Wells
+    set well_right [expr {$width - $keep_right - 0.05}]
+    set tap_half_x [expr {$half + [rule tap_over_licon_end]}]
+    set tap_half_y [expr {$half + [rule diff_over_licon]}]
+    foreach {low high} $wells {
+        rect nwell 0.1 [expr {min($low, $high)}] $well_right [expr {max($low, $high)}]
+    }
+    rect nwell 0.1 $top_rail $well_right [expr {$top_rail + $tap_half_y + [rule nwell_over_tap]}]
+
+    # Rails, taps and spines
+    set rail_right [expr {[lindex $taps end] + $tap_half_x + 0.1}]
+    foreach y $rails index [lsearch -all $rails *] {
+        set net [expr {$index % 2 ? "VPWR" : "VGND"}]
+        rect m1 [expr {$vpwr_spine - $via1}] [expr {$y - $rail}] $rail_right [expr {$y + $rail}]
+        foreach x $taps {
+            set type [expr {$net eq "VPWR" ? "nsd" : "psd"}]
+            rect $type [expr {$x - $tap_half_x}] [expr {$y - $tap_half_y}] [expr {$x + $tap_half_x}] [expr {$y + $tap_half_y}]
+            cut [dict get {psd psc nsd nsc} $type] [rule licon] $x $y
+            rect li [expr {$x - $half}] [expr {$y - $half - [rule li_over_licon_end]}] [expr {$x + $half}] [expr {$y + $half + [rule li_over_licon_end]}]
+            cut mcon [rule mcon] $x $y
+        }
+        set spine [expr {$net eq "VPWR" ? $vpwr_spine : $vgnd_spine}]
+        cut via1 [rule via1] $spine $y
+    }
+    set foot [expr {$edge + $track}]
+    set head [expr {$height - $edge - $track}]
+    set spine_top [expr {$top_rail + $via1_long}]
+    rect m2 [expr {$vpwr_spine - $via1}] [expr {$foot - $via2_long}] [expr {$vpwr_spine + $via1}] $spine_top
+    rect m2 [expr {$vgnd_spine - $via1}] 0 [expr {$vgnd_spine + $via1}] [expr {$head + $via2_long}]
+    mim::route::block m2 VPWR [expr {$vpwr_spine - $via1}] [expr {$foot - $via2_long}] [expr {$vpwr_spine + $via1}] $spine_top
+    mim::route::block m2 VGND [expr {$vgnd_spine - $via1}] 0 [expr {$vgnd_spine + $via1}] [expr {$head + $via2_long}]
+
+    # Supplies of the data latches, VPWR through a metal3 foot
+    set foot_right [expr {2.845 + 5 * $pitch + $track}]
+    rect m3 [expr {$vpwr_spine - $track}] [expr {$foot - $track}] $foot_right [expr {$foot + $track}]
+    mim::route::block m3 VPWR [expr {$vpwr_spine - $track}] [expr {$foot - $track}] $foot_right [expr {$foot + $track}]
+    cut via2 [rule via2] $vpwr_spine $foot
+    rect m2 [expr {$vpwr_spine - $via2}] [expr {$foot - $via2_long}] [expr {$vpwr_spine + $via2}] [expr {$foot + $via2_long}]
+    set r0 [lindex $rails 0]
+    for {set index 0} {$index < 6} {incr index} {
+        set x [expr {2.845 + $pitch * $index}]
+        rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$foot + $via2_long}]
+        rect m2 [expr {$x - $via2}] [expr {$foot - $via2_long}] [expr {$x + $via2}] [expr {$foot + $via2_long}]
+        cut via2 [rule via2] $x $foot
+        mim::route::block m2 VPWR [expr {$x - $via2}] 0 [expr {$x + $via2}] [expr {$foot + $via2_long}]
+        port_pin VPWR m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $edge
+        set x [expr {1.04 + $pitch * $index}]
+        rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$r0 + $via1_long}]
+        cut via1 [rule via1] $x $r0
+        mim::route::block m2 VGND [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$r0 + $via1_long}]
+        port_pin VGND m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $edge
+    }
+
+    # Top supplies: VPWR straight down to the top rail, VGND over a metal3 head to its spine
+    set vgnd_x $pitch
+    set vpwr_x [expr {$pitch + 0.46}]
+    rect m2 [expr {$vpwr_x - 0.13}] [expr {$top_rail - $via1_long}] [expr {$vpwr_x + 0.13}] $height
+    cut via1 [rule via1] $vpwr_x $top_rail
+    mim::route::block m2 VPWR [expr {$vpwr_x - 0.13}] [expr {$top_rail - $via1_long}] [expr {$vpwr_x + 0.13}] $height
+    rect m2 [expr {$vgnd_x - $via2}] [expr {$head - $via2_long}] [expr {$vgnd_x + $via2}] $height
+    foreach x [list $vgnd_spine $vgnd_x] {
+        cut via2 [rule via2] $x $head
+    }
+    rect m2 [expr {$vgnd_spine - $via2}] [expr {$head - $via2_long}] [expr {$vgnd_spine + $via2}] [expr {$head + $via2_long}]
+    rect m3 [expr {$vgnd_spine - $track}] [expr {$head - $track}] [expr {$vgnd_x + $track}] [expr {$head + $track}]
+    mim::route::block m2 VGND [expr {$vgnd_x - $via2}] [expr {$head - $via2_long}] [expr {$vgnd_x + $via2}] $height
+    mim::route::block m3 VGND [expr {$vgnd_spine - $track}] [expr {$head - $track}] [expr {$vgnd_x + $track}] [expr {$head + $track}]
+    port_pin VGND m2 [expr {$vgnd_x - 0.13}] [expr {$height - $edge}] [expr {$vgnd_x + 0.13}] $height
+    port_pin VPWR m2 [expr {$vpwr_x - 0.13}] [expr {$height - $edge}] [expr {$vpwr_x + 0.13}] $height
+
+    # NEIGHBOURS
+    # Rowslice's replica supplies meet the top edge, and colslice's WGND the right one.
+    mim::route::block m2 VGND 17.085 $height 17.345 [expr {$height + 1}]
+    mim::route::block m2 VPWR 18.89 $height 19.15 [expr {$height + 1}]
+    mim::route::block m3 WGND $width 19.85 [expr {$width + 1}] 20.19
+
+    # RWL leaves on metal1
+    set rwl_x 16.36
+    set rwl_y [expr {$height - $edge - $via1_long}]
+    rect m1 [expr {$rwl_x - 0.07}] [expr {$rwl_y}] [expr {$rwl_x + 0.07}] $height
+    foreach layer {m1 m2} {
+        rect $layer [expr {$rwl_x - $via1}] [expr {$rwl_y - $via1_long}] [expr {$rwl_x + $via1}] [expr {$rwl_y + $via1_long}]
+    }
+    cut via1 [rule via1] $rwl_x $rwl_y
+    lappend pins [list RWL $rwl_x $rwl_y top]
+    port_pin RWL m1 [expr {$rwl_x - 0.07}] [expr {$height - $edge}] [expr {$rwl_x + 0.07}] $height
+
+    # ROUTES
+    set edges [edges]
+    set nets {}
+    foreach pin $pins {
+        lassign $pin net x y group
+        mim::route::block m2 $net [expr {$x - $via1}] [expr {$y - $via1_long}] [expr {$x + $via1}] [expr {$y + $via1_long}]
+        dict lappend nets $net [list $x $y $group]
+    }
+    set order {}
+    dict for {net places} $nets {
+        set net_edges [expr {[dict exists $edges $net] ? [dict get $edges $net] : {}}]
+        set xs [lmap place $places {lindex $place 0}]
+        foreach item $net_edges {
+            if {[lindex $item 0] in {top bottom}} {
+                lappend xs [lindex $item 2]
+            }
+        }
+        set span [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+        set groups [lsort -unique [lmap place $places {lindex $place 2}]]
+        set weight [expr {[llength $net_edges] || [llength $groups] > 1 ? 1000 + $span : $span}]
+        lappend order [list $weight [dict create name $net pins $places edges $net_edges]]
+    }
+    set order [lmap item [lsort -real -increasing -index 0 $order] {lindex $item 1}]
+    set frame [dict create top $height right $width low 1.0 high [expr {$height - $edge - $track}] step 0.17]
+    set routes [mim::route::route $order $frame 40]
+    mim::route::draw $routes
+
+    # PINS
+    dict for {net list} $edges {
+        foreach item $list {
+            lassign $item side layer x wide
+            switch -- $side {
+                bottom {
+                    port_pin $net $layer [expr {$x - $wide / 2.0}] 0 [expr {$x + $wide / 2.0}] $edge
+                }
+                top {
+                    port_pin $net $layer [expr {$x - $wide / 2.0}] [expr {$height - $edge}] [expr {$x + $wide / 2.0}] $height
+                }
+                right {
+                    port_pin $net m3 [expr {$width - $edge}] [expr {$x - 0.17}] $width [expr {$x + 0.17}]
+                }
+            }
+        }
+    }
+    fixed_box $width $height
 }
