@@ -276,18 +276,21 @@ proc leaf::control::layout {sizes} {
     mim::route::block m2 VGND [expr {$vgnd_spine - $via1}] 0 [expr {$vgnd_spine + $via1}] [expr {$head + $via2_long}]
 
     # Supplies of the data latches, VPWR through a metal3 foot
-    set foot_right [expr {2.845 + 5 * $pitch + $track}]
+    set foot_right [expr {2.835 + 5 * $pitch + $track}]
     rect m3 [expr {$vpwr_spine - $track}] [expr {$foot - $track}] $foot_right [expr {$foot + $track}]
     mim::route::block m3 VPWR [expr {$vpwr_spine - $track}] [expr {$foot - $track}] $foot_right [expr {$foot + $track}]
     cut via2 [rule via2] $vpwr_spine $foot
     rect m2 [expr {$vpwr_spine - $via2}] [expr {$foot - $via2_long}] [expr {$vpwr_spine + $via2}] [expr {$foot + $via2_long}]
     set r0 [lindex $rails 0]
     for {set index 0} {$index < 6} {incr index} {
+        # The via sits 0.01 um left of the pin's centre, so that its pad
+        # stays inside the last pin near the right edge.
         set x [expr {2.845 + $pitch * $index}]
+        set via_x [expr {$x - 0.01}]
         rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$foot + $via2_long}]
-        rect m2 [expr {$x - $via2}] [expr {$foot - $via2_long}] [expr {$x + $via2}] [expr {$foot + $via2_long}]
-        cut via2 [rule via2] $x $foot
-        mim::route::block m2 VPWR [expr {$x - $via2}] 0 [expr {$x + $via2}] [expr {$foot + $via2_long}]
+        rect m2 [expr {$via_x - $via2}] [expr {$foot - $via2_long}] [expr {$via_x + $via2}] [expr {$foot + $via2_long}]
+        cut via2 [rule via2] $via_x $foot
+        mim::route::block m2 VPWR [expr {$via_x - $via2}] 0 [expr {$x + 0.13}] [expr {$foot + $via2_long}]
         port_pin VPWR m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $edge
         set x [expr {1.04 + $pitch * $index}]
         rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$r0 + $via1_long}]

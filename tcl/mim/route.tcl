@@ -353,7 +353,7 @@ proc mim::route::grouped {net frame} {
         }
     }
     if {$best eq ""} {
-        return -code error -errorcode [list MIM ROUTE NET $name] "route: no tracks and metal4 trunk join the pins of net $name"
+        return -code error -errorcode [list MIM ROUTE NET $name] "no tracks and metal4 trunk join the pins of net $name"
     }
     set items [lindex $best 1]
     commit $name $items

@@ -1,0 +1,111 @@
+package require tcltest
+namespace import tcltest::*
+lappend auto_path [file normalize [file join [file dirname [info script]] .. tcl]]
+package require mim
+set root [file dirname [file dirname [file normalize [info script]]]]
+cd $root
+mim::leaf::load_script control
+
+proc gate {type inputs n_w p_w {flavour lvt} {length 0.35}} {
+    dict create name g type $type inputs $inputs output Y flavour $flavour n_w $n_w p_w $p_w length $length
+}
+
+# DEVICES
+test gates-1.1 {a gate within the strips is one copy} -body {
+    mim::gates::fingers [gate nand2 {a b} 1.0 2.0]
+} -result {1 1 2}
+
+test gates-1.2 {a wide nmos splits the whole gate into equal copies} -body {
+    list [mim::gates::fingers [gate nand2 {a b} 2.0 2.0]] \
+        [regexp -all -line {^X} [join [mim::gates::spice [gate nand2 {a b} 2.0 2.0]] \n]]
+} -result {{2 1 1} 8}
+
+test gates-1.3 {each copy keeps its own inner node} -body {
+    lsort -unique [regexp -all -inline {g_n1_\d} [join [mim::gates::spice [gate nand2 {a b} 2.0 2.0]] \n]]
+} -result {g_n1_0 g_n1_1}
+
+test gates-1.4 {just past the widest pmos finger takes a second copy} -body {
+    mim::gates::fingers [gate inv {a} 0.84 2.01]
+} -result {2 0.42 1.005}
+
+test gates-1.5 {a copy under the least width fails} -body {
+    mim::gates::fingers [gate inv {a} 0.63 4.0]
+} -returnCodes error -match glob -result {gates: gate g: 0.63 um in 2 fingers gives 0.315 um, under the least*}
+
+test gates-1.6 {a wrong input count fails} -body {
+    mim::gates::spice [gate nand2 {a} 0.42 0.42]
+} -returnCodes error -result {gates: gate g: a nand2 takes 2 inputs, got 1}
+
+test gates-1.7 {an unknown type fails} -body {
+    mim::gates::spice [gate xor2 {a b} 0.42 0.42]
+} -returnCodes error -result {gates: gate g: unknown type 'xor2'}
+
+test gates-1.8 {a missing width fails} -body {
+    mim::gates::spice [dict remove [gate inv {a} 0.42 0.42] p_w]
+} -returnCodes error -match glob -result {gates: a gate lacks the key p_w*}
+
+test gates-1.9 {the layout copies match the schematic's fingers} -body {
+    set copies [mim::gates::copies [gate nand2 {a b} 2.0 2.0]]
+    lmap copy $copies {list [dict get $copy name] [dict get $copy n_w] [dict get [dict get $copy nets] B]}
+} -result {{g_0 1 b} {g_1 1 b}}
+
+# ROW PLACES
+# inv at L 0.35: contact at 0.06 + 0.085, gate 0.055 + 0.085 further, and
+# the output column 0.36 from the gate's centre because it crosses the
+# input lane, then 0.145 to the diffusion's edge.
+test gates-2.1 {an inverter's columns by hand} -body {
+    set plan [mim::gates::columns inv 0.35]
+    list [lmap x [dict get $plan columns] {format %.3f $x}] [lmap x [lindex [dict get $plan polys] 0] {format %.3f $x}] \
+        [format %.3f [dict get $plan width]] [format %.3f [dict get $plan pin]]
+} -result {{0.145 0.820} {0.285 0.635} 0.965 0.820}
+
+# Short gates keep their poly pads 0.21 apart: 0.33 between the gates of a
+# nor2 at L 0.15, where the contact alone would need 0.28.
+test gates-2.2 {gate contacts of short gates keep the poly space} -body {
+    set polys [dict get [mim::gates::columns nor2 0.15] polys]
+    format %.3f [expr {[lindex $polys 1 0] - [lindex $polys 0 1]}]
+} -result 0.330
+
+test gates-2.3 {two inverters a diffusion space apart} -body {
+    set copies [mim::gates::copies [gate inv {a} 0.42 0.42]]
+    lappend copies {*}[mim::gates::copies [dict replace [gate inv {b} 0.42 0.42] name h]]
+    set plan [mim::gates::row_plan $copies 1.0 10.0]
+    list [lmap x [dict get $plan places] {format %.3f $x}] [format %.3f [dict get $plan right]]
+} -result {{1.000 2.235} 3.200}
+
+test gates-2.4 {a row past its limit fails with the overflow} -body {
+    mim::gates::row_plan [mim::gates::copies [gate inv {a} 0.42 0.42]] 1.0 1.96
+} -returnCodes error -result {gates: row g ends at 1.965 um, 0.005 um past its limit of 1.96 um}
+
+# ROUTES
+set frame {top 10.0 right 10.0 low 1.0 high 3.0 step 0.5}
+
+test gates-3.1 {two pins on one height share a track there} -body {
+    mim::route::reset
+    set routes [mim::route::route [list {name n pins {{1.0 1.0 0} {3.0 1.0 0}} edges {}}] $frame]
+    set m3 [lsearch -inline -index 0 [dict get [lindex $routes 0] items] m3]
+    lmap value [lrange $m3 1 end] {format %.2f $value}
+} -result {0.83 0.83 3.17 1.17}
+
+# Another net's metal3 up to 1.2 keeps the track's lower edge at 1.5 or
+# above, so the track centre must reach 1.67, and the next step is 2.0.
+test gates-3.2 {a blocked track moves to the next free step} -body {
+    mim::route::reset
+    mim::route::block m3 other 0.0 0.8 5.0 1.2
+    set routes [mim::route::route [list {name n pins {{1.0 1.0 0} {3.0 1.0 0}} edges {}}] $frame]
+    lindex [lsearch -inline -index 0 [dict get [lindex $routes 0] items] m3] 2
+} -result 1.83
+
+test gates-3.3 {a net with one pin fails} -body {
+    mim::route::reset
+    mim::route::route [list {name n pins {{1.0 1.0 0}} edges {}}] $frame
+} -returnCodes error -result {route: net n has fewer than two pins}
+
+test gates-3.4 {a net with no way out fails} -body {
+    mim::route::reset
+    mim::route::block m3 other 0.0 0.0 5.0 5.0
+    mim::route::block m4 other 0.0 0.0 10.0 10.0
+    mim::route::route [list {name n pins {{1.0 1.0 0} {3.0 1.0 0}} edges {}}] $frame
+} -returnCodes error -result {route: no tracks and metal4 trunk join the pins of net n, after 1 orders of the nets}
+
+cleanupTests
