@@ -289,7 +289,7 @@ proc mim::gates::at {base flipped y} {
     return [expr {$flipped ? $base - $y : $base + $y}]
 }
 
-proc mim::gates::box {layer base flipped x1 y1 x2 y2} {
+proc mim::gates::shape {layer base flipped x1 y1 x2 y2} {
     set low [at $base $flipped $y1]
     set high [at $base $flipped $y2]
     mim::draw::rect $layer $x1 [expr {min($low, $high)}] $x2 [expr {max($low, $high)}]
@@ -304,8 +304,6 @@ proc mim::gates::draw_copy {copy x lanes base flipped} {
     set half [expr {$licon / 2.0}]
     set li_end [expr {$half + [mim::draw::rule li_over_licon_end]}]
     set endcap [mim::draw::rule poly_endcap]
-    set via_half [expr {[mim::draw::rule via1] / 2.0}]
-    set via_long [expr {$via_half + [mim::draw::rule via1_end]}]
     set strap_half [expr {$half + [mim::draw::rule m1_over_mcon]}]
     set strap_end [expr {$half + [mim::draw::rule m1_over_mcon_end]}]
     set rail_contact $mim::gates::rail_contact
@@ -318,13 +316,13 @@ proc mim::gates::draw_copy {copy x lanes base flipped} {
     # Strips and gates
     set p_top [expr {$pmos + $p_w}]
     foreach poly $polys {
-        box poly $base $flipped [lindex $poly 0] [expr {$nmos - $endcap}] [lindex $poly 1] [expr {$p_top + $endcap}]
+        shape poly $base $flipped [lindex $poly 0] [expr {$nmos - $endcap}] [lindex $poly 1] [expr {$p_top + $endcap}]
     }
     foreach {diffusion bottom strip_w device} [list ndiff $nmos $n_w [lindex $devices 0] \
             pdiff $pmos $p_w [lindex $devices 1]] {
-        box $diffusion $base $flipped $x $bottom [expr {$x + $width}] [expr {$bottom + $strip_w}]
+        shape $diffusion $base $flipped $x $bottom [expr {$x + $width}] [expr {$bottom + $strip_w}]
         foreach poly $polys {
-            box $device $base $flipped [lindex $poly 0] $bottom [lindex $poly 1] [expr {$bottom + $strip_w}]
+            shape $device $base $flipped [lindex $poly 0] $bottom [lindex $poly 1] [expr {$bottom + $strip_w}]
         }
     }
 
@@ -342,24 +340,24 @@ proc mim::gates::draw_copy {copy x lanes base flipped} {
             foreach row $rows {
                 mim::draw::cut $cut $licon $column [at $base $flipped $row]
             }
-            box li $base $flipped [expr {$column - $half}] $low [expr {$column + $half}] $high
+            shape li $base $flipped [expr {$column - $half}] $low [expr {$column + $half}] $high
             switch -- $terminal {
                 VGND {
-                    set rail [expr {$rail_contact}]
-                    box li $base $flipped [expr {$column - $half}] [expr {$rail - $half}] [expr {$column + $half}] $low
+                    set rail $rail_contact
+                    shape li $base $flipped [expr {$column - $half}] [expr {$rail - $half}] [expr {$column + $half}] $low
                     mim::draw::cut mcon [mim::draw::rule mcon] $column [at $base $flipped $rail]
                 }
                 VPWR {
                     set rail [expr {$height - $rail_contact}]
-                    box li $base $flipped [expr {$column - $half}] $high [expr {$column + $half}] [expr {$rail + $half}]
+                    shape li $base $flipped [expr {$column - $half}] $high [expr {$column + $half}] [expr {$rail + $half}]
                     mim::draw::cut mcon [mim::draw::rule mcon] $column [at $base $flipped $rail]
                 }
                 Y {
                     lappend output_columns $column
                     if {$strip eq "n"} {
-                        box li $base $flipped [expr {$column - $half}] $high [expr {$column + $half}] [expr {$output + $half}]
+                        shape li $base $flipped [expr {$column - $half}] $high [expr {$column + $half}] [expr {$output + $half}]
                     } else {
-                        box li $base $flipped [expr {$column - $half}] [expr {$output - $half}] [expr {$column + $half}] $low
+                        shape li $base $flipped [expr {$column - $half}] [expr {$output - $half}] [expr {$column + $half}] $low
                     }
                 }
                 default {
@@ -377,13 +375,13 @@ proc mim::gates::draw_copy {copy x lanes base flipped} {
             foreach column $places {
                 mim::draw::cut mcon [mim::draw::rule mcon] $column [at $base $flipped $row]
             }
-            box m1 $base $flipped [expr {[tcl::mathfunc::min {*}$places] - $strap_end}] [expr {$row - $strap_half}] \
+            shape m1 $base $flipped [expr {[tcl::mathfunc::min {*}$places] - $strap_end}] [expr {$row - $strap_half}] \
                 [expr {[tcl::mathfunc::max {*}$places] + $strap_end}] [expr {$row + $strap_half}]
         }
     }
 
     # Output on li along its lane, pin up to metal2
-    box li $base $flipped [expr {[tcl::mathfunc::min {*}$output_columns] - $half}] [expr {$output - $half}] \
+    shape li $base $flipped [expr {[tcl::mathfunc::min {*}$output_columns] - $half}] [expr {$output - $half}] \
         [expr {[tcl::mathfunc::max {*}$output_columns] + $half}] [expr {$output + $half}]
     set pins [list [list [dict get $nets Y] $pin_x [at $base $flipped $output]]]
     pin_via $pin_x [at $base $flipped $output]
