@@ -98,8 +98,7 @@ proc leaf::control::gate {name type inputs output flavour n_w p_w length} {
 
 # SCHEMATIC
 proc leaf::control::schematic {sizes} {
-    variable ports
-    set lines [list ".subckt control [join [lmap port $ports {lindex $port 0}]]"]
+    set lines [list [mim::leaf::subckt control]]
     foreach gate [gates $sizes] {
         lappend lines {*}[mim::gates::spice $gate]
     }
@@ -186,16 +185,7 @@ proc leaf::control::placement {sizes} {
 }
 
 proc leaf::control::port_pin {name layer x1 y1 x2 y2} {
-    variable ports
-    set port [lsearch -inline -index 0 $ports $name]
-    if {$port eq ""} {
-        return -code error "control: $name is not a port"
-    }
-    lassign $port - direction table_layer use
-    if {$table_layer ne $layer} {
-        return -code error "control: port $name is drawn on $layer, the table says $table_layer"
-    }
-    mim::draw::pin $name $layer $x1 $y1 $x2 $y2 $direction $use
+    mim::draw::pin $name $layer $x1 $y1 $x2 $y2
 }
 
 proc leaf::control::layout {sizes} {
