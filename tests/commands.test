@@ -128,7 +128,6 @@ test commands-1.10 {mimsize -help lists the commands without failing} -body {
 
 foreach {number script name} {
     1 {mimsize comparator -style strongarm} {mimsize comparator}
-    3 {mimtile macro -words 16 -bits 12} {mimtile macro}
     5 {mimviews build/colbuf16x12 -lef} {mimviews}
 } {
     test commands-2.$number "$name says by name that it is not built yet" -body {

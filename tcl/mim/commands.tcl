@@ -14,7 +14,7 @@ namespace eval mim::commands {
             leaf        {mim::tile::leaf        mim::tile::leaf  "one leaf's layout and schematic from leaf/NAME.tcl"}
             column      {mim::tile::column      mim::tile::column "colslice, one column with its periphery"}
             rows        {mim::tile::rows        mim::tile::rows  "rowslice, the row decoder slices and the replica column"}
-            macro       {{} {} "colbuf16x12, the whole macro"}
+            macro       {mim::tile::macro       mim::tile::macro "colbuf16x12, the whole macro"}
         }
     }
 }
