@@ -12,7 +12,7 @@ TCL := $(wildcard tcl/mim/*.tcl)
 CORNERS := tt ss ff sf fs
 TEMPS := 0 27 85
 
-.PHONY: all sizes models leaves colslice rowslice test signoff pending clean
+.PHONY: all sizes models leaves colslice rowslice macro test signoff pending clean
 
 SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl
 REPLICA_TEMPS := 0 85
@@ -73,6 +73,12 @@ rowslice: build/rowslice/rowslice.gds
 
 build/rowslice/rowslice.gds: $(LEAF_MAG) $(TCL)
 	bin/mimtile rows -rows 16 -tap_every 8 -leaves build/leaf -out build/rowslice
+
+# MACRO
+macro: build/colbuf16x12/colbuf16x12.gds
+
+build/colbuf16x12/colbuf16x12.gds: $(LEAF_MAG) build/leaf/control.mag build/colslice/colslice.gds build/rowslice/rowslice.gds $(TCL)
+	bin/mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12
 
 # CHECKS
 test: all
