@@ -41,8 +41,9 @@ The shell wrappers in bin/ take the same arguments (`bin/mimsize bitcell -help`)
 | `mimsize replica` | `mimsize replica -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 85} -split {150 250}` |
 | `mimtile column` | `mimtile column -rows 16 -tap_every 8 -leaves build/leaf -out build/colslice` |
 | `mimtile rows` | `mimtile rows -rows 16 -tap_every 8 -leaves build/leaf -out build/rowslice` |
+| `mimtile macro` | `mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12` |
 
-A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first). `mimsize comparator`, `mimtile macro` and `mimviews` are not built yet and say so.
+A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first). `mimtile macro` reads the drawn leaves, colslice and rowslice under build/ (`-cells`). `mimsize comparator` and `mimviews` are not built yet and say so.
 
 ## Tools
 
