@@ -110,6 +110,21 @@ test macro-1.4 {LCLK comes down onto the latch row's CLK line} -body {
     lrange [lsearch -inline -index 1 $shapes via3] 2 end
 } -result {2.440 1.660 2.760 1.980}
 
+# With CLK at 1.985 to 2.385, 0.3 um right of the DI pad's edge at 1.685,
+# and LCLK 0.3 um further right, CLK comes straight down to the edge.
+test macro-1.13 {CLK comes straight down where the latch row leaves room} -body {
+    set control [control_cell]
+    dict set control pins [lmap pin [dict get $control pins] {
+        switch [lindex $pin 0] {
+            CLK {list CLK m4 1.985 0 2.385 0.5}
+            LCLK {list LCLK m4 2.685 0 3.085 0.5}
+            default {set pin}
+        }
+    }]
+    set plan [plan control $control]
+    list [pin_of $plan CLK] [lrange [lsearch -inline -index 0 [dict get $plan shapes] CLK] 1 end]
+} -result {{m4 1.985 0.000 2.385 0.500} {m4 1.985 0.000 2.385 4.085}}
+
 test macro-1.5 {-words 8 fails} -body {
     mim::tile::macro_plan 8 12 [latch_cell] [control_cell] [column_cell] [rows_cell]
 } -returnCodes error -match glob -result {*-words must be 16, because two 2-to-4 predecoders*got '8'}

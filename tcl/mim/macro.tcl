@@ -262,47 +262,61 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     # Abutting pins of the control leaf
     check_control $control $control_y $latch $latches $column $first $rows $rows_x $rows_y
 
-    # CLK
-    # Each latch's DI climbs to the control on metal4 above a via pad, and the
-    # control's LCLK comes down beside CLK, so CLK cannot come straight up.
-    # It rises left of the DI lines and crosses over to the control's pin on
-    # metal3 above the pad.
     set rules [macro_rules]
     set shapes {}
     set half [expr {$route_width / 2.0}]
     set via3_half [expr {[dict get $rules via3] / 2.0 + [dict get $rules via3_end]}]
     set m4 [lsearch -all -inline -index 1 [dict get $latch shapes] m4]
-    lassign [pin_shape $latch datalatch CLK m3] - line_y1 - line_y2
-    lassign [pin_shape $control control CLK m4 lowest] x1 - x2
-    set pin_x [expr {($x1 + $x2) / 2.0}]
-    set top 0.0
-    set left $w(datalatch)
-    foreach shape [dict get $latch shapes] {
-        lassign $shape - layer sx1 sy1 sx2 sy2
-        if {$layer eq "m3" && ![near $sy1 $line_y1]} {
-            set top [expr {max($top, $sy2)}]
-        } elseif {$layer eq "m4"} {
-            set left [expr {min($left, $sx1)}]
-            if {$sx2 > $pin_x - $via3_half - $m4_spacing} {
-                set top [expr {max($top, $sy2)}]
-            }
-        }
-    }
-    set jog_y [mim::draw::snap [expr {$top + $m4_spacing + $via3_half}]]
-    set clk_x2 [mim::draw::snap [expr {$left - $m4_spacing}]]
-    set clk_x1 [expr {$clk_x2 - $route_width}]
-    set clk_x [expr {$clk_x2 - $half}]
-    lappend shapes [list CLK m4 $clk_x1 0.0 $clk_x2 $jog_y]
-    lappend shapes {*}[via CLK via3 $clk_x $jog_y]
-    lappend shapes [list CLK m3 $clk_x [expr {$jog_y - $via3_half}] $pin_x [expr {$jog_y + $via3_half}]]
-    lappend shapes {*}[via CLK via3 $pin_x $jog_y]
-    lappend shapes [list CLK m4 [expr {$pin_x - $via3_half}] $jog_y [expr {$pin_x + $via3_half}] $control_y]
 
     # LCLK down onto the latch row's CLK line
+    lassign [pin_shape $latch datalatch CLK m3] - line_y1 - line_y2
     lassign [pin_shape $control control LCLK m4 lowest] x1 - x2
     set line_y [expr {($line_y1 + $line_y2) / 2.0}]
-    lappend shapes [list lclk m4 $x1 [expr {$line_y - $via3_half}] $x2 $control_y]
-    lappend shapes {*}[via lclk via3 [expr {($x1 + $x2) / 2.0}] $line_y]
+    set lclk [list lclk m4 $x1 [expr {$line_y - $via3_half}] $x2 $control_y]
+    lappend shapes $lclk {*}[via lclk via3 [expr {($x1 + $x2) / 2.0}] $line_y]
+
+    # CLK
+    # Straight up to the control's pin where that keeps clear of the latch's
+    # DI and of LCLK. Otherwise it rises left of the DI lines and crosses to
+    # the pin on metal3 above the DI via pad, whose pads then reach 0.1 um
+    # into the control's edge.
+    lassign [pin_shape $control control CLK m4 lowest] clk_x1 - clk_x2
+    set straight [list CLK m4 $clk_x1 0.0 $clk_x2 $control_y]
+    set clear 1
+    foreach shape [concat $m4 [list $lclk]] {
+        lassign $shape - - sx1 sy1 sx2 sy2
+        if {[overlap [expr {$sx1 - $m4_spacing}] [expr {$sx2 + $m4_spacing}] $clk_x1 $clk_x2]
+                && [overlap [expr {$sy1 - $m4_spacing}] [expr {$sy2 + $m4_spacing}] 0.0 $control_y]} {
+            set clear 0
+        }
+    }
+    if {$clear} {
+        lappend shapes $straight
+    } else {
+        set pin_x [expr {($clk_x1 + $clk_x2) / 2.0}]
+        set top 0.0
+        set left $w(datalatch)
+        foreach shape [dict get $latch shapes] {
+            lassign $shape - layer sx1 sy1 sx2 sy2
+            if {$layer eq "m3" && ![near $sy1 $line_y1]} {
+                set top [expr {max($top, $sy2)}]
+            } elseif {$layer eq "m4"} {
+                set left [expr {min($left, $sx1)}]
+                if {$sx2 > $pin_x - $via3_half - $m4_spacing} {
+                    set top [expr {max($top, $sy2)}]
+                }
+            }
+        }
+        set jog_y [mim::draw::snap [expr {$top + $m4_spacing + $via3_half}]]
+        set clk_x2 [mim::draw::snap [expr {$left - $m4_spacing}]]
+        set clk_x1 [expr {$clk_x2 - $route_width}]
+        set clk_x [expr {$clk_x2 - $half}]
+        lappend shapes [list CLK m4 $clk_x1 0.0 $clk_x2 $jog_y]
+        lappend shapes {*}[via CLK via3 $clk_x $jog_y]
+        lappend shapes [list CLK m3 $clk_x [expr {$jog_y - $via3_half}] $pin_x [expr {$jog_y + $via3_half}]]
+        lappend shapes {*}[via CLK via3 $pin_x $jog_y]
+        lappend shapes [list CLK m4 [expr {$pin_x - $via3_half}] $jog_y [expr {$pin_x + $via3_half}] $control_y]
+    }
 
     # PCH_B up onto replicabot's line and across onto column 0's
     lassign [pin_shape $control control PCH_B m4 highest] x1 - x2
