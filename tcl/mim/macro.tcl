@@ -628,8 +628,6 @@ proc mim::tile::macro {args} {
         rect $layer $x1 $y1 $x2 $y2
         pin $port $layer $x1 $y1 $x2 $y2 $class $use
     }
-    box values 0um 0um [dict get $plan width]um [dict get $plan height]um
-    property FIXED_BBOX [box values]
     property mim_size "[dict get $plan width] [dict get $plan height]"
 
     # WRITE
