@@ -206,9 +206,8 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     variable macro::straps
     macro_counts $words $bits
     foreach {which cell} [list datalatch $latch control $control colslice $column rowslice $rows] {
-        dict with cell {}
-        set w($which) $width
-        set h($which) $height
+        set w($which) [dict get $cell width]
+        set h($which) [dict get $cell height]
     }
     set periphery [dict get $column periphery]
     set bottom [dict get $rows bottom]
@@ -260,7 +259,7 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     set last [lindex $column_x end]
 
     # Abutting pins of the control leaf
-    check_control $control $control_y $latch $latches $column $first $rows $rows_x $rows_y
+    check_control $control $control_y $latch $column $rows $rows_x $rows_y
 
     set rules [macro_rules]
     set shapes {}
@@ -414,7 +413,7 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
 # The control leaf's pins that meet others by abutment must meet them: its
 # latched inputs the latches' DI, its bus outputs and DONE rowslice's lines,
 # and WEN, SAE and ISO column 0's lines.
-proc mim::tile::check_control {control control_y latch latches column first rows rows_x rows_y} {
+proc mim::tile::check_control {control control_y latch column rows rows_x rows_y} {
     set missed {}
     lassign [pin_shape $latch datalatch DI m4] x1 - x2
     foreach port $mim::tile::macro::latched index [lsearch -all $mim::tile::macro::latched *] {
