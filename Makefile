@@ -16,9 +16,10 @@ TEMPS := 0 27 85
 
 SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl
 REPLICA_TEMPS := 0 85
-VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef build/rowslice/rowslice.gds build/rowslice/rowslice.lef
+VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef build/rowslice/rowslice.gds build/rowslice/rowslice.lef \
+	build/colbuf16x12/colbuf16x12.gds build/colbuf16x12/colbuf16x12.lef
 
-all: build/models/alpha.tsv $(SIZED) leaves colslice rowslice
+all: build/models/alpha.tsv $(SIZED) leaves colslice rowslice macro
 	@printf 'layout views:\n'
 	@printf '  %s\n' $(VIEWS)
 
@@ -77,7 +78,7 @@ build/rowslice/rowslice.gds: $(LEAF_MAG) $(TCL)
 # MACRO
 macro: build/colbuf16x12/colbuf16x12.gds
 
-build/colbuf16x12/colbuf16x12.gds: $(LEAF_MAG) build/leaf/control.mag build/colslice/colslice.gds build/rowslice/rowslice.gds $(TCL)
+build/colbuf16x12/colbuf16x12.gds: $(LEAF_MAG) build/colslice/colslice.gds build/rowslice/rowslice.gds $(TCL)
 	bin/mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12
 
 # CHECKS
