@@ -5,7 +5,7 @@ SHELL := /bin/bash
 # the check steps are marked with + so that theirs shows as it comes.
 MAKEFLAGS += --jobs=2 --output-sync=target
 
-LEAVES := bitcell taprow precharge writedriver senseamp outlatch datalatch decoder replica replicaoff replicabot control
+LEAVES := bitcell taprow precharge writedriver senseamp outlatch datalatch decoder replica replicaoff replicabot
 LEAF_MAG := $(LEAVES:%=build/leaf/%.mag)
 TCL := $(wildcard tcl/mim/*.tcl)
 
@@ -58,7 +58,7 @@ models:
 	bin/mimsize model -corners '$(CORNERS)' -temp '$(TEMPS)'
 
 # LEAVES
-leaves: $(LEAF_MAG)
+leaves: $(LEAF_MAG) build/leaf/control.mag
 
 build/leaf/%.mag: $(wildcard leaf/*.tcl) $(wildcard sizes/*.tcl) $(TCL)
 	bin/mimtile leaf $* -out build/leaf
@@ -78,7 +78,7 @@ build/rowslice/rowslice.gds: $(LEAF_MAG) $(TCL)
 # MACRO
 macro: build/colbuf16x12/colbuf16x12.gds
 
-build/colbuf16x12/colbuf16x12.gds: $(LEAF_MAG) build/colslice/colslice.gds build/rowslice/rowslice.gds $(TCL)
+build/colbuf16x12/colbuf16x12.gds: $(LEAF_MAG) build/leaf/control.mag build/colslice/colslice.gds build/rowslice/rowslice.gds $(TCL)
 	bin/mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12
 
 # CHECKS
