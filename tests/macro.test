@@ -170,25 +170,39 @@ test macro-1.12 {the tallest, lowest and highest shape, given in both orders} -b
 } -result {{{0 1 1 4.5} {0 0 1 2} {0 5 1 6}} {{0 1 1 4.5} {0 0 1 2} {0 5 1 6}}}
 
 # DRAWN CELLS
-test macro-2.1 {a leaf's size, pins and upper metal come from its .mag} -setup {
-    set path [write_file [file join [temporaryDirectory] drawn leaf.mag] [join {
-        magic tech sky130A magscale\ 1\ 2 "<< metal4 >>" "rect 168 572 337 700" "<< labels >>"
-        "rlabel metal4 168 717 248 817 0 DI" "<< properties >>" "string mim_size 3.235 4.085" "<< end >>"
-    } \n]]
+test macro-2.1 {a leaf's size, pins and upper metal come from its plan, lower metal left out} -setup {
+    set scripts [file join [temporaryDirectory] scripts]
+    file mkdir $scripts
+    file copy -force [file join $root leaf rules.tcl] $scripts
+    write_file [file join $scripts stub.tcl] [join {
+        "namespace eval leaf::stub { variable ports {{DI output m4 signal}} }"
+        "proc leaf::stub::layout {sizes} {"
+        "    mim::draw::rect m4 0.84 2.86 1.685 3.5"
+        "    mim::draw::rect m2 0 0 1 1"
+        "    mim::draw::pin DI m4 0.84 3.585 1.24 4.085"
+        "    mim::draw::fixed_box 3.235 4.085"
+        "}"
+    } \n]
 } -body {
-    set cell [mim::tile::drawn_cell [file dirname $path] leaf]
+    set cell [mim::tile::drawn_cell [file join [temporaryDirectory] nocells] stub $scripts]
     list [dict get $cell width] [dict get $cell height] [dict get $cell pins] [dict get $cell shapes]
 } -cleanup {
-    file delete -force [file dirname $path]
-} -result {3.235 4.085 {{DI m4 0.84 3.585 1.24 4.085}} {{{} m4 0.84 2.86 1.685 3.5}}}
+    file delete -force $scripts
+} -result {3.235 4.085 {{DI m4 0.840 3.585 1.240 4.085}} {{{} m4 0.840 2.860 1.685 3.500}}}
 
-test macro-2.2 {a leaf without its size fails} -setup {
-    set path [write_file [file join [temporaryDirectory] drawn leaf.mag] "magic\n<< end >>\n"]
+test macro-2.2 {a leaf whose layout sets no size fails} -setup {
+    set scripts [file join [temporaryDirectory] scripts]
+    file mkdir $scripts
+    file copy -force [file join $root leaf rules.tcl] $scripts
+    write_file [file join $scripts stub.tcl] [join {
+        "namespace eval leaf::stub { variable ports {{DI output m4 signal}} }"
+        "proc leaf::stub::layout {sizes} { mim::draw::pin DI m4 0.84 3.585 1.24 4.085 }"
+    } \n]
 } -body {
-    mim::tile::drawn_cell [file dirname $path] leaf
+    mim::tile::drawn_cell [file join [temporaryDirectory] nocells] stub $scripts
 } -cleanup {
-    file delete -force [file dirname $path]
-} -returnCodes error -match glob -result {*leaf has no size in */drawn/leaf.mag}
+    file delete -force $scripts
+} -returnCodes error -match glob -result {*leaf stub*sets no fixed box*}
 
 test macro-2.3 {a slice's pins and size come from its LEF, OBS apart} -setup {
     set path [write_file [file join [temporaryDirectory] drawn slice.lef] [join {

@@ -236,10 +236,11 @@ proc mim::leaf::write_text {path text} {
 }
 
 # PLAN
-# The width, height and pins ({name layer x1 y1 x2 y2} in um) of leaf NAME,
-# as its layout would draw them, recorded without Magic.
-proc mim::leaf::plan {name} {
-    load_script $name
+# The width, height, pins and shapes ({name layer x1 y1 x2 y2} and
+# {layer x1 y1 x2 y2} in um) of leaf NAME, as its layout would draw them,
+# recorded without Magic. FOLDER holds the leaf scripts.
+proc mim::leaf::plan {name {folder ""}} {
+    load_script $name $folder
     set table [ports $name]
     set sizes [sizes $name]
     set record [mim::draw::record {
@@ -249,7 +250,7 @@ proc mim::leaf::plan {name} {
         return -code error -errorcode {MIM LEAF PLAN} "leaf $name: the layout sets no fixed box"
     }
     return [dict create width [dict get $record width] height [dict get $record height] \
-        pins [dict get $record pins]]
+        pins [dict get $record pins] shapes [dict get $record shapes]]
 }
 
 # Runs inside Magic.

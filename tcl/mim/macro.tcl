@@ -16,14 +16,23 @@ namespace eval mim::tile::macro {
     variable straps {VGND {0.0 0.34} VPWR {0.64 0.98}}   ;# metal3 across the latch row, below its CLK line
 }
 
-proc mim::tile::macro_ports {bits} {
-    set ports [concat CLK $mim::tile::macro::inputs]
-    foreach prefix {D Q} {
-        for {set bit 0} {$bit < $bits} {incr bit} {
-            lappend ports $prefix$bit
-        }
+# PORTS
+proc mim::tile::macro_table {bits} {
+    set table [list {CLK input m4 signal}]
+    foreach input $mim::tile::macro::inputs {
+        lappend table [list $input input m2 signal]
     }
-    return [concat $ports {VPWR VGND}]
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend table [list D$bit input m2 signal]
+    }
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend table [list Q$bit output m4 signal]
+    }
+    return [concat $table {{VPWR inout m2 power} {VGND inout m3 ground}}]
+}
+
+proc mim::tile::macro_ports {bits} {
+    lmap port [macro_table $bits] {lindex $port 0}
 }
 
 proc mim::tile::macro_counts {words bits} {
@@ -36,33 +45,33 @@ proc mim::tile::macro_counts {words bits} {
 }
 
 # DRAWN CELLS
-# Size, pins and upper metal of a drawn cell as {width height pins shapes},
-# pins and shapes as {name layer x1 y1 x2 y2} in um with layers m1 to m4. A
-# leaf is read from its .mag, a slice from its LEF, which holds every shape of
-# each pin.
-proc mim::tile::drawn_cell {folder name} {
+# Size, pins and upper metal of a cell as {width height pins shapes}, pins
+# and shapes as {name layer x1 y1 x2 y2} in um with layers m1 to m4. A slice
+# is read from its LEF in FOLDER, which holds every shape of each pin, and a
+# leaf from its plan, recorded from its script in SCRIPTS without Magic.
+proc mim::tile::drawn_cell {folder name {scripts ""}} {
     set lef [file join $folder $name.lef]
     if {[file exists $lef]} {
         return [lef_cell $lef]
     }
-    set path [file join $folder $name.mag]
-    lassign [cell_size $path] width height
+    try {
+        set plan [mim::leaf::plan $name $scripts]
+    } trap {MIM} {message} {
+        fail "macro: leaf $name: $message"
+    }
     set pins {}
-    foreach pin [leaf_pins $path] {
+    foreach pin [dict get $plan pins] {
         lassign $pin pin_name layer x1 y1 x2 y2
         lappend pins [list $pin_name [layer_name $layer] $x1 $y1 $x2 $y2]
     }
-    return [dict create width $width height $height pins $pins shapes [mag_shapes $path {metal3 metal4}]]
-}
-
-proc mim::tile::cell_size {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {string mim_size ([0-9.]+) ([0-9.]+)} $text -> width height]} {
-        fail "macro: [file rootname [file tail $path]] has no size in $path"
+    set shapes {}
+    foreach shape [dict get $plan shapes] {
+        set layer [layer_name [lindex $shape 0]]
+        if {$layer in {m3 m4}} {
+            lappend shapes [list "" $layer {*}[lrange $shape 1 end]]
+        }
     }
-    return [list $width $height]
+    return [dict create width [dict get $plan width] height [dict get $plan height] pins $pins shapes $shapes]
 }
 
 proc mim::tile::layer_name {layer} {
@@ -70,25 +79,6 @@ proc mim::tile::layer_name {layer} {
         return m$level
     }
     return $layer
-}
-
-# Paint of LAYERS in a saved cell's own geometry, subcells left out.
-proc mim::tile::mag_shapes {path layers} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
-    set shapes {}
-    set layer ""
-    foreach line [split $text \n] {
-        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
-            continue
-        }
-        if {$layer in $layers && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            lappend shapes [list "" [layer_name $layer] {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
-        }
-    }
-    return $shapes
 }
 
 proc mim::tile::lef_cell {path} {
@@ -577,8 +567,8 @@ proc mim::tile::macro {args} {
     mim::leaf::load_script control $leaves
 
     # Sizes and pins
-    set latch [drawn_cell [file join $cells leaf] datalatch]
-    set control [drawn_cell [file join $cells leaf] control]
+    set latch [drawn_cell [file join $cells leaf] datalatch $leaves]
+    set control [drawn_cell [file join $cells leaf] control $leaves]
     set labelled [lsort -unique [lmap pin [dict get $control pins] {lindex $pin 0}]]
     set missing {}
     foreach port $::leaf::control::ports {
@@ -593,10 +583,10 @@ proc mim::tile::macro {args} {
     set rows [drawn_cell [file join $cells rowslice] rowslice]
     set periphery 0.0
     foreach leaf [dict keys $mim::tile::periphery_nets] {
-        set periphery [expr {$periphery + [lindex [cell_size [file join $cells leaf $leaf.mag]] 1]}]
+        set periphery [expr {$periphery + [dict get [drawn_cell [file join $cells leaf] $leaf $leaves] height]}]
     }
     dict set column periphery $periphery
-    dict set rows bottom [lindex [cell_size [file join $cells leaf replicabot.mag]] 1]
+    dict set rows bottom [dict get [drawn_cell [file join $cells leaf] replicabot $leaves] height]
     set plan [macro_plan $words $bits $latch $control $column $rows]
     set files [lmap {cell folder} {datalatch leaf control leaf rowslice rowslice colslice colslice} {
         file join $cells $folder $cell.spice
@@ -622,10 +612,12 @@ proc mim::tile::macro {args} {
     foreach shape [dict get $plan shapes] {
         rect {*}[lrange $shape 1 end]
     }
-    foreach item [dict get $plan pins] {
-        lassign $item port layer x1 y1 x2 y2 class use
-        rect $layer $x1 $y1 $x2 $y2
-        pin $port $layer $x1 $y1 $x2 $y2 $class $use
+    mim::draw::with_ports $name [macro_table $bits] {
+        foreach item [dict get $plan pins] {
+            lassign $item port layer x1 y1 x2 y2
+            rect $layer $x1 $y1 $x2 $y2
+            pin $port $layer $x1 $y1 $x2 $y2
+        }
     }
     property mim_size "[dict get $plan width] [dict get $plan height]"
 
