@@ -8,10 +8,10 @@ The design is described in doc/, starting with the design review table (doc/desi
 
 On a fresh machine with the tools below:
 
-    make          # model tables, sizes, leaves, colslice and rowslice, with their GDS and LEF, named at the end
+    make          # model tables, sizes, leaves, colslice, rowslice and the macro colbuf16x12, with their GDS and LEF
     make test     # tcltest, then signoff on every configuration, then signoff/pending
 
-`make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first. The macro, the comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+`make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first. The comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
 
 ## Using the tool
 
@@ -39,11 +39,12 @@ The shell wrappers in bin/ take the same arguments (`bin/mimsize bitcell -help`)
 | `mimsize writedriver` | `mimsize writedriver -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 27 85}` |
 | `mimtile leaf` | `mimtile leaf outlatch -out build/leaf` |
 | `mimsize replica` | `mimsize replica -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 85} -split {150 250}` |
+| `mimsize control` | `mimsize control -vdd 1.2 -corner ss -temp 85` |
 | `mimtile column` | `mimtile column -rows 16 -tap_every 8 -leaves build/leaf -out build/colslice` |
 | `mimtile rows` | `mimtile rows -rows 16 -tap_every 8 -leaves build/leaf -out build/rowslice` |
 | `mimtile macro` | `mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12` |
 
-A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first). `mimtile macro` reads the drawn leaves, colslice and rowslice under build/ (`-cells`). `mimsize comparator` and `mimviews` are not built yet and say so.
+A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first). `mimsize control` also reads the extracted rowslice. `mimtile macro` reads the leaf plans from the scripts under `-leaves` and places the drawn leaves, colslice and rowslice from build/ (`-cells`). `mimsize comparator` and `mimviews` are not built yet and say so.
 
 ## Tools
 
