@@ -55,6 +55,20 @@ proc mim::tile::drawn_cell {folder name} {
     return [dict create width $width height $height pins $pins shapes [mag_shapes $path {metal3 metal4}]]
 }
 
+# Pin labels of a saved leaf as {name layer x1 y1 x2 y2} in um.
+proc mim::tile::leaf_pins {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
+    set pins {}
+    foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        lappend pins [list $name $layer {*}[lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $scale}}]]
+    }
+    return $pins
+}
+
 proc mim::tile::cell_size {path} {
     set channel [open $path]
     set text [read $channel]
@@ -622,10 +636,16 @@ proc mim::tile::macro {args} {
     foreach shape [dict get $plan shapes] {
         rect {*}[lrange $shape 1 end]
     }
-    foreach item [dict get $plan pins] {
-        lassign $item port layer x1 y1 x2 y2 class use
-        rect $layer $x1 $y1 $x2 $y2
-        pin $port $layer $x1 $y1 $x2 $y2 $class $use
+    set table [lmap item [dict get $plan pins] {
+        lassign $item port layer - - - - class use
+        list $port $class $layer $use
+    }]
+    mim::draw::with_ports $name [lsort -unique -index 0 $table] {
+        foreach item [dict get $plan pins] {
+            lassign $item port layer x1 y1 x2 y2
+            rect $layer $x1 $y1 $x2 $y2
+            pin $port $layer $x1 $y1 $x2 $y2
+        }
     }
     property mim_size "[dict get $plan width] [dict get $plan height]"
 
