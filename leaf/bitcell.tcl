@@ -45,8 +45,21 @@ proc leaf::bitcell::plan {sizes} {
     set cross_b [expr {$cross_a + 2 * $pad_half + $poly_spacing}]
     set pmos_left [expr {$cross_b + $half + $polycont_to_pdiff}]
     set pmos_right [expr {$pmos_left + $pull_up_w}]
-    set pcontact_x [expr {($pmos_left + $pmos_right) / 2.0}]
+    set vpwr_x [expr {($pmos_left + $pmos_right) / 2.0}]
     set width [mim::draw::snap [expr {$pmos_right + $nwell_over_pdiff}]]
+
+    # Columns abut, so the pull-up gate ends face the next cell's word line
+    # pad. The pull-ups move in from the right edge until that gap is a poly
+    # space, which the li between the cross-coupling contacts leaves room for.
+    set wl_pad_left [expr {$wl_x - $half - $poly_over_licon}]
+    set gate_end [expr {min($pmos_right + $poly_endcap, $width - $poly_spacing + $wl_pad_left)}]
+    set pmos_right [mim::draw::snap [expr {$gate_end - $poly_endcap}]]
+    set pmos_left [expr {$pmos_right - $pull_up_w}]
+    set cross_b [expr {$pmos_left - $half - $polycont_to_pdiff}]
+    if {$cross_b - $cross_a < $li_width + $li_spacing} {
+        return -code error "bitcell plan: the cross-coupling contacts are [format %.3f [expr {$cross_b - $cross_a}]] um apart, under the li pitch"
+    }
+    set pcontact_x [expr {($pmos_left + $pmos_right) / 2.0}]
     set nwell_left [expr {min($pmos_left - $nwell_over_pdiff, $width - $nwell_width)}]
 
     # METAL2 TRACKS
@@ -54,7 +67,6 @@ proc leaf::bitcell::plan {sizes} {
     set bl_x [expr {$wl_x + $via2 / 2.0 + $via2_end + $m2_spacing + $via1 / 2.0}]
     set vgnd_x [expr {$bl_x + $track}]
     set blb_x [expr {$vgnd_x + $track}]
-    set vpwr_x $pcontact_x
 
     set plan {}
     foreach name {height width access1_bot access1_top wide_bot gate1_mid gate_half
@@ -176,7 +188,8 @@ proc leaf::bitcell::layout {sizes {variant bitcell}} {
         cut via1 $via1 $x $mid
     }
     cut mcon $mcon $pcontact_x $vgnd_mid
-    rect m1 [expr {$vpwr_x - $via_half}] [expr {$vgnd_mid - $via_half - $via1_end}] \
+    rect m1 [expr {min($vpwr_x - $via_half, $pcontact_x - $mcon / 2.0 - $m1_over_mcon)}] \
+        [expr {$vgnd_mid - $via_half - $via1_end}] \
         [expr {$vpwr_x + $via_half}] [expr {$vgnd_mid + $via_half + $via1_end}]
     cut via1 $via1 $vpwr_x $vgnd_mid
 
