@@ -73,13 +73,16 @@ proc leaf::datalatch::layout {sizes} {
     set vpwr_x [dict get $plan vpwr_x]
 
     # HORIZONTAL PLACES
-    # The nmos keep clear of the next column's well, which ends at the edge.
-    set n_left [rule ndiff_to_nwell]
-    set n_right [expr {$n_left + $nmos_w}]
-    set n_x [expr {($n_left + $n_right) / 2.0}]
+    # The nmos keep clear of the next latch's well, which ends at the edge,
+    # and their implant an implant width from the next latch's pmos implant.
+    # A narrower gap is bridged by both implants where the tap row swaps them.
     set p_x $vpwr_x
     set p_left [expr {$p_x - $pmos_w / 2.0}]
     set p_right [expr {$p_x + $pmos_w / 2.0}]
+    set p_implant_margin [expr {$column_width - $p_right - [rule sdm_over_diff]}]
+    set n_left [snap [expr {max([rule ndiff_to_nwell], [rule sdm_width] - $p_implant_margin + [rule sdm_over_diff])}]]
+    set n_right [expr {$n_left + $nmos_w}]
+    set n_x [expr {($n_left + $n_right) / 2.0}]
     # The well stops 0.4 um short of the output latch's first nmos strip above.
     set nwell_left [expr {$p_left - 0.435}]
     set near_n [snap [expr {$n_right + [rule polycont_to_diff] + $half}]]
@@ -224,9 +227,16 @@ proc leaf::datalatch::layout {sizes} {
     cut psc $licon $n_x $tap_y
     rect li [expr {$n_x - $li_end}] [expr {$tap_y - $half}] [expr {$vgnd_x + $half}] [expr {$tap_y + $half}]
     stack $vgnd_x $tap_y m2
-    rect nsd [expr {$p_x - $tap_half_x}] [expr {$tap_y - $tap_half_y}] [expr {$p_x + $tap_half_x}] [expr {$tap_y + $tap_half_y}]
-    cut nsc $licon $p_x $tap_y
-    rect li [expr {$p_x - $li_end}] [expr {$tap_y - $half}] [expr {$p_x + $li_end}] [expr {$tap_y + $half}]
+    # The next column's output latch starts its nmos 0.25 um in, just across
+    # the corner from the well tap. Magic bridges implant gaps under an
+    # implant width in x or y alike, so the tap moves left until the gap in x
+    # is one.
+    set outlatch_implant [expr {0.25 - [rule sdm_over_diff]}]
+    set ntap_right [expr {$column_width - [rule sdm_width] + $outlatch_implant - [rule sdm_over_diff]}]
+    set ntap_x [snap [expr {min($p_x, $ntap_right - $tap_half_x)}]]
+    rect nsd [expr {$ntap_x - $tap_half_x}] [expr {$tap_y - $tap_half_y}] [expr {$ntap_x + $tap_half_x}] [expr {$tap_y + $tap_half_y}]
+    cut nsc $licon $ntap_x $tap_y
+    rect li [expr {$ntap_x - $li_end}] [expr {$tap_y - $half}] [expr {$p_x + $li_end}] [expr {$tap_y + $half}]
     stack $p_x $tap_y m2
 
     # Tracks and ports

@@ -40,6 +40,8 @@ namespace eval leaf {
         m3_area            0.24
         via3               0.32
         via3_end           0.03
+        sdm_over_diff      0.125
+        sdm_width          0.38
         nwell_over_pdiff   0.18
         nwell_over_tap     0.18
         ndiff_to_nwell     0.34
