@@ -175,12 +175,21 @@ proc leaf::outlatch::layout {sizes} {
         cut via1 [rule via1] $vgnd_x $y
     }
 
+    # Substrate tap beside the driver nmos. In the array the well bands above
+    # and below run from column to column, so no other tap reaches them.
+    set tap_half_x [expr {$half + [rule tap_over_licon_end]}]
+    set tap_half_y [expr {$half + [rule diff_over_licon]}]
+    set ptap_x $saob_x
+    rect psd [expr {$ptap_x - $tap_half_y}] [expr {$n3_mid - $tap_half_x}] [expr {$ptap_x + $tap_half_y}] [expr {$n3_mid + $tap_half_x}]
+    cut psc $licon $ptap_x $n3_mid
+    rect li [expr {$ptap_x - $li_pad}] [expr {$n3_mid - $half}] [expr {$ptap_x + $li_pad}] [expr {$n3_mid + $half}]
+    cut mcon [rule mcon] $ptap_x $n3_mid
+    rect m1 $vgnd_x [expr {$n3_mid - $via_half}] [expr {$ptap_x + $m1_end}] [expr {$n3_mid + $via_half}]
+
     # Supplies of the shared band, through its well tap
     set tap_x $saob_x
     rect li [expr {$middle - $half}] $p1_mid [expr {$middle + $half}] $p2_mid
     rect li [expr {$middle - $half}] [expr {$band_mid - $half}] [expr {$vpwr_x + $half}] [expr {$band_mid + $half}]
-    set tap_half_x [expr {$half + [rule tap_over_licon_end]}]
-    set tap_half_y [expr {$half + [rule diff_over_licon]}]
     rect nsd [expr {$tap_x - $tap_half_x}] [expr {$band_mid - $tap_half_y}] [expr {$tap_x + $tap_half_x}] [expr {$band_mid + $tap_half_y}]
     cut nsc $licon $tap_x $band_mid
     stack $vpwr_x $band_mid m2 vertical

@@ -45,6 +45,7 @@ namespace eval leaf {
         nwell_over_pdiff   0.18
         nwell_over_tap     0.18
         ndiff_to_nwell     0.34
+        ptap_to_nwell      0.13
         nwell_width        0.84
         nwell_spacing      1.27
     }

@@ -136,6 +136,18 @@ proc leaf::writedriver::layout {sizes} {
         [expr {$vpwr_x + $via_half + [rule via1_end]}] [expr {$p_mid + $via_half}]
     cut via1 [rule via1] $vpwr_x $p_mid
 
+    # Substrate tap under the first stack. In the array the sense amplifier's
+    # and this leaf's well bands run from column to column, so nothing else
+    # reaches the drivers within the latch-up distance.
+    set tap_half_x [expr {$half + [rule tap_over_licon_end]}]
+    set tap_half_y [expr {$half + [rule diff_over_licon]}]
+    set tap_y [snap [expr {([rule ptap_to_nwell] + $stack_a - [rule diff_spacing]) / 2.0}]]
+    rect psd [expr {$vgnd_x - $tap_half_x}] [expr {$tap_y - $tap_half_y}] [expr {$vgnd_x + $tap_half_x}] [expr {$tap_y + $tap_half_y}]
+    cut psc $licon $vgnd_x $tap_y
+    set li_end [expr {$half + [rule li_over_licon_end]}]
+    rect li [expr {$vgnd_x - $li_end}] [expr {$tap_y - $half}] [expr {$vgnd_x + $li_end}] [expr {$tap_y + $half}]
+    stack $vgnd_x $tap_y m2 vertical
+
     # Tracks and ports
     leaf::column::tracks $plan 0 $height {bl vgnd blb vpwr}
     leaf::column::track_pin $plan BL 0 $height
