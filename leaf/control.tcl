@@ -133,8 +133,8 @@ proc leaf::control::edges {} {
     variable pitch
     set edges [dict create \
         CSL [list {bottom m4 1.04 0.4}] \
-        CLK [list {bottom m4 1.75 0.3}] \
-        LCLK [list {bottom m4 2.6 0.4}] \
+        CLK [list {bottom m4 2.185 0.4}] \
+        LCLK [list {bottom m4 2.885 0.4}] \
         DONE [list {top m2 18.585 0.26}] \
         PCH_B [list {top m4 17.8 0.4}] \
         SAE [list {right m3 10.99}] \

@@ -28,7 +28,7 @@ proc latch_cell {} {
 }
 
 proc control_cell {{height 25.65}} {
-    set pins {{CLK m4 1.6 0 1.9 0.5} {LCLK m4 2.4 0 2.8 0.5} {PCH_B m4 17.6 25.15 18.0 25.65}
+    set pins {{CLK m4 1.985 0 2.385 0.5} {LCLK m4 2.685 0 3.085 0.5} {PCH_B m4 17.6 25.15 18.0 25.65}
         {WEN m3 19.11 20.95 19.41 21.29} {SAE m3 19.11 10.82 19.41 11.16} {ISO m3 19.11 17.765 19.41 18.105}}
     foreach port {CSL WEL AL0 AL1 AL2 AL3} index {0 1 2 3 4 5} {
         set x [expr {3.235 * $index}]
@@ -90,40 +90,41 @@ test macro-1.1 {columns and rowslice sit where the hand puts them} -body {
         [place_of $plan latch5] [dict get $plan width] [dict get $plan height]
 } -result {{19.410 0.000} {54.995 0.000} {3.075 29.735} {0.000 4.085} {16.175 0.000} 58.230 67.860}
 
-# CLK rises 0.3 um left of the latch's DI at x 0.84 and is 0.4 um wide. A3
-# is latch 5's D at 16.175 + 2.265. D0 is column 0's D at 19.41 + 2.265. Q11
+# CLK comes straight down from the control's pin, 0.3 um right of the DI
+# pad's edge at 1.685 and 0.4 um wide. A3 is latch 5's D at 16.175 + 2.265. D0 is column 0's D at 19.41 + 2.265. Q11
 # runs 0.3 um right of the DI pad's edge at 1.685 in column 11: 54.995 +
 # 1.985. VPWR is column 11's track at 54.995 + 2.715.
 test macro-1.2 {pins of CLK, A3, D0, Q11 and VPWR against the hand} -body {
     set plan [plan]
     lmap name {CLK A3 D0 Q11 VPWR} {pin_of $plan $name}
-} -result {{m4 0.140 0.000 0.540 0.500} {m2 18.440 0.000 18.700 0.475} {m2 21.675 0.000 21.935 0.500} {m4 56.980 0.000 57.380 0.500} {m2 57.710 0.000 57.970 0.500}}
+} -result {{m4 1.985 0.000 2.385 0.500} {m2 18.440 0.000 18.700 0.475} {m2 21.675 0.000 21.935 0.500} {m4 56.980 0.000 57.380 0.500} {m2 57.710 0.000 57.970 0.500}}
 
 test macro-1.3 {pins go left to right in the order of the pin table} -body {
     set names [lmap pin [dict get [plan] pins] {lindex $pin 0}]
     list [lrange $names 0 8] [lrange $names end-3 end]
 } -result {{CLK CS WE A0 A1 A2 A3 D0 D1} {Q10 Q11 VPWR VGND}}
 
-# The via3 onto the latch row's CLK line is centred on it, at y 1.82.
+# The via3 onto the latch row's CLK line is centred on it, at y 1.82, and
+# on LCLK at x 2.885.
 test macro-1.4 {LCLK comes down onto the latch row's CLK line} -body {
     set shapes [lsearch -all -inline -index 0 [dict get [plan] shapes] lclk]
     lrange [lsearch -inline -index 1 $shapes via3] 2 end
-} -result {2.440 1.660 2.760 1.980}
+} -result {2.725 1.660 3.045 1.980}
 
-# With CLK at 1.985 to 2.385, 0.3 um right of the DI pad's edge at 1.685,
-# and LCLK 0.3 um further right, CLK comes straight down to the edge.
-test macro-1.13 {CLK comes straight down where the latch row leaves room} -body {
+# With CLK at 1.6 to 1.9 over the DI pad and LCLK at 2.4 to 2.8, CLK rises
+# 0.3 um left of the latch's DI at x 0.84 and crosses over on metal3.
+test macro-1.13 {CLK jogs round the DI lines where the latch row leaves no room} -body {
     set control [control_cell]
     dict set control pins [lmap pin [dict get $control pins] {
         switch [lindex $pin 0] {
-            CLK {list CLK m4 1.985 0 2.385 0.5}
-            LCLK {list LCLK m4 2.685 0 3.085 0.5}
+            CLK {list CLK m4 1.6 0 1.9 0.5}
+            LCLK {list LCLK m4 2.4 0 2.8 0.5}
             default {set pin}
         }
     }]
     set plan [plan control $control]
     list [pin_of $plan CLK] [lrange [lsearch -inline -index 0 [dict get $plan shapes] CLK] 1 end]
-} -result {{m4 1.985 0.000 2.385 0.500} {m4 1.985 0.000 2.385 4.085}}
+} -result {{m4 0.140 0.000 0.540 0.500} {m4 0.140 0.000 0.540 3.990}}
 
 test macro-1.5 {-words 8 fails} -body {
     mim::tile::macro_plan 8 12 [latch_cell] [control_cell] [column_cell] [rows_cell]
