@@ -15,13 +15,13 @@ We keep one row for each finding of the design review of the column buffer plan.
    * - DR-1
      - A read leaves Q[0] = 1, then a write of another word with D[0] = 0 passes the driven bitline to the sense amplifier, and Q[0] falls during the write.
      - high
-     - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read, and the isolation devices stay off for the whole write.
-     - Partly built. The sense amplifier's isolation gate ISO is its own control, apart from SAE, and the writetrip bench holds ISO high and SAE low for the write (Column periphery, section Design). The macro's control block and the pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge) are not built yet.
+     - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read and the pulse, and the isolation devices stay off for the whole write.
+     - Partly built. The control block makes SAE from DONE ANDed with the latched read and the pulse, and ISO from SAE OR WEL, so ISO stays high and SAE low for the whole of a write (Control block, section Design). The pulse joins SAE because, on lumped wiring at ss and 85 C, a write's pulse ended after CLK fell and DONE, still high, fired SAE in the low phase once WEL had turned to a read. The first transistor-level run of the macro reads back two words with opposite data at tt and at ss and 85 C (Control block, section First transistor-level run). The pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge) comes with the next part.
    * - DR-2
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
      - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
-     - Partly built. RWL is a port of rowslice, driven from the pulse start, and ``mimsize replica`` counts the replica's lead (decoder and word line driver) and its lag (detector and a stand-in SAE buffer into 12 sense amplifiers) at every corner on a schematic deck with the extracted wiring. It chose k = 2, which gives 163.1 to 234.7 mV over the ten corner temperatures (Row side, section Timing replica). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way (1.22 in the run of the Row side note). ``bl_split_mv`` on the extracted macro comes with the pattern bench.
+     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` counts the replica's lead and its lag through the control block's own SAE and ISO gates at every corner on a schematic deck with the extracted wiring. It keeps k = 2 with a 0.42 by 1.68 um detector, folded into two fingers in replicabot, for 168.2 to 219.8 mV over the ten corner temperatures (Row side, section Timing replica, and Control block, section Replica with the control block's gates). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way. The deck still raises PCH_B, WLEN and RWL from ideal sources. In the first transistor-level run of the macro with lumped wiring SAE came 0.62 ns after the word line instead of 0.43 ns, and the split was 527 to 549 mV, so the replica sizing must take the control block's drivers before ``bl_split_mv`` on the extracted macro can meet the window.
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high
@@ -56,12 +56,12 @@ We keep one row for each finding of the design review of the column buffer plan.
      - About 48 um of off ``pfet_01v8_lvt`` leak 28 uA at fs and 85 C, over the 25 uA stretch bound.
      - medium
      - Devices that rest off and are not on the read edge use L = 0.5 um or standard Vt, and each leaf keeps a leakage line.
-     - Partly built. The bitcell and the data input latch use standard Vt throughout, and the latch leaks at most 10.1 nA at fs and 85 C (Column periphery, section Design). The row side's leakage lines are in the Row side note. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures.
+     - Partly built. The bitcell and the data input latches use standard Vt throughout, and a latch leaks at most 10.1 nA at fs and 85 C (Column periphery, section Design). In the control block the predecoders, the WEN path, rd, the restore and write delays are standard Vt, and the block leaks 21.5 uA at fs and 85 C with every input low, nearly all in lvt pmos of the read edge that rest off (Control block, section Leakage). The row side's leakage lines are in the Row side note. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures.
    * - DR-10
      - At tt the bitline keeps falling for about 0.95 ns after the replica trips, which costs 0.47 pJ of restore over 13 bitlines.
      - medium
      - The word line is ended from the replica detector directly, in parallel with SAE.
-     - Partly built. The replica detector in rowslice raises DONE, and the schematic split at SAE stays within 150 to 250 mV at every corner temperature (163.1 to 234.7 mV, Row side, section Timing replica). Ending the word line from DONE is the control block's, and the energy bench of the macro adds ``energy_read`` at tt.
+     - Partly built. The replica detector raises DONE, which ends the word line through the control block's end latch and pulse gate, in parallel with SAE. The pulse-end chain is sized at a stage effort of 2.5, which brought DONE to WLEN falling from 1.91 to 1.36 ns at ss and 85 C. With lumped wiring the word line still falls 0.19 ns after CLK falls on a read at ss and 85 C, and 0.80 ns of the chain is the decoder's NAND3 pmos on EN (Control block, section Pulse end). The energy bench of the macro adds ``energy_read`` at tt.
    * - DR-11
      - The sized cell's write trip point has a sigma of 35.7 mV at fs and 0 C, so a guard band of three sigma would put the driver's target at 347 mV, above the 299 mV that the cell reaches with no driver. The halving step of the driver fault would then no longer exceed the guard band.
      - high
@@ -81,4 +81,4 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At fs and 85 C the output latch and Q driver PMOS alone leak about 25.5 uA with all Q low, over the 25 uA stretch bound, and they are on the read edge, so they must stay lvt.
      - medium
      - Off PMOS on the read edge are kept to the least width that meets the read time. The leakage row is a stretch row, measured and listed with its figure if it is missed.
-     - Partly built. The word line driver's PMOS is the least width that meets a 10 to 90 % word line rise of 0.5 ns at every corner temperature, 1.78 um, searched by ``mimsize replica``. One decoder slice then leaks 1.12 uA at fs and 85 C, so the 16 slices take about 17.8 uA (Row side, section Decoder slice). The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.
+     - Partly built. The word line driver's PMOS is the least width that meets a 10 to 90 % word line rise of 0.5 ns at every corner temperature, 1.78 um, searched by ``mimsize replica``, and the 16 slices take about 17.8 uA at fs and 85 C (Row side, section Decoder slice). The control block's read-edge drivers are sized at a stage effort of 4 from their counted loads, and their resting-off lvt pmos take most of its 21.5 uA (Control block, section Leakage). The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.
