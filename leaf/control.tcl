@@ -66,14 +66,14 @@ proc leaf::control::gates {sizes} {
     lappend gates [gate wlen inv p_b WLEN lvt $wlen_n $wlen_p $length]
     lappend gates [gate rwl inv p_b RWL lvt $rwl_n $rwl_p $length]
     lappend gates [gate pd1 inv p_b pd std $least $least $restore_l]
-    lappend gates [gate pd2 inv pd pd_b std $least $least $restore_l]
+    lappend gates [gate pd2 inv pd pd_b std $restore_n $restore_p $restore_l]
     lappend gates [gate pch nand2 {pd_b p_b} PCH_B lvt $pch_n $pch_p $length]
-    lappend gates [gate pi inv p_b p std $least $least $std]
+    lappend gates [gate pi inv p_b p std $pi_n $pi_p $std]
     lappend gates [gate wenn nand2 {p WEL} wen_b std $wenn_n $wenn_p $std]
     lappend gates [gate wen inv wen_b WEN std $wen_n $wen_p $std]
 
     # Read: SAE, and ISO for the whole of a write
-    lappend gates [gate rd inv WEL rd_l std $least $least $std]
+    lappend gates [gate rd inv WEL rd_l std $read_n $read_p $std]
     lappend gates [gate saen nand2 {DONE rd_l} sae_b lvt $saen_n $saen_p $length]
     lappend gates [gate sae inv sae_b SAE lvt $sae_n $sae_p $length]
     lappend gates [gate iso nand2 {sae_b rd_l} ISO lvt $iso_n $iso_p $length]
@@ -86,8 +86,8 @@ proc leaf::control::gates {sizes} {
         set net $next
     }
     lappend gates [gate fin aoi22 {DONE rd_l done_d WEL} fin_b lvt $finish_n $finish_p $length]
-    lappend gates [gate el1 nand2 {fin_b end_b} end lvt $least $least $length]
-    lappend gates [gate el2 nand2 {end LCLK} end_b lvt $least $least $length]
+    lappend gates [gate el1 nand2 {fin_b end_b} end lvt $latch_n $latch_p $length]
+    lappend gates [gate el2 nand2 {end LCLK} end_b lvt $end_n $end_p $length]
     return $gates
 }
 

@@ -1,33 +1,64 @@
-# hand sizes for the control block, before mimsize control sizes its drivers
+# written by mimsize control -vdd 1.2 -corner ss -temp 85 -effort 4 -margin 100
+# drive ratio nmos/pmos at ss 85 C: lvt 1.94, std 2.50; wiring of the extracted colslice and rowslice
+# wlen_n/wlen_p 2.46/4.8: lvt inv wlen driving WLEN, 96.3 fF counted (16 decoder EN 66.6, rowslice wire 29.7), effort 4
+# rwl_n/rwl_p 0.42/0.42: lvt inv rwl driving RWL, 6.2 fF counted (2 replica RWL 3.8, rowslice wire 2.4), effort 4
+# pch_n/pch_p 7.12/6.96: lvt nand2 pch driving PCH_B, 138.6 fF counted (12 precharge PCH_B 119.0, 1 replicabot PCH_B 3.3, 12 colslice wires 15.3, rowslice wire 1.0), effort 4
+# restore_n/restore_p 0.73/1.83: std inv pd2 driving pd_b, 46.5 fF counted (control gates 46.5), effort 4
+# wen_n/wen_p 7.4/18.4: std inv wen driving WEN, 169.3 fF counted (12 writedriver WEN 152.9, 12 colslice wires 16.4), effort 4
+# sae_n/sae_p 2.37/4.59: lvt inv sae driving SAE, 91.8 fF counted (12 senseamp SAE 79.3, 12 colslice wires 12.5), effort 4
+# iso_n/iso_p 4.95/4.85: lvt nand2 iso driving ISO, 96.8 fF counted (12 senseamp ISO 79.3, 12 colslice wires 17.4), effort 4
+# predecode_n/predecode_p 1.68/7.72: std nor2 pa0 driving PA0, 35.5 fF counted (4 decoder A 16.7, rowslice wire 18.8), effort 4
+# wenn_n/wenn_p 3.68/4.6: std nand2 wenn driving wen_b, 42.4 fF counted (control gates 42.4), effort 4
+# pi_n/pi_p 0.59/1.48: std inv pi driving p, 13.6 fF counted (control gates 13.6), effort 4
+# saen_n/saen_p 2.85/2.76: lvt nand2 saen driving sae_b, 55.4 fF counted (control gates 55.4), effort 4
+# pulse_n/pulse_p 6.23/3.99: lvt nand3 pg driving p_b, 80.5 fF counted (control gates 80.5), effort 4
+# end_n/end_p 1.94/1.9: lvt nand2 el2 driving end_b, 37.9 fF counted (control gates 37.9), effort 4
+# latch_n/latch_p 0.65/0.63: lvt nand2 el1 driving end, 12.7 fF counted (control gates 12.7), effort 4
+# finish_n/finish_p 0.42/0.42: lvt aoi22 fin driving fin_b, 4.2 fF counted (control gates 4.2), effort 4
+# read_n/read_p 2.34/5.82: std inv rd driving rd_l, 53.7 fF counted (control gates 53.7), effort 4
+# lclk_n/lclk_p 3.12/6.08: lvt inv ck2 driving LCLK, 121.7 fF counted (18 datalatch CLK 49.7, control gates 46.5, 12 colslice wires 25.5), effort 4
+# ck1_n/ck1_p 0.78/1.52: lvt inv ck1 driving clk_b, 30.4 fF counted (control gates 30.4), effort 4
+# write_delay_stages/write_delay_l 2/0.15: least delay whose write at ss 85 C regenerates 1877.4 ps before the word line falls, target 100 ps (word line up 1.775 ns, cell 2.622 ns, word line down 4.500 ns after CLK)
+# restore_l and length: hand values, kept
 return {
-    ck1_n       0.42
-    ck1_p       0.84
-    lclk_n      1.0
-    lclk_p      2.0
-    predecode_n 0.42
-    predecode_p 1.26
-    pulse_n     1.26
-    pulse_p     0.84
-    wlen_n      1.0
-    wlen_p      2.0
+    ck1_n       0.78
+    ck1_p       1.52
+    lclk_n      3.12
+    lclk_p      6.08
+    predecode_n 1.68
+    predecode_p 7.72
+    pulse_n     6.23
+    pulse_p     3.99
+    wlen_n      2.46
+    wlen_p      4.8
     rwl_n       0.42
-    rwl_p       0.84
-    pch_n       2.0
-    pch_p       2.0
-    wenn_n      0.42
-    wenn_p      0.42
-    wen_n       1.0
-    wen_p       1.0
-    saen_n      0.84
-    saen_p      0.42
-    sae_n       1.0
-    sae_p       2.0
-    iso_n       1.0
-    iso_p       2.0
+    rwl_p       0.42
+    pch_n       7.12
+    pch_p       6.96
+    restore_n   0.73
+    restore_p   1.83
+    pi_n        0.59
+    pi_p        1.48
+    wenn_n      3.68
+    wenn_p      4.6
+    wen_n       7.4
+    wen_p       18.4
+    read_n      2.34
+    read_p      5.82
+    saen_n      2.85
+    saen_p      2.76
+    sae_n       2.37
+    sae_p       4.59
+    iso_n       4.95
+    iso_p       4.85
     finish_n    0.42
-    finish_p    0.84
+    finish_p    0.42
+    latch_n     0.65
+    latch_p     0.63
+    end_n       1.94
+    end_p       1.9
     restore_l   0.5
-    write_delay_stages 4
-    write_delay_l 0.5
+    write_delay_stages 2
+    write_delay_l 0.15
     length      0.35
 }

@@ -9,6 +9,7 @@ namespace eval mim::commands {
             writedriver {mim::writedriver::size mim::writedriver "write driver width from the write trip margin"}
             comparator  {{} {} "StrongARM comparator of the SAR ADC"}
             replica     {mim::replica::size     mim::replica     "replica k, detector and word line driver for the bitline split"}
+            control     {mim::control::size     mim::control     "control block drivers from their loads, and the write delay"}
         }
         mimtile {
             leaf        {mim::tile::leaf        mim::tile::leaf  "one leaf's layout and schematic from leaf/NAME.tcl"}

@@ -10,8 +10,9 @@ namespace eval mim::leaf {
         datalatch   {nmos_w pmos_w length}
         replica     {k detector_n_w detector_p_w detector_l nand_n_w nand_p_w driver_n_w driver_p_w length}
         control     {ck1_n ck1_p lclk_n lclk_p predecode_n predecode_p pulse_n pulse_p wlen_n wlen_p
-                     rwl_n rwl_p pch_n pch_p wenn_n wenn_p wen_n wen_p saen_n saen_p sae_n sae_p iso_n iso_p
-                     finish_n finish_p restore_l write_delay_stages write_delay_l length}
+                     rwl_n rwl_p pch_n pch_p restore_n restore_p pi_n pi_p wenn_n wenn_p wen_n wen_p
+                     read_n read_p saen_n saen_p sae_n sae_p iso_n iso_p finish_n finish_p latch_n latch_p
+                     end_n end_p restore_l write_delay_stages write_delay_l length}
     }
     variable words {style}
     variable sources {replicabot replica decoder replica}   ;# leaves that read another leaf's sizes file
@@ -83,14 +84,19 @@ proc mim::leaf::check_sizes {} {
     }
 }
 
-# A sizes file as mimsize writes it: the command on the first line, then the
-# KEYS of SIZES in order. Returns the changes against the file it replaces.
-proc mim::leaf::write_sizes {path keys sizes command} {
+# A sizes file as mimsize writes it: the command on the first line, NOTES as
+# comment lines, then the KEYS of SIZES in order. Returns the changes against
+# the file it replaces.
+proc mim::leaf::write_sizes {path keys sizes command {notes {}}} {
     set old {}
     if {[file exists $path] && [catch {Read $path} old]} {
         set old {}
     }
-    set lines [list "# written by $command" "return \{"]
+    set lines [list "# written by $command"]
+    foreach note $notes {
+        lappend lines "# [string map {\n { }} $note]"
+    }
+    lappend lines "return \{"
     foreach key $keys {
         lappend lines [format "    %-11s %s" $key [dict get $sizes $key]]
     }

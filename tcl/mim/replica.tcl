@@ -87,15 +87,15 @@ proc mim::replica::options {arguments} {
 # EXTRACTED WIRING
 # Wire capacitance of the column's nets, summed over every capacitor of the
 # extracted netlist that touches them. Device junctions come from the models.
-proc mim::replica::wiring {path {nets {BL BLB WL0 SAE ISO}}} {
+proc mim::replica::wiring {path {nets {BL BLB WL0 SAE ISO}} {cell colslice}} {
     if {![file isfile $path]} {
-        fail EXTRACTED "no extracted colslice netlist $path (run signoff extract signoff/colbuf16x12.toml colslice)"
+        fail EXTRACTED "no extracted $cell netlist $path (run signoff extract signoff/colbuf16x12.toml $cell)"
     }
     set channel [open $path]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.subckt colslice\s} $text]} {
-        fail EXTRACTED "$path holds no colslice subcircuit"
+    if {![regexp -line "^\\.subckt $cell\\s" $text]} {
+        fail EXTRACTED "$path holds no $cell subcircuit"
     }
     set totals [dict create]
     foreach net $nets {
