@@ -10,15 +10,15 @@
 # predecode_n/predecode_p 1.68/7.72: std nor2 pa0 driving PA0, 35.5 fF counted (4 decoder A 16.7, rowslice wire 18.8), effort 4
 # wenn_n/wenn_p 3.68/4.6: std nand2 wenn driving wen_b, 42.4 fF counted (control gates 42.4), effort 4
 # pi_n/pi_p 0.59/1.48: std inv pi driving p, 13.6 fF counted (control gates 13.6), effort 4
-# saen_n/saen_p 2.85/2.76: lvt nand2 saen driving sae_b, 55.4 fF counted (control gates 55.4), effort 4
+# saen_n/saen_p 2.85/1.26: lvt nand2 saen driving sae_b, 55.4 fF counted (control gates 55.4), effort 4, timed on its falling output only, so its pmos is the narrowest
 # pulse_n/pulse_p 6.23/3.99: lvt nand3 pg driving p_b, 80.5 fF counted (control gates 80.5), effort 4
-# end_n/end_p 1.94/1.9: lvt nand2 el2 driving end_b, 37.9 fF counted (control gates 37.9), effort 4
-# latch_n/latch_p 0.65/0.63: lvt nand2 el1 driving end, 12.7 fF counted (control gates 12.7), effort 4
-# finish_n/finish_p 0.42/0.42: lvt aoi22 fin driving fin_b, 4.2 fF counted (control gates 4.2), effort 4
-# read_n/read_p 2.34/5.82: std inv rd driving rd_l, 53.7 fF counted (control gates 53.7), effort 4
-# lclk_n/lclk_p 3.12/6.08: lvt inv ck2 driving LCLK, 121.7 fF counted (18 datalatch CLK 49.7, control gates 46.5, 12 colslice wires 25.5), effort 4
+# end_n/end_p 1.96/1.9: lvt nand2 el2 driving end_b, 38.0 fF counted (control gates 38.0), effort 4
+# latch_n/latch_p 0.66/0.64: lvt nand2 el1 driving end, 12.8 fF counted (control gates 12.8), effort 4
+# finish_n/finish_p 0.42/0.43: lvt aoi22 fin driving fin_b, 4.3 fF counted (control gates 4.3), effort 4
+# read_n/read_p 2.13/5.28: std inv rd driving rd_l, 48.8 fF counted (control gates 48.8), effort 4
+# lclk_n/lclk_p 3.12/6.08: lvt inv ck2 driving LCLK, 121.8 fF counted (18 datalatch CLK 49.7, control gates 46.5, 12 colslice wires 25.5), effort 4
 # ck1_n/ck1_p 0.78/1.52: lvt inv ck1 driving clk_b, 30.4 fF counted (control gates 30.4), effort 4
-# write_delay_stages/write_delay_l 2/0.15: least delay whose write at ss 85 C regenerates 1877.4 ps before the word line falls, target 100 ps (word line up 1.775 ns, cell 2.622 ns, word line down 4.500 ns after CLK)
+# write_delay_stages/write_delay_l 2/0.15: least delay whose write at ss 85 C regenerates 1794.9 ps before the word line falls, target 100 ps (word line up 1.776 ns, cell 2.623 ns, word line down 4.417 ns after CLK)
 # restore_l and length: hand values, kept
 return {
     ck1_n       0.78
@@ -43,19 +43,19 @@ return {
     wenn_p      4.6
     wen_n       7.4
     wen_p       18.4
-    read_n      2.34
-    read_p      5.82
+    read_n      2.13
+    read_p      5.28
     saen_n      2.85
-    saen_p      2.76
+    saen_p      1.26
     sae_n       2.37
     sae_p       4.59
     iso_n       4.95
     iso_p       4.85
     finish_n    0.42
-    finish_p    0.42
-    latch_n     0.65
-    latch_p     0.63
-    end_n       1.94
+    finish_p    0.43
+    latch_n     0.66
+    latch_p     0.64
+    end_n       1.96
     end_p       1.9
     restore_l   0.5
     write_delay_stages 2

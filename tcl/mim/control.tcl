@@ -35,7 +35,8 @@ namespace eval mim::control {
 
     # Line drivers, each with its keys, the net it drives, the leaf ports on
     # that net as {leaf port count}, and the nets of the extracted colslice
-    # (once per column) and rowslice that carry its wiring.
+    # (once per column) and rowslice that carry its wiring. A driver timed on
+    # one edge only has its other side at the narrowest width.
     variable lines {
         wlen  {keys {wlen_n wlen_p} net WLEN  ports {{decoder EN rows}} column {} row WLEN}
         rwl   {keys {rwl_n rwl_p}   net RWL   ports {{replica RWL k}} column {} row RWL}
@@ -55,7 +56,7 @@ namespace eval mim::control {
         pb3   {keys {predecode_n predecode_p} net PB3 ports {{decoder B 4}} column {} row PB3}
         wenn  {keys {wenn_n wenn_p} net wen_b ports {} column {} row {}}
         pi    {keys {pi_n pi_p}     net p     ports {} column {} row {}}
-        saen  {keys {saen_n saen_p} net sae_b ports {} column {} row {}}
+        saen  {keys {saen_n saen_p} net sae_b ports {} column {} row {} edge fall}
         pg    {keys {pulse_n pulse_p} net p_b   ports {} column {} row {}}
         el2   {keys {end_n end_p}   net end_b ports {} column {} row {}}
         el1   {keys {latch_n latch_p} net end ports {} column {} row {}}
@@ -287,7 +288,7 @@ proc mim::control::betas {fits corner temp vdd} {
 # Widths of a gate that drives LOAD at stage effort EFFORT, with the pmos
 # BETA times the nmos of an inverter per unit of drive. Every width is on the
 # grid and none under the narrowest device.
-proc mim::control::effort_widths {type length load effort beta} {
+proc mim::control::effort_widths {type length load effort beta {edge both}} {
     variable units
     variable narrowest
     variable grid
@@ -301,6 +302,12 @@ proc mim::control::effort_widths {type length load effort beta} {
     set width [expr {$input / [mim::replica::gate 1.0 $length]}]
     set n [expr {$width * $n_units / ($n_units + $p_units)}]
     set p [expr {$width * $p_units / ($n_units + $p_units)}]
+    switch -- $edge {
+        both {}
+        fall {set p 0.0}
+        rise {set n 0.0}
+        default {fail GATE "edge '$edge' is not both, rise or fall"}
+    }
 
     # Whole copies of the gate, as the layout folds it, each finger on the
     # grid and none under the narrowest device
@@ -345,8 +352,9 @@ proc mim::control::size_drivers {sizes wires betas effort} {
             }
         }
         set gate [gate_of $control $worst_name]
+        set edge [expr {[dict exists $line edge] ? [dict get $line edge] : "both"}]
         set widths [effort_widths [dict get $gate type] [dict get $gate length] [dict get $worst total] \
-            $effort [dict get $betas [dict get $gate flavour]]]
+            $effort [dict get $betas [dict get $gate flavour]] $edge]
         foreach key $keys width $widths {
             dict set control $key $width
         }
@@ -356,6 +364,10 @@ proc mim::control::size_drivers {sizes wires betas effort} {
         lappend notes [format "%s %s: %s %s %s driving %s, %.1f fF counted (%s), effort %g" \
             [join $keys /] [join $widths /] [dict get $gate flavour] [dict get $gate type] $worst_name \
             [dict get $worst net] [expr {1e15 * [dict get $worst total]}] $parts $effort]
+        if {$edge ne "both"} {
+            set side [dict get {fall pmos rise nmos} $edge]
+            lset notes end "[lindex $notes end], timed on its falling output only, so its $side fingers are the narrowest"
+        }
     }
     return [list $sizes $notes]
 }
@@ -645,7 +657,7 @@ proc mim::control::powerup_deck {sizes wires corner temp vdd {period 7.692}} {
         [Measure start_wlen find v(wlen) at=1p] \
         [Measure t_done when v(done)=$half rise=1] \
         [Measure t_wlen_fall when v(wlen)=$half fall=1] \
-        [Measure t_wl_fall when word_line=$half fall=1] \
+        [Measure t_wl_fall when v(wl0)=$half fall=1] \
         [Measure t_clk_fall when v(clk)=$half fall=1] \
         ".endc" ".end"]
     return [join $lines \n]\n

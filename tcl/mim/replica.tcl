@@ -26,11 +26,10 @@ namespace eval mim::replica {
     variable fixed {detector_l 0.35 nand_n_w 0.84 nand_p_w 0.42 driver_n_w 0.84 length 0.35}
     variable rows 16
     variable columns 12
-    variable length 0.35                ;# lvt length of the stand-in SAE buffer
+    variable length 0.35                ;# lvt length of the word line and SAE paths
     variable cox 8.3e-15                ;# F/um2
     variable overlap 0.4e-15            ;# F/um of width, both overlaps and fringe
     variable junction 1.0e-15           ;# F/um of width of a drain
-    variable fanout 4.0                 ;# stage effort of the stand-in SAE buffer
     variable narrowest 0.42
     # Detector pmos widths tried in turn when no k fits the window, from a
     # low switching point to a high one.
@@ -192,7 +191,7 @@ proc mim::replica::verdict {rows window} {
 # SIZES OF THE DECK
 proc mim::replica::leaf_sizes {} {
     set sizes {}
-    foreach leaf {bitcell precharge writedriver senseamp replica} {
+    foreach leaf {bitcell precharge writedriver senseamp replica control} {
         try {
             dict set sizes $leaf [mim::leaf::sizes $leaf]
         } trap {MIM SIZES} {message} {
@@ -208,30 +207,31 @@ proc mim::replica::gate {width length} {
     expr {$width * ($cox * $length + $overlap)}
 }
 
-# The SAE buffer belongs to the control block, which is not drawn yet. The
-# deck stands in a NAND2 and an inverter sized from the counted load: the
-# tails and isolation gates of every column and their lines.
+# Load of SAE: the tails of every column and their line.
 proc mim::replica::sae_load {sizes wires} {
     variable columns
     set amp [dict get $sizes senseamp]
-    set each [expr {[gate [dict get $amp tail_w] [dict get $amp tail_l]]
-        + 2 * [gate [dict get $amp isolation_w] [dict get $amp isolation_l]]
-        + [dict get $wires SAE] + [dict get $wires ISO]}]
-    expr {$columns * $each}
+    expr {$columns * ([gate [dict get $amp tail_w] [dict get $amp tail_l]] + [dict get $wires SAE])}
 }
 
-proc mim::replica::sae_buffer {load} {
-    variable length
-    variable fanout
-    variable narrowest
-    set per_width [gate 1.0 $length]
-    set driver [expr {$load / $fanout / $per_width}]
-    set driver_n [expr {max($narrowest, $driver / 3.0)}]
-    set driver_p [expr {max($narrowest, 2.0 * $driver / 3.0)}]
-    set nand [expr {($driver_n + $driver_p) / $fanout}]
-    set nand_n [expr {max($narrowest, 2.0 * $nand / 3.0)}]
-    set nand_p [expr {max($narrowest, $nand / 3.0)}]
-    return [lmap width [list $nand_n $nand_p $driver_n $driver_p] {format %.2f $width}]
+# The control block's gates on DONE and on the way to SAE and ISO: the SAE
+# gate and buffer, the ISO gate, the end latch's input gate and the first
+# stage of the write delay, as one subcircuit for a read (rd_l high, WEL low).
+proc mim::replica::sae_gates {control} {
+    mim::leaf::load_script control
+    set rename {rd_l VPWR WEL VGND done_d VGND}
+    set lines [list ".subckt saegates DONE SAE ISO VPWR VGND"]
+    foreach gate [::leaf::control::gates $control] {
+        if {[dict get $gate name] ni {saen sae iso fin wd1}} {
+            continue
+        }
+        dict set gate inputs [lmap net [dict get $gate inputs] {
+            expr {[dict exists $rename $net] ? [dict get $rename $net] : $net}
+        }]
+        lappend lines {*}[mim::gates::spice $gate]
+    }
+    lappend lines ".ends saegates"
+    return [join $lines \n]
 }
 
 # HAND ESTIMATE
@@ -285,15 +285,16 @@ proc mim::replica::hand {fits sizes detector k corner temp vdd wires} {
     # Detector and SAE buffer
     set v_det [switching_point $fit(nfet_01v8_lvt) $fit(pfet_01v8_lvt) $detector $vdd]
     set t_rbl [expr {$c_rbl * ($vdd - $v_det) / ($k * $i_cell)}]
+    set control [dict get $sizes control]
     set sae [sae_load $sizes $wires]
-    lassign [sae_buffer $sae] nand_n nand_p driver_n driver_p
-    set c_done [expr {[gate [expr {$nand_n + $nand_p}] $length]
+    set c_done [expr {[mim::control::own_load $control DONE]
         + $junction * ([dict get $detector detector_n_w] + [dict get $detector detector_p_w])}]
     set p_det [mim::model::fit pfet_01v8_lvt [dict get $detector detector_l] $corner $temp $fits]
     set t_det [expr {$c_done * $half / [mim::model::current $p_det [dict get $detector detector_p_w] $vdd $vdd]}]
-    set c_buffer [expr {[gate [expr {$driver_n + $driver_p}] $length] + $junction * ($nand_n + 2 * $nand_p)}]
-    set t_buffer [expr {$c_buffer * $half / ([mim::model::current $fit(nfet_01v8_lvt) $nand_n $vdd $vdd] / 2.0)
-        + $sae * $half / [mim::model::current $fit(pfet_01v8_lvt) $driver_p $vdd $vdd]}]
+    set c_buffer [expr {[mim::control::own_load $control sae_b]
+        + $junction * ([dict get $control saen_n] + 2 * [dict get $control saen_p])}]
+    set t_buffer [expr {$c_buffer * $half / ([mim::model::current $fit(nfet_01v8_lvt) [dict get $control saen_n] $vdd $vdd] / 2.0)
+        + $sae * $half / [mim::model::current $fit(pfet_01v8_lvt) [dict get $control sae_p] $vdd $vdd]}]
     set t_sae [expr {$t_rbl + $t_det + $t_buffer}]
 
     # Charge taken from BL by the sampling time
@@ -333,22 +334,18 @@ proc mim::replica::switching_point {nfit pfit detector vdd} {
 
 # SCHEMATIC DECK
 # One column reads a 0 from row 0 through one decoder slice, while the
-# replica column, with K active cells, raises DONE and the stand-in buffer
-# fires SAE, which also raises ISO as on a read. The other eleven columns are
-# there as load: a bitcell each on the word line and a sense amplifier each on
-# SAE and ISO. PCH_B, the word line enable and the replica word line rise
+# replica column, with K active cells, raises DONE and the control block's
+# own gates fire SAE and ISO as on a read. The other eleven columns are there
+# as load: a bitcell each on the word line and a sense amplifier each on SAE
+# and ISO. PCH_B, the word line enable and the replica word line rise
 # together at 1 ns in 50 ps, and the extracted wiring is added as capacitors.
 proc mim::replica::deck {sizes detector k corner temp vdd wires} {
     variable rows
     variable columns
     variable length
     set replica [dict merge [dict get $sizes replica] $detector]
-    set sae [sae_load $sizes $wires]
-    lassign [sae_buffer $sae] nand_n nand_p driver_n driver_p
-    set n sky130_fd_pr__nfet_01v8_lvt
-    set p sky130_fd_pr__pfet_01v8_lvt
 
-    set nets [dict create BL bl BLB blb PCH_B pch_b WEN 0 D 0 CLK 0 WGND 0 ISO sae SAE sae \
+    set nets [dict create BL bl BLB blb PCH_B pch_b WEN 0 D 0 CLK 0 WGND 0 ISO iso SAE sae \
         SAO sao SAOB saob Q q VPWR vpwr VGND 0 Q0 q0 QB0 qb0]
     for {set row 0} {$row < $rows} {incr row} {
         dict set nets WL$row [expr {$row == 0 ? "wl" : 0}]
@@ -370,14 +367,7 @@ proc mim::replica::deck {sizes detector k corner temp vdd wires} {
         lappend lines [::leaf::${leaf}::schematic $leaf_sizes]
     }
     lappend lines \
-        ".subckt saebuffer DONE READ SAE VPWR VGND" \
-        "XN1 sae_b DONE stack VGND $n w=$nand_n l=$length" \
-        "XN2 stack READ VGND VGND $n w=$nand_n l=$length" \
-        "XP1 sae_b DONE VPWR VPWR $p w=$nand_p l=$length" \
-        "XP2 sae_b READ VPWR VPWR $p w=$nand_p l=$length" \
-        "XN3 SAE sae_b VGND VGND $n w=$driver_n l=$length" \
-        "XP3 SAE sae_b VPWR VPWR $p w=$driver_p l=$length" \
-        ".ends saebuffer" \
+        [sae_gates [dict get $sizes control]] \
         "" \
         "* CONTROL EDGES" \
         "VDD vpwr 0 $vdd" \
@@ -391,10 +381,11 @@ proc mim::replica::deck {sizes detector k corner temp vdd wires} {
         [format "CWL wl 0 %.4gf" [expr {1e15 * $columns * [dict get $wires WL0]}]] \
         [format "CBL bl 0 %.4gf" [expr {1e15 * [dict get $wires BL]}]] \
         [format "CBLB blb 0 %.4gf" [expr {1e15 * [dict get $wires BLB]}]] \
-        [format "CSAE sae 0 %.4gf" [expr {1e15 * ($columns - 1) * ([dict get $wires SAE] + [dict get $wires ISO])}]]
+        [format "CSAE sae 0 %.4gf" [expr {1e15 * ($columns - 1) * [dict get $wires SAE]}]] \
+        [format "CISO iso 0 %.4gf" [expr {1e15 * ($columns - 1) * [dict get $wires ISO]}]]
     for {set column 1} {$column < $columns} {incr column} {
         lappend lines "XW$column vpwr vpwr wl wq$column wqb$column vpwr 0 bitcell" \
-            "XS$column vpwr vpwr sae sae ws$column wsb$column vpwr 0 senseamp"
+            "XS$column vpwr vpwr iso sae ws$column wsb$column vpwr 0 senseamp"
     }
     lappend lines "" "* REPLICA"
     for {set row 0} {$row < $rows} {incr row} {
@@ -407,7 +398,7 @@ proc mim::replica::deck {sizes detector k corner temp vdd wires} {
     lappend lines \
         [format "CRBL rbl 0 %.4gf" [expr {1e15 * [dict get $wires BL]}]] \
         "XB rbl pch_b done vpwr 0 replicabot" \
-        "XA done vpwr sae vpwr 0 saebuffer" \
+        "XA done sae iso vpwr 0 saegates" \
         "" \
         ".ic v(q0)=0 v(qb0)=$vdd" \
         ".tran 5p 2.6n" \
@@ -866,7 +857,7 @@ proc mim::replica::size {args} {
         lappend notes "no candidate met the window within [dict get $options steps] steps, so the closest is written"
     }
     lappend notes "[dict size [dict get $walked tried]] candidates in ngspice, $runs ngspice runs in all"
-    lappend notes "the SAE buffer of the deck is a stand-in sized from its counted load, [format %.1f [expr {1e15 * [sae_load $sizes $wires]}]] fF"
+    lappend notes "SAE and ISO from the control block's saen, sae and iso gates of sizes/control.tcl, with [format %.1f [expr {1e15 * [sae_load $sizes $wires]}]] fF on SAE"
     set changes [mim::leaf::write_sizes [dict get $options out] $keys $sized [command_line $options $args]]
     return "[table $hand_rows $rows $rise_rows]\n[join $notes \n]\n$changes"
 }
