@@ -14,7 +14,8 @@ TEMPS := 0 27 85
 
 .PHONY: all sizes models leaves colslice rowslice test signoff pending clean
 
-SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl
+SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl \
+	build/sizes/control.tcl
 REPLICA_TEMPS := 0 85
 VIEWS := build/colslice/colslice.gds build/colslice/colslice.lef build/rowslice/rowslice.gds build/rowslice/rowslice.lef
 
@@ -44,6 +45,14 @@ build/sizes/replica.tcl: build/extracted/colslice.spice tests/cases/models/alpha
 build/extracted/colslice.spice: build/colslice/colslice.gds
 	signoff extract signoff/colbuf16x12.toml colslice
 
+# The control block's drivers see the wiring of both slices, and its write
+# delay runs at ss and 85 C.
+build/sizes/control.tcl: build/extracted/colslice.spice build/extracted/rowslice.spice tests/cases/models/alpha.tsv $(wildcard sizes/*.tcl) $(wildcard leaf/*.tcl) $(TCL)
+	bin/mimsize control -vdd 1.2 -corner ss -temp 85 -out $@
+
+build/extracted/rowslice.spice: build/rowslice/rowslice.gds
+	signoff extract signoff/colbuf16x12.toml rowslice
+
 # The write driver is sized last among the column's leaves, with the cell and
 # the column around it, and the replica after the column is drawn.
 sizes: models
@@ -52,6 +61,8 @@ sizes: models
 	bin/mimsize writedriver -vdd 1.2 -corners '$(CORNERS)' -temp '$(TEMPS)'
 	$(MAKE) colslice build/extracted/colslice.spice
 	bin/mimsize replica -vdd 1.2 -corners '$(CORNERS)' -temp '$(REPLICA_TEMPS)' -split '150 250'
+	$(MAKE) rowslice build/extracted/rowslice.spice
+	bin/mimsize control -vdd 1.2 -corner ss -temp 85
 
 models:
 	bin/mimsize model -corners '$(CORNERS)' -temp '$(TEMPS)'
