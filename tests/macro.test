@@ -27,14 +27,21 @@ proc latch_cell {} {
     }
 }
 
-proc control_cell {{height 25.65}} {
-    set pins {{CLK m4 1.6 0 1.9 0.5} {LCLK m4 2.4 0 2.8 0.5} {PCH_B m4 17.6 25.15 18.0 25.65}
-        {WEN m3 19.11 20.95 19.41 21.29} {SAE m3 19.11 10.82 19.41 11.16} {ISO m3 19.11 17.765 19.41 18.105}}
+# The control's pins stand at fixed offsets from its right edge, given here
+# as x - 19.41.
+proc control_cell {{height 25.65} {width 19.41}} {
+    set pins {}
+    foreach {port layer left y1 right y2} {
+        CLK m4 -17.81 0 -17.51 0.5  LCLK m4 -17.01 0 -16.61 0.5  PCH_B m4 -1.81 25.15 -1.41 25.65
+        WEN m3 -0.3 20.95 0 21.29  SAE m3 -0.3 10.82 0 11.16  ISO m3 -0.3 17.765 0 18.105
+    } {
+        lappend pins [list $port $layer [expr {$width + $left}] $y1 [expr {$width + $right}] $y2]
+    }
     foreach port {CSL WEL AL0 AL1 AL2 AL3} index {0 1 2 3 4 5} {
-        set x [expr {3.235 * $index}]
+        set x [expr {$width - 19.41 + 3.235 * $index}]
         lappend pins [list $port m4 [expr {$x + 0.84}] 0 [expr {$x + 1.24}] 0.5]
     }
-    dict create width 19.41 height $height pins $pins shapes {}
+    dict create width $width height $height pins $pins shapes {}
 }
 
 # Word lines 0.34 um tall on the bitcell pitch of 2.02 um, a tap row of
@@ -80,35 +87,44 @@ proc pin_of {plan name} {
 }
 
 # MACRO PLAN
-# Six latches of 3.235 um make the control 19.41 um wide, and column i
-# stands at 19.41 + 3.235 i, so column 11 at 54.995 and the macro ends at
-# 58.23. The control is 32.18 - 2.445 - 4.085 = 25.65 um tall, so rowslice
-# sits at y 4.085 + 25.65 = 29.735 and x 19.41 - 16.335 = 3.075.
+# A control leaf W wide has its six latches of 3.235 um under its right
+# 19.41 um, from x W - 19.41, and column i at W + 3.235 i, so column 11 at
+# W + 35.585 and the macro ends at W + 38.82. The control is 32.18 - 2.445
+# - 4.085 = 25.65 um tall, so rowslice sits at y 4.085 + 25.65 = 29.735 and
+# x W - 16.335. At W 19.41 the latches start at 0, and at W 25.41 at 6.
 test macro-1.1 {columns and rowslice sit where the hand puts them} -body {
-    set plan [plan]
-    list [place_of $plan col0] [place_of $plan col11] [place_of $plan rows] [place_of $plan control] \
-        [place_of $plan latch5] [dict get $plan width] [dict get $plan height]
-} -result {{19.410 0.000} {54.995 0.000} {3.075 29.735} {0.000 4.085} {16.175 0.000} 58.230 67.860}
+    lmap width {19.41 25.41} {
+        set plan [plan control [control_cell 25.65 $width]]
+        list [place_of $plan col0] [place_of $plan col11] [place_of $plan rows] [place_of $plan control] \
+            [place_of $plan latch0] [place_of $plan latch5] [dict get $plan width] [dict get $plan height]
+    }
+} -result {{{19.410 0.000} {54.995 0.000} {3.075 29.735} {0.000 4.085} {0.000 0.000} {16.175 0.000} 58.230 67.860} {{25.410 0.000} {60.995 0.000} {9.075 29.735} {0.000 4.085} {6.000 0.000} {22.175 0.000} 64.230 67.860}}
 
-# CLK rises 0.3 um left of the latch's DI at x 0.84 and is 0.4 um wide. A3
-# is latch 5's D at 16.175 + 2.265. D0 is column 0's D at 19.41 + 2.265. Q11
-# runs 0.3 um right of the DI pad's edge at 1.685 in column 11: 54.995 +
-# 1.985. VPWR is column 11's track at 54.995 + 2.715.
+# CLK rises 0.3 um left of latch 0's DI at x W - 19.41 + 0.84 and is 0.4 um
+# wide. A3 is latch 5's D at W - 19.41 + 16.175 + 2.265. D0 is column 0's D
+# at W + 2.265. Q11 runs 0.3 um right of the DI pad's edge at 1.685 in
+# column 11: W + 35.585 + 1.985. VPWR is column 11's track at W + 35.585 +
+# 2.715.
 test macro-1.2 {pins of CLK, A3, D0, Q11 and VPWR against the hand} -body {
-    set plan [plan]
-    lmap name {CLK A3 D0 Q11 VPWR} {pin_of $plan $name}
-} -result {{m4 0.140 0.000 0.540 0.500} {m2 18.440 0.000 18.700 0.475} {m2 21.675 0.000 21.935 0.500} {m4 56.980 0.000 57.380 0.500} {m2 57.710 0.000 57.970 0.500}}
+    lmap width {19.41 25.41} {
+        set plan [plan control [control_cell 25.65 $width]]
+        lmap name {CLK A3 D0 Q11 VPWR} {pin_of $plan $name}
+    }
+} -result {{{m4 0.140 0.000 0.540 0.500} {m2 18.440 0.000 18.700 0.475} {m2 21.675 0.000 21.935 0.500} {m4 56.980 0.000 57.380 0.500} {m2 57.710 0.000 57.970 0.500}} {{m4 6.140 0.000 6.540 0.500} {m2 24.440 0.000 24.700 0.475} {m2 27.675 0.000 27.935 0.500} {m4 62.980 0.000 63.380 0.500} {m2 63.710 0.000 63.970 0.500}}}
 
 test macro-1.3 {pins go left to right in the order of the pin table} -body {
     set names [lmap pin [dict get [plan] pins] {lindex $pin 0}]
     list [lrange $names 0 8] [lrange $names end-3 end]
 } -result {{CLK CS WE A0 A1 A2 A3 D0 D1} {Q10 Q11 VPWR VGND}}
 
-# The via3 onto the latch row's CLK line is centred on it, at y 1.82.
+# The via3 onto the latch row's CLK line is centred on it, at y 1.82, and
+# under the pin at W - 19.41 + 2.6.
 test macro-1.4 {LCLK comes down onto the latch row's CLK line} -body {
-    set shapes [lsearch -all -inline -index 0 [dict get [plan] shapes] lclk]
-    lrange [lsearch -inline -index 1 $shapes via3] 2 end
-} -result {2.440 1.660 2.760 1.980}
+    lmap width {19.41 25.41} {
+        set shapes [lsearch -all -inline -index 0 [dict get [plan control [control_cell 25.65 $width]] shapes] lclk]
+        lrange [lsearch -inline -index 1 $shapes via3] 2 end
+    }
+} -result {{2.440 1.660 2.760 1.980} {8.440 1.660 8.760 1.980}}
 
 # With CLK at 1.985 to 2.385, 0.3 um right of the DI pad's edge at 1.685,
 # and LCLK 0.3 um further right, CLK comes straight down to the edge.
@@ -135,7 +151,11 @@ test macro-1.6 {-bits 11 fails} -body {
 
 test macro-1.7 {a control leaf taller than the latch row allows fails} -body {
     plan control [control_cell 25.655]
-} -returnCodes error -match glob -result {*control leaf is 19.41 by 25.655 um, but it must be 19.410 by 25.650 um*}
+} -returnCodes error -match glob -result {*control leaf is 25.655 um tall, but it must be 25.650 um*}
+
+test macro-1.14 {a control leaf narrower than the six latches fails} -body {
+    plan control [control_cell 25.65 19.405]
+} -returnCodes error -match glob -result {*control leaf is 19.405 um wide, narrower than the 6 latches under it (19.410 um)}
 
 test macro-1.8 {a rowslice whose rows are taller than the columns' fails} -body {
     plan rows [rows_cell 38.68]
@@ -152,6 +172,16 @@ test macro-1.10 {a latched input of the control that misses its latch fails} -bo
     }]
     plan control $control
 } -returnCodes error -match glob -result {*AL2 (x 8.0 to 8.4) misses latch 4's DI*}
+
+# AL2 at 13.78 to 14.18, its place from the left edge of a 19.41 um leaf,
+# misses latch 4's DI at 6 + 12.94 + 0.84 in a leaf 25.41 um wide.
+test macro-1.15 {a wider control leaf whose pins keep their x from its left edge fails} -body {
+    set control [control_cell 25.65 25.41]
+    dict set control pins [lmap pin [dict get $control pins] {
+        expr {[lindex $pin 0] eq "AL2" ? [lreplace $pin 2 4 13.78 0 14.18] : $pin}
+    }]
+    plan control $control
+} -returnCodes error -match glob -result {*AL2 (x 13.78 to 14.18) misses latch 4's DI*}
 
 test macro-1.11 {a control leaf without WEN fails by name} -body {
     set control [control_cell]

@@ -182,10 +182,11 @@ proc mim::tile::via {net cut x y {direction y} {long 0}} {
 # MACRO PLAN
 # LATCH, CONTROL, COLUMN and ROWS are drawn cells as drawn_cell gives them.
 # COLUMN also holds periphery, the height below its first tap row, and ROWS
-# bottom, the height of replicabot. Six input latches continue the columns'
-# latch row to the left, the control sits on them, and rowslice sits on the
-# control with its right edge on column 0, so that its rows are the columns'
-# rows. Returns the places {cell instance x y}, the shapes {net layer x1 y1
+# bottom, the height of replicabot. The control leaf stands left of column
+# 0, as wide as its gates need. Six input latches continue the columns'
+# latch row to the left under its right part, and rowslice sits on the
+# control with its right edge on column 0, so that its rows are the
+# columns' rows. The space left of the latches and of rowslice stays empty. Returns the places {cell instance x y}, the shapes {net layer x1 y1
 # x2 y2}, the pins {name layer x1 y1 x2 y2 class use} in port order, and the
 # macro's width and height.
 proc mim::tile::macro_plan {words bits latch control column rows} {
@@ -207,12 +208,17 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     if {![near $w(datalatch) $w(colslice)]} {
         fail "macro: the data latch is $w(datalatch) um wide, not the column pitch of $w(colslice) um"
     }
-    set control_width [expr {$latches * $w(datalatch)}]
+    set latch_row [expr {$latches * $w(datalatch)}]
     set control_height [expr {$periphery - $bottom - $h(datalatch)}]
-    if {![near $w(control) $control_width] || ![near $h(control) $control_height]} {
-        fail [format "macro: the control leaf is %s by %s um, but it must be %.3f by %.3f um: as wide as %d latches, and as tall as colslice's periphery (%s) less replicabot (%s) and the latch row (%s)" \
-            $w(control) $h(control) $control_width $control_height $latches $periphery $bottom $h(datalatch)]
+    if {![near $h(control) $control_height]} {
+        fail [format "macro: the control leaf is %s um tall, but it must be %.3f um: as tall as colslice's periphery (%s) less replicabot (%s) and the latch row (%s)" \
+            $h(control) $control_height $periphery $bottom $h(datalatch)]
     }
+    if {$w(control) < $latch_row - 1e-6} {
+        fail [format "macro: the control leaf is %s um wide, narrower than the %d latches under it (%.3f um)" \
+            $w(control) $latches $latch_row]
+    }
+    set latch_x [expr {$w(control) - $latch_row}]
     set control_y $h(datalatch)
     set rows_y [expr {$control_y + $h(control)}]
     set rows_x [expr {$w(control) - $w(rowslice)}]
@@ -237,7 +243,7 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     # PLACES
     set places {}
     for {set index 0} {$index < $latches} {incr index} {
-        lappend places [list datalatch latch$index [expr {$index * $w(datalatch)}] 0.0]
+        lappend places [list datalatch latch$index [expr {$latch_x + $index * $w(datalatch)}] 0.0]
     }
     lappend places [list control control 0.0 $control_y]
     lappend places [list rowslice rows $rows_x $rows_y]
@@ -249,13 +255,17 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     set last [lindex $column_x end]
 
     # Abutting pins of the control leaf
-    check_control $control $control_y $latch $column $rows $rows_x $rows_y
+    check_control $control $control_y $latch $latch_x $column $rows $rows_x $rows_y
 
     set rules [macro_rules]
     set shapes {}
     set half [expr {$route_width / 2.0}]
     set via3_half [expr {[dict get $rules via3] / 2.0 + [dict get $rules via3_end]}]
     set m4 [lsearch -all -inline -index 1 [dict get $latch shapes] m4]
+    set first_latch [lmap shape [dict get $latch shapes] {
+        lassign $shape net layer x1 y1 x2 y2
+        list $net $layer [expr {$latch_x + $x1}] $y1 [expr {$latch_x + $x2}] $y2
+    }]
 
     # LCLK down onto the latch row's CLK line
     lassign [pin_shape $latch datalatch CLK m3] - line_y1 - line_y2
@@ -272,7 +282,7 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     lassign [pin_shape $control control CLK m4 lowest] clk_x1 - clk_x2
     set straight [list CLK m4 $clk_x1 0.0 $clk_x2 $control_y]
     set clear 1
-    foreach shape [concat $m4 [list $lclk]] {
+    foreach shape [concat [lsearch -all -inline -index 1 $first_latch m4] [list $lclk]] {
         lassign $shape - - sx1 sy1 sx2 sy2
         if {[overlap [expr {$sx1 - $m4_spacing}] [expr {$sx2 + $m4_spacing}] $clk_x1 $clk_x2]
                 && [overlap [expr {$sy1 - $m4_spacing}] [expr {$sy2 + $m4_spacing}] 0.0 $control_y]} {
@@ -284,8 +294,8 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     } else {
         set pin_x [expr {($clk_x1 + $clk_x2) / 2.0}]
         set top 0.0
-        set left $w(datalatch)
-        foreach shape [dict get $latch shapes] {
+        set left [expr {$latch_x + $w(datalatch)}]
+        foreach shape $first_latch {
             lassign $shape - layer sx1 sy1 sx2 sy2
             if {$layer eq "m3" && ![near $sy1 $line_y1]} {
                 set top [expr {max($top, $sy2)}]
@@ -372,7 +382,7 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
     set pins [list [list CLK m4 $clk_x1 0.0 $clk_x2 $pin_height input signal]]
     lassign [pin_shape $latch datalatch D m2] x1 y1 x2 y2
     foreach input $inputs index [lsearch -all $inputs *] {
-        set x [expr {$index * $w(datalatch)}]
+        set x [expr {$latch_x + $index * $w(datalatch)}]
         lappend pins [list $input m2 [expr {$x + $x1}] 0.0 [expr {$x + $x2}] [expr {min($y2, $pin_height)}] input signal]
     }
     lassign [pin_shape $column colslice D m2] x1 y1 x2 y2
@@ -403,13 +413,13 @@ proc mim::tile::macro_plan {words bits latch control column rows} {
 # The control leaf's pins that meet others by abutment must meet them: its
 # latched inputs the latches' DI, its bus outputs and DONE rowslice's lines,
 # and WEN, SAE and ISO column 0's lines.
-proc mim::tile::check_control {control control_y latch column rows rows_x rows_y} {
+proc mim::tile::check_control {control control_y latch latch_x column rows rows_x rows_y} {
     set missed {}
     lassign [pin_shape $latch datalatch DI m4] x1 - x2
     foreach port $mim::tile::macro::latched index [lsearch -all $mim::tile::macro::latched *] {
         set port [string toupper $port]
         lassign [pin_shape $control control $port m4 lowest] c1 - c2
-        set offset [expr {$index * [dict get $latch width]}]
+        set offset [expr {$latch_x + $index * [dict get $latch width]}]
         if {![overlap $c1 $c2 [expr {$offset + $x1}] [expr {$offset + $x2}]]} {
             lappend missed "$port (x $c1 to $c2) misses latch $index's DI"
         }
