@@ -108,73 +108,76 @@ proc leaf::control::schematic {sizes} {
 
 # LAYOUT
 namespace eval leaf::control {
-    # Gate rows from the bottom up, as patterns of gate names in the order
-    # drawn. Odd rows have VGND below, even rows are mirrored.
-    variable rows {
-        {ck1 ck2 pg el2 el1}
-        {fin wd4 wd3 wd2 wd1 pd1 pd2}
-        {rd saen sae pi wenn}
-        {ia* wlen rwl pch wen iso}
-        {pa* pb*}
+    # Gate-name patterns in the order drawn. The gates fill the rows from the
+    # bottom up, each row as far as the leaf's width allows. Odd rows have
+    # VGND below, even rows are mirrored.
+    variable order {
+        ck1 ck2 pg el2 el1
+        fin wd* pd1 pd2
+        rd saen sae pi wenn
+        ia* wlen rwl pch wen iso
+        pa* pb*
     }
-    variable width 19.41
+    variable row_count 5
+    variable frame 19.41            ;# the edge pins' frame, on the right edge
+    variable width_step 0.1
     variable height 25.65
     variable pitch 3.235            ;# data latch width
-    variable row_left 1.3
-    variable row_right 17.2
-    variable taps {0.6 17.65}
+    variable row_left 1.4             ;# a first pin's via pad clears the VGND spine
+    variable row_margin 2.21        ;# right edge to the end of the rows
+    variable tap_margin 1.76        ;# right edge to the last tap
+    variable tap_left 0.6
+    variable tap_every 20.0
+    variable tap_clear 0.45         ;# tap centre to the nearest copy
     variable vpwr_spine 0.43
     variable vgnd_spine 1.04
     variable keep_right 1.3         ;# column 0's wells and devices
 }
 
-# Edge pins that the router reaches, by net.
-proc leaf::control::edges {} {
+# Edge pins that the router reaches, by net, placed from the right edge of a
+# leaf WIDTH wide.
+proc leaf::control::edges {width} {
     variable pitch
     set edges [dict create \
-        CSL [list {bottom m4 1.04 0.4}] \
-        CLK [list {bottom m4 1.75 0.3}] \
-        LCLK [list {bottom m4 2.6 0.4}] \
-        DONE [list {top m2 18.585 0.26}] \
-        PCH_B [list {top m4 17.8 0.4}] \
+        CSL [list [list bottom m4 [expr {$width - 18.37}] 0.4]] \
+        CLK [list [list bottom m4 [expr {$width - 17.66}] 0.3]] \
+        LCLK [list [list bottom m4 [expr {$width - 16.81}] 0.4]] \
+        DONE [list [list top m2 [expr {$width - 0.825}] 0.26]] \
+        PCH_B [list [list top m4 [expr {$width - 1.61}] 0.4]] \
         SAE [list {right m3 10.99}] \
         ISO [list {right m3 17.935}] \
         WEN [list {right m3 21.12}]]
     foreach name {WEL AL0 AL1 AL2 AL3} index {1 2 3 4 5} {
-        dict set edges $name [list [list bottom m4 [expr {1.04 + $pitch * $index}] 0.4]]
+        dict set edges $name [list [list bottom m4 [expr {$width - 18.37 + $pitch * $index}] 0.4]]
     }
     foreach name {PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN} index {2 3 4 5 6 7 8 9 10} {
-        dict set edges $name [list [list top m2 [expr {$pitch + 0.46 * $index}] 0.26]]
+        dict set edges $name [list [list top m2 [expr {$width - 16.175 + 0.46 * $index}] 0.26]]
     }
     return $edges
 }
 
-# Copies of the gates of each row, found by the row patterns.
-proc leaf::control::placement {sizes} {
-    variable rows
+# The gates in the order of the patterns, each as its list of copies.
+proc leaf::control::ordered {sizes} {
+    variable order
     set gates [gates $sizes]
     set placed {}
     set result {}
-    foreach row $rows {
-        set copies {}
-        foreach pattern $row {
-            set found 0
-            foreach gate $gates {
-                set name [dict get $gate name]
-                if {[string match $pattern $name]} {
-                    if {$name in $placed} {
-                        return -code error "control: gate $name is placed twice"
-                    }
-                    lappend placed $name
-                    lappend copies {*}[mim::gates::copies $gate]
-                    set found 1
+    foreach pattern $order {
+        set found 0
+        foreach gate $gates {
+            set name [dict get $gate name]
+            if {[string match $pattern $name]} {
+                if {$name in $placed} {
+                    return -code error "control: gate $name is placed twice"
                 }
-            }
-            if {!$found} {
-                return -code error "control: no gate matches the row entry $pattern"
+                lappend placed $name
+                lappend result [mim::gates::copies $gate]
+                set found 1
             }
         }
-        lappend result $copies
+        if {!$found} {
+            return -code error "control: no gate matches the row entry $pattern"
+        }
     }
     foreach gate $gates {
         if {[dict get $gate name] ni $placed} {
@@ -184,17 +187,136 @@ proc leaf::control::placement {sizes} {
     return $result
 }
 
+# Tap columns of a leaf WIDTH wide: one at each end and evenly between
+# them, no two further apart than tap_every. The rows keep a slot clear
+# around each one between the ends.
+proc leaf::control::taps {width} {
+    variable tap_left
+    variable tap_margin
+    variable tap_every
+    set right [expr {$width - $tap_margin}]
+    set spans [expr {max(1, int(ceil(($right - $tap_left) / $tap_every - 1e-9)))}]
+    set taps {}
+    for {set index 0} {$index <= $spans} {incr index} {
+        lappend taps [mim::draw::snap [expr {$tap_left + ($right - $tap_left) * $index / $spans}]]
+    }
+    return $taps
+}
+
+proc leaf::control::slots {width} {
+    variable tap_clear
+    lmap x [lrange [taps $width] 1 end-1] {
+        list [expr {$x - $tap_clear}] [expr {$x + $tap_clear}]
+    }
+}
+
+# The copies of a row with the drivers of the right edge's pins moved to
+# its end, so that their tracks to the edge stay short.
+proc leaf::control::arranged {copies} {
+    set right {}
+    dict for {net list} [edges 0.0] {
+        if {[lsearch -index 0 $list right] >= 0} {
+            lappend right $net
+        }
+    }
+    set inner {}
+    set outer {}
+    foreach copy $copies {
+        if {[dict get $copy nets Y] in $right} {
+            lappend outer $copy
+        } else {
+            lappend inner $copy
+        }
+    }
+    return [concat $inner $outer]
+}
+
+# Copies of each row when the gates fill rows that end by LIMIT in order,
+# a gate never split between rows, or "" when they need more rows.
+proc leaf::control::fill {gates limit slots} {
+    variable row_count
+    variable row_left
+    set rows {}
+    set row {}
+    foreach copies $gates {
+        set longer [arranged [concat $row $copies]]
+        if {[dict get [mim::gates::row_plan $longer $row_left 1e9 $slots] right] <= $limit + 1e-6} {
+            set row $longer
+            continue
+        }
+        if {![llength $row] || [llength $rows] + 1 >= $row_count} {
+            return ""
+        }
+        lappend rows $row
+        set row $copies
+    }
+    lappend rows $row
+    return $rows
+}
+
+# The leaf's width and its rows. The width is the frame's, or the least on
+# steps of width_step past it whose rows hold every gate. The rows are then
+# filled to the shortest length that still holds them, so that they come
+# out even, and rows left empty go on top.
+proc leaf::control::placement {sizes} {
+    variable frame
+    variable width_step
+    variable row_count
+    variable row_left
+    variable row_margin
+    set gates [ordered $sizes]
+    set length 0.0
+    foreach copies $gates {
+        set length [expr {$length + [dict get [mim::gates::row_plan $copies 0.0 1e9] right]}]
+    }
+    set least [expr {$row_left + $length / $row_count}]
+    set steps [expr {max(0, int(floor(($least + $row_margin - $frame) / $width_step)))}]
+    set rows ""
+    for {set step $steps} {$rows eq ""} {incr step} {
+        set width [mim::draw::snap [expr {$frame + $step * $width_step}]]
+        if {$step > $steps + 1000} {
+            return -code error "control: the gates fill no $row_count rows up to $width um wide"
+        }
+        set slots [slots $width]
+        set rows [fill $gates [expr {$width - $row_margin}] $slots]
+    }
+    for {set limit [expr {$width - $row_margin - $width_step}]} {$limit > $least} {set limit [expr {$limit - $width_step}]} {
+        set shorter [fill $gates $limit $slots]
+        if {$shorter eq ""} {
+            break
+        }
+        set rows $shorter
+    }
+    while {[llength $rows] < $row_count} {
+        lappend rows {}
+    }
+    return [dict create width $width rows $rows slots $slots]
+}
+
+# The x where a row of COPIES starts so that it ends by LIMIT, as far right
+# as it goes. The edge pins all stand in the leaf's right part, so the room
+# left over goes to the left.
+proc leaf::control::row_start {copies limit slots} {
+    variable row_left
+    set ends [dict get [mim::gates::row_plan $copies $row_left 1e9 $slots] right]
+    set start [mim::draw::snap [expr {$row_left + $limit - $ends}]]
+    while {$start > $row_left
+            && [dict get [mim::gates::row_plan $copies $start 1e9 $slots] right] > $limit + 1e-6} {
+        set start [mim::draw::snap [expr {$start - 0.05}]]
+    }
+    return [expr {max($start, $row_left)}]
+}
+
 proc leaf::control::port_pin {name layer x1 y1 x2 y2} {
     mim::draw::pin $name $layer $x1 $y1 $x2 $y2
 }
 
 proc leaf::control::layout {sizes} {
-    variable width
+    variable frame
     variable height
     variable pitch
     variable row_left
-    variable row_right
-    variable taps
+    variable row_margin
     variable vpwr_spine
     variable vgnd_spine
     variable keep_right
@@ -210,18 +332,25 @@ proc leaf::control::layout {sizes} {
     mim::route::reset
 
     # ROWS
+    set placement [placement $sizes]
+    set width [dict get $placement width]
+    set slots [dict get $placement slots]
+    set taps [taps $width]
+    set row_right [expr {$width - $row_margin}]
+    set shift [expr {$width - $frame}]
     set base [expr {$edge + $rail}]
     set rails [list $base]
     set pins {}
     set wells {}
-    set placement [placement $sizes]
-    foreach copies $placement index [lsearch -all $placement *] {
+    set rows [dict get $placement rows]
+    foreach copies $rows index [lsearch -all $rows *] {
         set flipped [expr {$index % 2}]
-        set lanes [dict get [mim::gates::row_plan $copies $row_left $row_right] lanes]
+        set start [row_start $copies $row_right $slots]
+        set lanes [dict get [mim::gates::row_plan $copies $start $row_right $slots] lanes]
         set row_height [dict get $lanes height]
         set top [expr {[lindex $rails end] + $row_height}]
         set vgnd [expr {$flipped ? $top : [lindex $rails end]}]
-        set row [mim::gates::draw_row $copies $row_left $row_right $vgnd $flipped]
+        set row [mim::gates::draw_row $copies $start $row_right $vgnd $flipped $slots]
         foreach pin [dict get $row pins] {
             lappend pins [concat $pin $index]
         }
@@ -231,6 +360,11 @@ proc leaf::control::layout {sizes} {
     set top_rail [lindex $rails end]
     if {[llength $rails] % 2} {
         return -code error "control: the rows must be an odd number, so that VPWR is the top rail"
+    }
+    set ceiling [expr {$height - $edge - 2 * $via1_long - [rule m1_spacing] - $rail}]
+    if {$top_rail > $ceiling + 1e-6} {
+        return -code error [format "control: the rows are %.3f um tall, %.3f um more than the %.3f um below RWL's via" \
+            [expr {$top_rail - $base}] [expr {$top_rail - $ceiling}] [expr {$ceiling - $base}]]
     }
 
     # Wells
@@ -266,7 +400,7 @@ proc leaf::control::layout {sizes} {
     mim::route::block m2 VGND [expr {$vgnd_spine - $via1}] 0 [expr {$vgnd_spine + $via1}] [expr {$head + $via2_long}]
 
     # Supplies of the data latches, VPWR through a metal3 foot
-    set foot_right [expr {2.835 + 5 * $pitch + $track}]
+    set foot_right [expr {$shift + 2.835 + 5 * $pitch + $track}]
     rect m3 [expr {$vpwr_spine - $track}] [expr {$foot - $track}] $foot_right [expr {$foot + $track}]
     mim::route::block m3 VPWR [expr {$vpwr_spine - $track}] [expr {$foot - $track}] $foot_right [expr {$foot + $track}]
     cut via2 [rule via2] $vpwr_spine $foot
@@ -275,14 +409,14 @@ proc leaf::control::layout {sizes} {
     for {set index 0} {$index < 6} {incr index} {
         # The via sits 0.01 um left of the pin's centre, so that its pad
         # stays inside the last pin near the right edge.
-        set x [expr {2.845 + $pitch * $index}]
+        set x [expr {$shift + 2.845 + $pitch * $index}]
         set via_x [expr {$x - 0.01}]
         rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$foot + $via2_long}]
         rect m2 [expr {$via_x - $via2}] [expr {$foot - $via2_long}] [expr {$via_x + $via2}] [expr {$foot + $via2_long}]
         cut via2 [rule via2] $via_x $foot
         mim::route::block m2 VPWR [expr {$via_x - $via2}] 0 [expr {$x + 0.13}] [expr {$foot + $via2_long}]
         port_pin VPWR m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $edge
-        set x [expr {1.04 + $pitch * $index}]
+        set x [expr {$shift + 1.04 + $pitch * $index}]
         rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$r0 + $via1_long}]
         cut via1 [rule via1] $x $r0
         mim::route::block m2 VGND [expr {$x - 0.13}] 0 [expr {$x + 0.13}] [expr {$r0 + $via1_long}]
@@ -290,8 +424,8 @@ proc leaf::control::layout {sizes} {
     }
 
     # Top supplies: VPWR straight down to the top rail, VGND over a metal3 head to its spine
-    set vgnd_x $pitch
-    set vpwr_x [expr {$pitch + 0.46}]
+    set vgnd_x [expr {$shift + $pitch}]
+    set vpwr_x [expr {$vgnd_x + 0.46}]
     rect m2 [expr {$vpwr_x - 0.13}] [expr {$top_rail - $via1_long}] [expr {$vpwr_x + 0.13}] $height
     cut via1 [rule via1] $vpwr_x $top_rail
     mim::route::block m2 VPWR [expr {$vpwr_x - 0.13}] [expr {$top_rail - $via1_long}] [expr {$vpwr_x + 0.13}] $height
@@ -308,12 +442,12 @@ proc leaf::control::layout {sizes} {
 
     # NEIGHBOURS
     # Rowslice's replica supplies meet the top edge, and colslice's WGND the right one.
-    mim::route::block m2 VGND 17.085 $height 17.345 [expr {$height + 1}]
-    mim::route::block m2 VPWR 18.89 $height 19.15 [expr {$height + 1}]
+    mim::route::block m2 VGND [expr {$width - 2.325}] $height [expr {$width - 2.065}] [expr {$height + 1}]
+    mim::route::block m2 VPWR [expr {$width - 0.52}] $height [expr {$width - 0.26}] [expr {$height + 1}]
     mim::route::block m3 WGND $width 19.85 [expr {$width + 1}] 20.19
 
     # RWL leaves on metal1
-    set rwl_x 16.36
+    set rwl_x [expr {$width - 3.05}]
     set rwl_y [expr {$height - $edge - $via1_long}]
     rect m1 [expr {$rwl_x - 0.07}] [expr {$rwl_y}] [expr {$rwl_x + 0.07}] $height
     foreach layer {m1 m2} {
@@ -324,12 +458,25 @@ proc leaf::control::layout {sizes} {
     port_pin RWL m1 [expr {$rwl_x - 0.07}] [expr {$height - $edge}] [expr {$rwl_x + 0.07}] $height
 
     # ROUTES
-    set edges [edges]
+    set edges [edges $width]
     set nets {}
     foreach pin $pins {
         lassign $pin net x y group
         mim::route::block m2 $net [expr {$x - $via1}] [expr {$y - $via1_long}] [expr {$x + $via1}] [expr {$y + $via1_long}]
         dict lappend nets $net [list $x $y $group]
+    }
+
+    # A metal4 pin on the bottom edge fixes its net's trunk, so the column up
+    # to the net's highest pin is kept from the other nets' trunks.
+    set reach [expr {[rule via3] / 2.0 + [rule via3_end] + 0.5}]
+    dict for {net list} $edges {
+        foreach item $list {
+            lassign $item side layer x wide
+            if {$side eq "bottom" && $layer eq "m4" && [dict exists $nets $net]} {
+                set top_pin [tcl::mathfunc::max {*}[lmap place [dict get $nets $net] {lindex $place 1}]]
+                mim::route::block m4 $net [expr {$x - $wide / 2.0}] 0 [expr {$x + $wide / 2.0}] [expr {$top_pin + $reach}]
+            }
+        }
     }
     set order {}
     dict for {net places} $nets {

@@ -77,6 +77,74 @@ test gates-2.4 {a row past its limit fails with the overflow} -body {
     mim::gates::row_plan [mim::gates::copies [gate inv {a} 0.42 0.42]] 1.0 1.96
 } -returnCodes error -result {gates: row g ends at 1.965 um, 0.005 um past its limit of 1.96 um}
 
+# The second inverter would start at 2.235, across the slot, so it starts at
+# the slot's right edge. A slot that ends where a copy starts is not crossed.
+test gates-2.5 {a copy that would cross a tap slot starts past it} -body {
+    set copies [mim::gates::copies [gate inv {a} 0.42 0.42]]
+    lappend copies {*}[mim::gates::copies [dict replace [gate inv {b} 0.42 0.42] name h]]
+    lmap slots {{{2.0 2.9}} {{0.5 1.0}} {{5.0 6.0} {2.0 2.9}}} {
+        lmap x [dict get [mim::gates::row_plan $copies 1.0 10.0 $slots] places] {format %.3f $x}
+    }
+} -result {{1.000 2.900} {1.000 2.235} {1.000 2.900}}
+
+# CONTROL ROWS
+# Taps at 0.6 and 1.76 from the right edge. At 22.36 um they are exactly
+# 20 um apart, so no tap goes between them; 0.005 um more needs one.
+test gates-4.1 {a tap goes between the end taps just past the spacing} -body {
+    list [leaf::control::taps 22.36] [leaf::control::taps 22.365] [leaf::control::slots 22.36]
+} -result {{0.600 20.600} {0.600 10.605 20.605} {}}
+
+proc small_sizes {} {
+    set sizes [mim::leaf::sizes control]
+    dict for {key value} $sizes {
+        if {[regexp {_[np]$} $key]} {
+            dict set sizes $key 0.42
+        }
+    }
+    return $sizes
+}
+
+test gates-4.2 {narrowest gates fit the frame's own width, in five rows} -body {
+    set placement [leaf::control::placement [small_sizes]]
+    list [dict get $placement width] [llength [dict get $placement rows]]
+} -result {19.410 5}
+
+# Every gate once, each row within the width less the right margin, and the
+# width on a step of 0.1 um past the frame.
+test gates-4.3 {the committed sizes widen the leaf and every row fits it} -body {
+    set placement [leaf::control::placement [mim::leaf::sizes control]]
+    set width [dict get $placement width]
+    set names {}
+    set longest 0.0
+    foreach row [dict get $placement rows] {
+        lappend names {*}[lmap copy $row {regsub {_\d+$} [dict get $copy name] {}}]
+        set plan [mim::gates::row_plan $row 1.4 1e9 [dict get $placement slots]]
+        set longest [expr {max($longest, [dict get $plan right])}]
+    }
+    set gates [lmap gate [leaf::control::gates [mim::leaf::sizes control]] {dict get $gate name}]
+    list [expr {$width > 19.41}] [expr {$longest <= $width - 2.21 + 1e-6}] \
+        [expr {abs(($width - 19.41) / 0.1 - round(($width - 19.41) / 0.1)) < 1e-6}] \
+        [expr {[lsort [lsort -unique $names]] eq [lsort $gates]}]
+} -result {1 1 1 1}
+
+test gates-4.4 {a row pattern that matches no gate fails} -setup {
+    set saved $leaf::control::order
+    lappend leaf::control::order xyz*
+} -body {
+    leaf::control::placement [mim::leaf::sizes control]
+} -cleanup {
+    set leaf::control::order $saved
+} -returnCodes error -result {control: no gate matches the row entry xyz*}
+
+test gates-4.5 {a gate left out of the order fails} -setup {
+    set saved $leaf::control::order
+    set leaf::control::order [lsearch -all -inline -not -exact $leaf::control::order iso]
+} -body {
+    leaf::control::placement [mim::leaf::sizes control]
+} -cleanup {
+    set leaf::control::order $saved
+} -returnCodes error -result {control: gate iso is in no row}
+
 # ROUTES
 set frame {top 10.0 right 10.0 low 1.0 high 3.0 step 0.5}
 

@@ -239,9 +239,10 @@ proc mim::gates::lanes {n_most p_most} {
 
 # ROW PLAN
 # COPIES placed left to right from X, each strip apart by the diffusion
-# space. Returns the lanes, each copy's x, and the pins as {net x lane}
-# with lane "input" or "output".
-proc mim::gates::row_plan {copies x limit} {
+# space and none across one of SLOTS, the {left right} spans kept for taps.
+# Returns the lanes, each copy's x, and the pins as {net x lane} with lane
+# "input" or "output".
+proc mim::gates::row_plan {copies x limit {slots {}}} {
     set n_most 0
     set p_most 0
     foreach copy $copies {
@@ -254,6 +255,7 @@ proc mim::gates::row_plan {copies x limit} {
     foreach copy $copies {
         dict with copy {}
         set plan [columns $type $length]
+        set x [past_slots $x [dict get $plan width] $slots]
         lappend places $x
         lappend pins [list [dict get $nets Y] [expr {$x + [dict get $plan pin]}] output]
         set order [lindex [dict get $mim::gates::shapes $type] 0]
@@ -271,11 +273,22 @@ proc mim::gates::row_plan {copies x limit} {
         right [expr {[llength $copies] ? $right : $x}]]
 }
 
+# The least x from X where a copy of WIDTH crosses none of SLOTS.
+proc mim::gates::past_slots {x width slots} {
+    foreach slot [lsort -real -index 0 $slots] {
+        lassign $slot left right
+        if {$x < $right - 1e-6 && $x + $width > $left + 1e-6} {
+            set x [up $right]
+        }
+    }
+    return $x
+}
+
 # DRAWING
 # A row drawn with its VGND rail centre at BASE, growing up, or down when
 # FLIPPED. Returns the pins as {net x y}.
-proc mim::gates::draw_row {copies x limit base flipped} {
-    set plan [row_plan $copies $x $limit]
+proc mim::gates::draw_row {copies x limit base flipped {slots {}}} {
+    set plan [row_plan $copies $x $limit $slots]
     set lanes [dict get $plan lanes]
     set pins {}
     foreach copy $copies place [dict get $plan places] {

@@ -148,8 +148,9 @@ proc mim::route::cost {net y frame} {
 }
 
 # ROUTER
-# A net that finds no way moves to the front of the order and the routes
-# start again, up to ATTEMPTS orders. Each net first tries one track for all of its pins, the free one that
+# A net that finds no way moves to the front of the order, ahead of the
+# nets with fixed trunks or tracks too, and the routes start again, up to
+# ATTEMPTS orders. Each net first tries one track for all of its pins, the free one that
 # needs the least stub length. A net that finds none gets a track for each
 # group of pins (one gate row, or the top edge) and a metal4 trunk that
 # joins them, because metal4 crosses the rows where a metal2 stub would
@@ -159,24 +160,30 @@ proc mim::route::cost {net y frame} {
 proc mim::route::route {nets frame {attempts 1}} {
     variable shapes
     set base [array get shapes]
+    set urgent {}
     for {set attempt 1} {1} {incr attempt} {
         try {
-            return [route_once $nets $frame]
+            return [route_once $nets $frame $urgent]
         } trap {MIM ROUTE NET} {message options} {
             if {$attempt >= $attempts} {
                 fail "$message, after $attempt orders of the nets"
             }
             set name [lindex [dict get $options -errorcode] end]
-            set index [lsearch -index 1 $nets $name]
-            set nets [linsert [lreplace $nets $index $index] 0 [lindex $nets $index]]
+            set urgent [linsert [lsearch -all -inline -not -exact $urgent $name] 0 $name]
             array unset shapes
             array set shapes $base
         }
     }
 }
 
-# One pass over NETS in order.
-proc mim::route::route_once {nets frame} {
+# One pass over NETS in order, those named in URGENT first.
+proc mim::route::route_once {nets frame {urgent {}}} {
+    set first {}
+    foreach name $urgent {
+        set index [lsearch -index 1 $nets $name]
+        lappend first [lindex $nets $index]
+        set nets [lreplace $nets $index $index]
+    }
     set trunks {}
     set fixed {}
     set free {}
@@ -191,7 +198,7 @@ proc mim::route::route_once {nets frame} {
         }
     }
     set routes {}
-    foreach net [concat $trunks $fixed $free] {
+    foreach net [concat $first $trunks $fixed $free] {
         set name [dict get $net name]
         if {[llength [dict get $net pins]] + [llength [dict get $net edges]] < 2} {
             fail "net $name has fewer than two pins"
@@ -201,7 +208,11 @@ proc mim::route::route_once {nets frame} {
             set items [lindex $best 2]
             commit $name $items
         } else {
-            set items [grouped $net $frame]
+            try {
+                set items [grouped $net $frame]
+            } trap {MIM ROUTE NET} {} {
+                set items [grouped $net $frame lane]
+            }
         }
         lappend routes [dict create net $name items [concat $items [bridges $items]]]
     }
@@ -275,12 +286,17 @@ proc mim::route::commit {name items} {
 }
 
 # Tracks for each group of pins and a metal4 trunk between them, at the x
-# that costs the least wire.
-proc mim::route::grouped {net frame} {
+# that costs the least wire. By lane, the pins of one group at another
+# height (an output and the inputs it drives) take tracks of their own too.
+proc mim::route::grouped {net frame {by group}} {
     set name [dict get $net name]
     set groups {}
     foreach pin [dict get $net pins] {
-        dict lappend groups [lindex $pin 2] $pin
+        set key [lindex $pin 2]
+        if {$by eq "lane"} {
+            append key /[mim::draw::snap [lindex $pin 1]]
+        }
+        dict lappend groups $key $pin
     }
     set trunk_x ""
     set trunk_ends {}
