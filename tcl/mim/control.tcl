@@ -1,6 +1,7 @@
 namespace eval mim::control {
     variable defaults {
-        vdd 1.2 corner ss temp 85 kit sky130 effort 4 margin 100
+        vdd 1.2 corner ss temp 85 kit sky130 effort 4 effort_end 2.5 effort_write 5
+        effort_restore 12 effort_setup 16 margin 100
         models tests/cases/models extracted build/extracted/colslice.spice
         rows_extracted build/extracted/rowslice.spice
         out sizes/control.tcl work build/mimsize/control jobs 0 steps 8
@@ -10,7 +11,11 @@ namespace eval mim::control {
         corner      {corner "corner of the effort ratios and the write delay runs"}
         temp        {C      "temperature of the same"}
         kit         {kit    "process kit"}
-        effort      {ratio  "stage effort of each line driver and pre-driver"}
+        effort      {ratio  "stage effort of every edge on the read path"}
+        effort_end  {ratio  "stage effort of the edges that end the pulse, DONE to WLEN falling"}
+        effort_write {ratio "stage effort of the WEN path, both edges"}
+        effort_restore {ratio "stage effort of the edges that restore precharge and reset SAE and ISO"}
+        effort_setup {ratio "stage effort of the predecoders and rd, which settle while CLK is low"}
         margin      {ps     "least time from the written cell's regeneration to the word line's fall"}
         models      {folder "model tables of mimsize model"}
         extracted   {file   "extracted colslice netlist (signoff extract)"}
@@ -21,7 +26,7 @@ namespace eval mim::control {
         steps       {count  "most bisection steps of the write delay length"}
     }
     variable paths {rows_extracted extracted}
-    variable shown {vdd corner temp effort margin}
+    variable shown {vdd corner temp effort effort_end effort_write effort_restore effort_setup margin}
     variable keys {ck1_n ck1_p lclk_n lclk_p predecode_n predecode_p pulse_n pulse_p wlen_n wlen_p
         rwl_n rwl_p pch_n pch_p restore_n restore_p pi_n pi_p wenn_n wenn_p wen_n wen_p
         read_n read_p saen_n saen_p sae_n sae_p iso_n iso_p finish_n finish_p latch_n latch_p
@@ -34,36 +39,47 @@ namespace eval mim::control {
     variable junction 1.0e-15          ;# F/um of drain width, as in the replica's hand
 
     # Line drivers, each with its keys, the net it drives, the leaf ports on
-    # that net as {leaf port count}, and the nets of the extracted colslice
-    # (once per column) and rowslice that carry its wiring. A driver timed on
-    # one edge only has its other side at the narrowest width.
+    # that net as {leaf port count}, the nets of the extracted colslice (once
+    # per column) and rowslice that carry its wiring, and the effort class of
+    # its rising and falling output. An edge of class none is not timed, so
+    # its devices are the narrowest.
     variable lines {
-        wlen  {keys {wlen_n wlen_p} net WLEN  ports {{decoder EN rows}} column {} row WLEN}
-        rwl   {keys {rwl_n rwl_p}   net RWL   ports {{replica RWL k}} column {} row RWL}
-        pch   {keys {pch_n pch_p}   net PCH_B ports {{precharge PCH_B columns} {replicabot PCH_B 1}}
-               column PCH_B row PCH_B}
-        pd2   {keys {restore_n restore_p} net pd_b ports {} column {} row {}}
-        wen   {keys {wen_n wen_p}   net WEN   ports {{writedriver WEN columns}} column WEN row {}}
-        sae   {keys {sae_n sae_p}   net SAE   ports {{senseamp SAE columns}} column SAE row {}}
-        iso   {keys {iso_n iso_p}   net ISO   ports {{senseamp ISO columns}} column ISO row {}}
-        pa0   {keys {predecode_n predecode_p} net PA0 ports {{decoder A 4}} column {} row PA0}
-        pa1   {keys {predecode_n predecode_p} net PA1 ports {{decoder A 4}} column {} row PA1}
-        pa2   {keys {predecode_n predecode_p} net PA2 ports {{decoder A 4}} column {} row PA2}
-        pa3   {keys {predecode_n predecode_p} net PA3 ports {{decoder A 4}} column {} row PA3}
-        pb0   {keys {predecode_n predecode_p} net PB0 ports {{decoder B 4}} column {} row PB0}
-        pb1   {keys {predecode_n predecode_p} net PB1 ports {{decoder B 4}} column {} row PB1}
-        pb2   {keys {predecode_n predecode_p} net PB2 ports {{decoder B 4}} column {} row PB2}
-        pb3   {keys {predecode_n predecode_p} net PB3 ports {{decoder B 4}} column {} row PB3}
-        wenn  {keys {wenn_n wenn_p} net wen_b ports {} column {} row {}}
-        pi    {keys {pi_n pi_p}     net p     ports {} column {} row {}}
-        saen  {keys {saen_n saen_p} net sae_b ports {} column {} row {} edge fall}
-        pg    {keys {pulse_n pulse_p} net p_b   ports {} column {} row {}}
-        el2   {keys {end_n end_p}   net end_b ports {} column {} row {}}
-        el1   {keys {latch_n latch_p} net end ports {} column {} row {}}
-        fin   {keys {finish_n finish_p} net fin_b ports {} column {} row {}}
-        rd    {keys {read_n read_p} net rd_l  ports {} column {} row {}}
-        ck2   {keys {lclk_n lclk_p} net LCLK  ports {{datalatch CLK latches}} column CLK row {}}
-        ck1   {keys {ck1_n ck1_p}   net clk_b ports {} column {} row {}}
+        wlen  {keys {wlen_n wlen_p} net WLEN ports {{decoder EN rows}} column {} row WLEN rise read fall end}
+        rwl   {keys {rwl_n rwl_p} net RWL ports {{replica RWL k}} column {} row RWL rise read fall end}
+        pch   {keys {pch_n pch_p} net PCH_B ports {{precharge PCH_B columns} {replicabot PCH_B 1}}
+               column PCH_B row PCH_B rise read fall restore}
+        pd2   {keys {restore_n restore_p} net pd_b ports {} column {} row {} rise delay fall delay}
+        wen   {keys {wen_n wen_p} net WEN ports {{writedriver WEN columns}} column WEN row {} rise write fall write}
+        sae   {keys {sae_n sae_p} net SAE ports {{senseamp SAE columns}} column SAE row {} rise read fall restore}
+        iso   {keys {iso_n iso_p} net ISO ports {{senseamp ISO columns}} column ISO row {} rise read fall restore}
+        pa0   {keys {predecode_n predecode_p} net PA0 ports {{decoder A 4}} column {} row PA0 rise setup fall setup}
+        pa1   {keys {predecode_n predecode_p} net PA1 ports {{decoder A 4}} column {} row PA1 rise setup fall setup}
+        pa2   {keys {predecode_n predecode_p} net PA2 ports {{decoder A 4}} column {} row PA2 rise setup fall setup}
+        pa3   {keys {predecode_n predecode_p} net PA3 ports {{decoder A 4}} column {} row PA3 rise setup fall setup}
+        pb0   {keys {predecode_n predecode_p} net PB0 ports {{decoder B 4}} column {} row PB0 rise setup fall setup}
+        pb1   {keys {predecode_n predecode_p} net PB1 ports {{decoder B 4}} column {} row PB1 rise setup fall setup}
+        pb2   {keys {predecode_n predecode_p} net PB2 ports {{decoder B 4}} column {} row PB2 rise setup fall setup}
+        pb3   {keys {predecode_n predecode_p} net PB3 ports {{decoder B 4}} column {} row PB3 rise setup fall setup}
+        wenn  {keys {wenn_n wenn_p} net wen_b ports {} column {} row {} rise write fall write}
+        pi    {keys {pi_n pi_p} net p ports {} column {} row {} rise write fall write}
+        saen  {keys {saen_n saen_p} net sae_b ports {} column {} row {} rise none fall read}
+        pg    {keys {pulse_n pulse_p} net p_b ports {} column {} row {} rise end fall read}
+        el2   {keys {end_n end_p} net end_b ports {} column {} row {} rise none fall end}
+        el1   {keys {latch_n latch_p} net end ports {} column {} row {} rise end fall none}
+        fin   {keys {finish_n finish_p} net fin_b ports {} column {} row {} rise none fall end}
+        rd    {keys {read_n read_p} net rd_l ports {} column {} row {} rise setup fall setup}
+        ck2   {keys {lclk_n lclk_p} net LCLK ports {{datalatch CLK latches}} column CLK row {} rise read fall read}
+        ck1   {keys {ck1_n ck1_p} net clk_b ports {} column {} row {} rise read fall read}
+    }
+    # Why each class may take its effort, for the notes
+    variable reasons {
+        read    "read path"
+        end     "ends the pulse, so the word line falls before CLK"
+        write   "WEN has from the pulse start until the word line rises"
+        restore "restores after the word line has fallen, with the rest of the cycle to do it"
+        delay   "sets the restore delay at L restore_l, which a narrower stage stretches into the next cycle"
+        setup   "settles while CLK is low, in the setup time"
+        none    "not timed"
     }
     # Balanced widths per input in units of the nmos of an inverter: each
     # series device is made that much wider, the pmos by the drive ratio.
@@ -105,9 +121,11 @@ proc mim::control::options {arguments} {
     if {![string is double -strict $margin] || $margin < 0} {
         fail USAGE "-margin '$margin' must be a time in ps, 0 or more"
     }
-    set effort [dict get $options effort]
-    if {![string is double -strict $effort] || $effort < 1.5 || $effort > 10} {
-        fail USAGE "-effort '$effort' must be a stage effort from 1.5 to 10"
+    foreach name {effort effort_end effort_write effort_restore effort_setup} {
+        set effort [dict get $options $name]
+        if {![string is double -strict $effort] || $effort < 1.5 || $effort > 30} {
+            fail USAGE "-$name '$effort' must be a stage effort from 1.5 to 30"
+        }
     }
     if {[dict get $options steps] < 1} {
         fail USAGE "-steps must be 1 or more"
@@ -285,29 +303,34 @@ proc mim::control::betas {fits corner temp vdd} {
     return $betas
 }
 
-# Widths of a gate that drives LOAD at stage effort EFFORT, with the pmos
-# BETA times the nmos of an inverter per unit of drive. Every width is on the
-# grid and none under the narrowest device.
-proc mim::control::effort_widths {type length load effort beta {edge both}} {
+# Widths of a gate that drives LOAD, with the pmos BETA times the nmos of an
+# inverter per unit of drive. EFFORT is one stage effort for both edges, or
+# {fall rise}: the nmos are sized from the falling edge's effort and the
+# pmos from the rising edge's, and an edge of effort "-" is left at the
+# narrowest devices. Every width is on the grid and none under the narrowest.
+proc mim::control::effort_widths {type length load effort beta} {
     variable units
     variable narrowest
     variable grid
     if {![dict exists $units $type]} {
         fail GATE "no effort for a gate of type '$type'"
     }
-    lassign [dict get $units $type] n_units p_units
-    set p_units [expr {$p_units * $beta}]
-    set logical [expr {($n_units + $p_units) / (1.0 + $beta)}]
-    set input [expr {$logical * $load / $effort}]
-    set width [expr {$input / [mim::replica::gate 1.0 $length]}]
-    set n [expr {$width * $n_units / ($n_units + $p_units)}]
-    set p [expr {$width * $p_units / ($n_units + $p_units)}]
-    switch -- $edge {
-        both {}
-        fall {set p 0.0}
-        rise {set n 0.0}
-        default {fail GATE "edge '$edge' is not both, rise or fall"}
+    if {[llength $effort] == 1} {
+        set effort [list $effort $effort]
     }
+    if {[llength $effort] != 2} {
+        fail GATE "effort '$effort' is not one effort or {fall rise}"
+    }
+    foreach value $effort {
+        if {$value ne "-" && (![string is double -strict $value] || $value <= 0)} {
+            fail GATE "effort '$value' is not a positive number or -"
+        }
+    }
+    lassign [dict get $units $type] n_units p_units
+    set unit [expr {$load / ((1.0 + $beta) * [mim::replica::gate 1.0 $length])}]
+    lassign $effort fall rise
+    set n [expr {$fall eq "-" ? 0.0 : $n_units * $unit / $fall}]
+    set p [expr {$rise eq "-" ? 0.0 : $p_units * $beta * $unit / $rise}]
 
     # Whole copies of the gate, as the layout folds it, each finger on the
     # grid and none under the narrowest device
@@ -328,9 +351,12 @@ proc mim::control::Width {value} {
 }
 
 # Drivers sized from the outputs back, so each pre-driver sees the sized
-# inputs of its loads. Returns {sizes notes}.
-proc mim::control::size_drivers {sizes wires betas effort} {
+# inputs of its loads. EFFORTS maps each class to its stage effort. Returns
+# {sizes notes}.
+proc mim::control::size_drivers {sizes wires betas efforts} {
     variable lines
+    variable reasons
+    set efforts [dict merge $efforts {none -}]
     set control [dict get $sizes control]
     set notes {}
     set done {}
@@ -352,22 +378,34 @@ proc mim::control::size_drivers {sizes wires betas effort} {
             }
         }
         set gate [gate_of $control $worst_name]
-        set edge [expr {[dict exists $line edge] ? [dict get $line edge] : "both"}]
+        set classes {}
+        foreach edge {fall rise} {
+            set class [dict get $line $edge]
+            if {![dict exists $efforts $class]} {
+                fail GATE "line $name has no effort for its $edge class '$class'"
+            }
+            lappend classes $class
+        }
+        set effort [lmap class $classes {dict get $efforts $class}]
         set widths [effort_widths [dict get $gate type] [dict get $gate length] [dict get $worst total] \
-            $effort [dict get $betas [dict get $gate flavour]] $edge]
+            $effort [dict get $betas [dict get $gate flavour]]]
         foreach key $keys width $widths {
             dict set control $key $width
         }
         dict set sizes control $control
         dict set done $keys 1
         set parts [join [lmap part [dict get $worst parts] {format "%s %.1f" [lindex $part 0] [expr {1e15 * [lindex $part 1]}]}] ", "]
-        lappend notes [format "%s %s: %s %s %s driving %s, %.1f fF counted (%s), effort %g" \
-            [join $keys /] [join $widths /] [dict get $gate flavour] [dict get $gate type] $worst_name \
-            [dict get $worst net] [expr {1e15 * [dict get $worst total]}] $parts $effort]
-        if {$edge ne "both"} {
-            set side [dict get {fall pmos rise nmos} $edge]
-            lset notes end "[lindex $notes end], timed on its falling output only, so its $side fingers are the narrowest"
+        set edges {}
+        foreach edge {rising falling} class [lreverse $classes] value [lreverse $effort] {
+            lappend edges [expr {$class eq "none" ? "$edge not timed, narrowest"
+                : "$edge effort $value ([dict get $reasons $class])"}]
         }
+        if {[lindex $classes 0] eq [lindex $classes 1]} {
+            set edges [list [expr {[lindex $classes 0] eq "none" ? "not timed" : "effort [lindex $effort 0] ([dict get $reasons [lindex $classes 0]])"}]]
+        }
+        lappend notes [format "%s %s: %s %s %s driving %s, %.1f fF counted (%s), %s" \
+            [join $keys /] [join $widths /] [dict get $gate flavour] [dict get $gate type] $worst_name \
+            [dict get $worst net] [expr {1e15 * [dict get $worst total]}] $parts [join $edges {, }]]
     }
     return [list $sizes $notes]
 }
@@ -412,7 +450,7 @@ proc mim::control::slice_circuit {sizes wires} {
     variable input_latches
     set cell [dict get $sizes bitcell]
     mim::leaf::load_script control
-    set lines [list [mim::tile::column_text $rows] "" [rows_text $sizes] "" \
+    set lines [list [mim::tile::column_schematic $rows] "" [rows_text $sizes] "" \
         [::leaf::control::schematic [dict get $sizes control]] ""]
     set word_lines [lmap row [Range 0 [expr {$rows - 1}]] {string cat wl $row}]
     lappend lines "* CONTROL, ROWS AND COLUMN 0" \
@@ -721,10 +759,13 @@ proc mim::control::size {args} {
     set betas [betas $fits $corner $temp $vdd]
 
     # Drivers
-    lassign [size_drivers $sizes $wires $betas [dict get $options effort]] sizes notes
+    set efforts [dict create read [dict get $options effort] delay [dict get $options effort] end [dict get $options effort_end] \
+        write [dict get $options effort_write] restore [dict get $options effort_restore] \
+        setup [dict get $options effort_setup]]
+    lassign [size_drivers $sizes $wires $betas $efforts] sizes notes
     set notes [linsert $notes 0 [format "drive ratio nmos/pmos at %s %s C: lvt %.2f, std %.2f; wiring of the extracted colslice and rowslice" \
         $corner $temp [dict get $betas lvt] [dict get $betas std]]]
-    mim::progress "control: drivers sized at effort [dict get $options effort]"
+    mim::progress "control: drivers sized, read path at effort [dict get $options effort]"
 
     # Write delay
     set control [dict get $sizes control]
