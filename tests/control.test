@@ -25,7 +25,15 @@ proc femto {value} {
 # OPTIONS
 test control-1.1 {an effort under 1.5 fails} -body {
     mimsize control -effort 1
-} -returnCodes error -match glob -result {mimsize control: -effort '1' must be a stage effort from 1.5 to 10}
+} -returnCodes error -match glob -result {mimsize control: -effort '1' must be a stage effort from 1.5 to 30}
+
+test control-1.4 {an end effort just past 30 fails} -body {
+    mimsize control -effort_end 30.01
+} -returnCodes error -match glob -result {*-effort_end '30.01' must be a stage effort from 1.5 to 30}
+
+test control-1.5 {a garbled setup effort fails} -body {
+    mimsize control -effort_setup fast
+} -returnCodes error -match glob -result {*-effort_setup 'fast' must be a stage effort*}
 
 test control-1.2 {a negative write margin fails} -body {
     mimsize control -margin -5
@@ -115,8 +123,41 @@ test control-4.4 {a NOR2 whose wide pmos folds raises its nmos to the narrowest 
 } -result {1.68 7.72}
 
 test control-4.5 {a gate timed on its falling output keeps its pmos fingers narrowest} -body {
-    mim::control::effort_widths nand2 0.35 55.4e-15 4 1.94 fall
+    mim::control::effort_widths nand2 0.35 55.4e-15 {4 -} 1.94
 } -result {2.85 1.26}
+
+test control-4.9 {each edge takes its own effort: the nmos from the fall, the pmos from the rise} -body {
+    list [mim::control::effort_widths inv 0.35 33.05e-15 {12 4} 1.5] [mim::control::effort_widths inv 0.35 33.05e-15 {4 12} 1.5]
+} -result {{0.42 1.5} {1.0 0.5}}
+
+test control-4.10 {an effort of three values fails} -body {
+    mim::control::effort_widths inv 0.35 10e-15 {4 4 4} 2.0
+} -returnCodes error -match glob -result {*effort '4 4 4' is not one effort or {fall rise}}
+
+test control-4.11 {a zero effort fails} -body {
+    mim::control::effort_widths inv 0.35 10e-15 {0 4} 2.0
+} -returnCodes error -match glob -result {*effort '0' is not a positive number or -}
+
+# The effort class of every timed edge. Only the edges that start a read
+# keep the read effort.
+test control-4.12 {the effort class of each driver's edges} -body {
+    lmap {name line} $mim::control::lines {
+        list $name [dict get $line rise] [dict get $line fall]
+    }
+} -result {{wlen read end} {rwl read end} {pch read restore} {pd2 delay delay} {wen write write} {sae read restore}\
+ {iso read restore} {pa0 setup setup} {pa1 setup setup} {pa2 setup setup} {pa3 setup setup} {pb0 setup setup}\
+ {pb1 setup setup} {pb2 setup setup} {pb3 setup setup} {wenn write write} {pi write write} {saen none read}\
+ {pg end read} {el2 none end} {el1 end none} {fin none end} {rd setup setup} {ck2 read read} {ck1 read read}}
+
+test control-4.13 {the default efforts of each class} -body {
+    set options [mim::control::options {}]
+    lmap name {effort effort_end effort_write effort_restore effort_setup} {dict get $options $name}
+} -result {4 2.5 5 12 16}
+
+test control-4.14 {a line whose class has no effort fails} -body {
+    mim::control::size_drivers [mim::control::leaf_sizes] [mim::control::wiring [made_up_options]] {lvt 1.94 std 2.5} \
+        {read 4 end 2.5 write 5 restore 12 setup 16}
+} -returnCodes error -match glob -result {*line pd2 has no effort for its fall class 'delay'}
 
 test control-4.6 {an unknown gate type fails} -body {
     mim::control::effort_widths xor2 0.35 10e-15 4 2.0
@@ -130,7 +171,8 @@ proc predecode_note {pa0 pb3} {
     set text [string map [list "Cw0 PA0 VGND 18f" "Cw0 PA0 VGND ${pa0}f" "Cw7 PB3 VGND 15f" "Cw7 PB3 VGND ${pb3}f"] $text]
     set path [makeFile $text rows.spice]
     set wires [mim::control::wiring [made_up_options -rows_extracted $path]]
-    lassign [mim::control::size_drivers [mim::control::leaf_sizes] $wires {lvt 1.94 std 2.5} 4] sizes notes
+    lassign [mim::control::size_drivers [mim::control::leaf_sizes] $wires {lvt 1.94 std 2.5} \
+        {read 4 delay 4 end 2.5 write 5 restore 12 setup 16}] sizes notes
     removeFile rows.spice
     lindex [lsearch -inline -glob $notes predecode_n/*] 4
 }
@@ -286,6 +328,7 @@ proc figures {plan overrides} {
             }
             top_* {dict set values $name 0.001}
             width_* {dict set values $name 1.5e-9}
+            fall_* {dict set values $name [expr {[lindex [split $name _] 1] * 7.692e-9 + 7.0e-9}]}
             sae_* {dict set values $name [expr {[lindex [split $name _] 1] * 7.692e-9 + 5.5e-9}]}
             bl_* {dict set values $name 1.2}
             blb_* {dict set values $name 1.0}

@@ -995,7 +995,7 @@ proc mim::control::Pwl {values times vdd} {
 # The deck: the macro from SCHEMATIC, CLK at PERIOD with 100 ps edges and
 # 50 % duty, inputs that change at the falling edge, LOAD fF on every Q, and
 # one measure for every figure that first_run_results reads.
-proc mim::control::first_run_deck {schematic operations corner temp {vdd 1.2} {period 7.692} {load 10}} {
+proc mim::control::first_run_deck {schematic operations corner temp {vdd 1.2} {period 7.692} {load 10} {wires {}}} {
     variable columns
     variable rows
     set plan [plan $operations $rows $columns]
@@ -1054,6 +1054,16 @@ proc mim::control::first_run_deck {schematic operations corner temp {vdd 1.2} {p
     }
     lappend lines "Xm [join $nodes] colbuf16x12" ""
 
+    # Extracted wiring of both slices as capacitors on the macro's nets, the
+    # replica bitline by its name inside rowslice
+    if {[dict size $wires]} {
+        lappend lines "* WIRING"
+        foreach {name farads} [macro_caps $wires] {
+            lappend lines [format "CW_%s xm.%s 0 %.4gf" [string map {. _} $name] $name [expr {1e15 * $farads}]]
+        }
+        lappend lines ""
+    }
+
     # Start states
     set states {}
     for {set column 0} {$column < $columns} {incr column} {
@@ -1087,7 +1097,8 @@ proc mim::control::first_run_deck {schematic operations corner temp {vdd 1.2} {p
             }
             write - read {
                 set line v(xm.wl[dict get $cycle address])
-                lappend measures [Measure width_$index trig $line val=$half rise=1 td=$from targ $line val=$half fall=1 td=$from]
+                lappend measures [Measure width_$index trig $line val=$half rise=1 td=$from targ $line val=$half fall=1 td=$from] \
+                    [Measure fall_$index when $line=$half fall=1 td=$from]
             }
         }
         if {[dict get $cycle kind] eq "read"} {
@@ -1126,6 +1137,29 @@ proc mim::control::first_run_deck {schematic operations corner temp {vdd 1.2} {p
     return [join $lines \n]\n
 }
 
+# Wiring per macro net from the slices' extracted totals.
+proc mim::control::macro_caps {wires} {
+    variable rows
+    variable columns
+    set caps [dict create lclk [expr {$columns * [dict get $wires column CLK]}] \
+        pch_b [expr {$columns * [dict get $wires column PCH_B] + [dict get $wires row PCH_B]}] \
+        wen [expr {$columns * [dict get $wires column WEN]}] \
+        sae [expr {$columns * [dict get $wires column SAE]}] \
+        iso [expr {$columns * [dict get $wires column ISO]}] \
+        xrows.rbl [dict get $wires row rbl]]
+    foreach net {PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 WLEN RWL DONE} {
+        dict set caps [string tolower $net] [dict get $wires row $net]
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        dict set caps wl$row [expr {$columns * [dict get $wires column WL$row] + [dict get $wires row WL$row]}]
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        dict set caps bl_$column [dict get $wires column BL]
+        dict set caps blb_$column [dict get $wires column BLB]
+    }
+    return $caps
+}
+
 proc mim::control::Groups {items size} {
     set groups {}
     for {set first 0} {$first < [llength $items]} {incr first $size} {
@@ -1151,13 +1185,13 @@ proc mim::control::first_run_names {plan} {
                 }
             }
             write {
-                lappend names width_$index
+                lappend names width_$index fall_$index
                 for {set column 0} {$column < $columns} {incr column} {
                     lappend names cell_${index}_$column cellb_${index}_$column
                 }
             }
             read {
-                lappend names width_$index sae_$index
+                lappend names width_$index fall_$index sae_$index
                 for {set column 0} {$column < $columns} {incr column} {
                     lappend names bl_${index}_$column blb_${index}_$column
                 }
@@ -1229,7 +1263,7 @@ proc mim::control::first_run_results {values plan vdd {period 7.692}} {
             }
             write {
                 lappend widths [dict create cycle $index kind write address [dict get $cycle address] \
-                    width [expr {1e9 * [dict get $values width_$index]}]]
+                    width [expr {1e9 * [dict get $values width_$index]}] fall [expr {1e9 * [dict get $values fall_$index] - $edge}]]
                 set flipped 1
                 set worst_cell ""
                 for {set column 0} {$column < $columns} {incr column} {
@@ -1249,7 +1283,7 @@ proc mim::control::first_run_results {values plan vdd {period 7.692}} {
             }
             read {
                 lappend widths [dict create cycle $index kind read address [dict get $cycle address] \
-                    width [expr {1e9 * [dict get $values width_$index]}]]
+                    width [expr {1e9 * [dict get $values width_$index]}] fall [expr {1e9 * [dict get $values fall_$index] - $edge}]]
                 set least ""
                 for {set column 0} {$column < $columns} {incr column} {
                     set split [expr {1000.0 * abs([dict get $values bl_${index}_$column] - [dict get $values blb_${index}_$column])}]
@@ -1299,8 +1333,8 @@ proc mim::control::first_run_report {label results} {
         lappend lines [format "  clock to Q: %.3f ns worst (cycle %d, Q%d)" [dict get $worst time] [dict get $worst cycle] [dict get $worst bit]]
     }
     foreach width [dict get $results widths] {
-        lappend lines [format "  word line %d above 50 %% for %.3f ns on the %s of cycle %d" [dict get $width address] \
-            [dict get $width width] [dict get $width kind] [dict get $width cycle]]
+        lappend lines [format "  word line %d above 50 %% for %.3f ns on the %s of cycle %d, falling %.3f ns after CLK rises" \
+            [dict get $width address] [dict get $width width] [dict get $width kind] [dict get $width cycle] [dict get $width fall]]
     }
     foreach split [dict get $results splits] {
         lappend lines [format "  split at SAE: %.1f mV least (column %d) on the read of cycle %d, SAE %.3f ns after CLK" \
@@ -1320,14 +1354,27 @@ proc mim::control::first_run_report {label results} {
 
 # Runs the deck at each point and returns the reports, one a point.
 proc mim::control::first_run {schematic operations args} {
-    set options [dict merge {points {{tt 27} {ss 85}} vdd 1.2 work build/first_run jobs 0} $args]
+    set options [dict merge {points {{tt 27} {ss 85}} vdd 1.2 work build/first_run jobs 0 wiring {}} $args]
     set plan [plan $operations]
+    set wires {}
+    if {[llength [dict get $options wiring]]} {
+        if {[llength [dict get $options wiring]] != 2} {
+            fail USAGE "wiring must be the extracted colslice and rowslice netlists, got '[dict get $options wiring]'"
+        }
+        lassign [dict get $options wiring] column_path row_path
+        set wires [wiring [dict create extracted $column_path rows_extracted $row_path]]
+        try {
+            dict set wires row rbl [dict get [mim::replica::wiring $row_path rbl rowslice] rbl]
+        } trap {MIM REPLICA} {message} {
+            fail EXTRACTED [regsub {^mimsize replica: } $message {}]
+        }
+    }
     set names [first_run_names $plan]
     set jobs {}
     foreach point [dict get $options points] {
         lassign $point corner temp
         lappend jobs [dict create name ${corner}_$temp folder [file join [dict get $options work] ${corner}_$temp] \
-            deck [first_run_deck $schematic $operations $corner $temp [dict get $options vdd]]]
+            deck [first_run_deck $schematic $operations $corner $temp [dict get $options vdd] 7.692 10 $wires]]
     }
     set results [run_jobs $jobs [dict get $options jobs] [dict get $options work]]
     set reports {}
