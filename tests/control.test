@@ -446,4 +446,15 @@ test control-9.3 {hand WLEN driver delay against ngspice at ss and 85 C} -constr
     file delete -force [file join [temporaryDirectory] control]
 } -match glob -result {1 *}
 
+# The pulse end on a write at ss and 85 C: DONE to the word line falling took
+# 2.73 ns at effort 4 and takes 2.24 ns with the end path at effort 2.5.
+test control-9.4 {DONE to the word line falling on a write at ss and 85 C is under 2.4 ns} -constraints spice -body {
+    lassign [slice_inputs] sizes wires
+    set values [slice_run end [mim::control::write_deck $sizes $wires ss 85 1.2]]
+    set end [expr {1e9 * ([dict get $values t_wl_fall] - [dict get $values t_done])}]
+    list [expr {$end < 2.4}] [format %.2f $end]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] control]
+} -match glob -result {1 *}
+
 cleanupTests

@@ -25,55 +25,89 @@ The buffered clock LCLK, the latched CS and the end latch's complement end_b mak
 
 ## Sizing
 
-`mimsize control` sizes every driver of a line that crosses the twelve columns or the sixteen rows from its counted load, at a stage effort of 4, and then each pre-driver from the sized inputs of its own loads. The load is the gate capacitance of every device on the line, taken from the leaf schematics of the committed sizes with the replica's gate model (8.3 fF/um2 over the channel and 0.4 fF/um of width), plus the wiring of the extracted colslice (once per column) and rowslice. The wiring inside the control block and between the input latches is not drawn yet and is not counted.
+`mimsize control` sizes every driver of a line that crosses the twelve columns or the sixteen rows from its counted load, and then each pre-driver from the sized inputs of its own loads. The load is the gate capacitance of every device on the line, taken from the leaf schematics of the committed sizes with the replica's gate model (8.3 fF/um2 over the channel and 0.4 fF/um of width), plus the wiring of the extracted colslice (once per column) and rowslice. The wiring inside the control block and between the input latches is not drawn yet and is not counted.
 
-Each gate is given balanced widths for its type, with the pmos scaled by the nmos-to-pmos drive ratio of the alpha-power fits at ss and 85 C (1.94 for lvt at L 0.35, 2.50 for std at L 0.15). The widths are then made whole copies of the gate as the layout folds it (nmos fingers up to 1.0 um, pmos up to 2.0 um), with no finger under 0.42 um. The predecoder NOR2 gates share one pair of keys and are sized for the line with the greatest load. saen is timed on its falling output only, because only DONE rising is on the read edge, so its pmos fingers are the narrowest and DONE carries less load.
+Each edge of a driver has its own stage effort. The nmos are sized from the effort of the falling output and the pmos from that of the rising output, each scaled by the nmos-to-pmos drive ratio of the alpha-power fits at ss and 85 C (1.94 for lvt at L 0.35, 2.50 for std at L 0.15). An edge that is not timed is left at the narrowest devices. The widths are then made whole copies of the gate as the layout folds it (nmos fingers up to 1.0 um, pmos up to 2.0 um), with no finger under 0.42 um, so a gate skewed toward a wide nmos still carries 0.42 um of pmos in every copy. The predecoder NOR2 gates share one pair of keys and are sized for the line with the greatest load.
 
-| driver | drives | counted load (fF) | nmos, pmos (um) |
-|---|---|---|---|
-| ck2 | LCLK: 18 data latch clocks, pg and el2, 12 column wires | 122.1 | 3.12, 6.08 |
-| ck1 | clk_b | 30.4 | 0.78, 1.52 |
-| pa0 (all eight) | PA0: 4 decoder A inputs, rowslice wire | 35.6 | 1.68, 7.72 |
-| wlen | WLEN: 16 decoder enables, rowslice wire | 96.4 | 2.49, 4.83 |
-| rwl | RWL: 2 replica cells, rowslice wire | 6.3 | 0.42, 0.42 |
-| pch | PCH_B: 12 precharges, the replica precharge, wires | 138.6 | 7.12, 6.96 |
-| pd2 | pd_b: the pch input | 46.5 | 0.73, 1.83 |
-| pi | p: the wenn input | 13.6 | 0.59, 1.48 |
-| wenn | wen_b: the wen input | 42.4 | 3.68, 4.6 |
-| wen | WEN: 12 write drivers, wires | 169.3 | 7.4, 18.4 |
-| rd | rd_l: saen, iso and fin inputs | 48.8 | 2.13, 5.28 |
-| saen | sae_b: sae and iso inputs | 55.4 | 2.85, 1.26 |
-| sae | SAE: 12 sense amplifier tails, wires | 91.8 | 2.37, 4.59 |
-| iso | ISO: 24 isolation gates, wires | 96.8 | 4.95, 4.85 |
-| pg | p_b: wlen, rwl, pd1, pch and pi inputs | 80.7 | 6.23, 4.06 |
-| el2 | end_b: pg and el1 inputs | 38.3 | 1.96, 1.92 |
-| el1 | end: the el2 input | 12.8 | 0.66, 0.64 |
-| fin | fin_b: the el1 input | 4.3 | 0.42, 0.43 |
+Only the edges that carry a read from CLK to SAE keep the effort of 4. The others take the largest effort that their own timing allows:
 
-The widths are those of the committed sizes/control.tcl, written by `bin/mimsize control -vdd 1.2 -corner ss -temp 85` at commit a590b6a, whose comment lines give each count in parts. The restore delay length (0.5 um) and the lvt length (0.35 um) are hand values. The gate list had pi, pd2, rd, el1 and el2 at the narrowest width. Each of them drives a sized gate, so they now read their widths from keys of their own (pi_n, restore_n, read_n, latch_n, end_n and their pmos). At the narrowest width pd2 took more than 4 ns to swing the pch input at tt, so the precharge was still off in the next cycle, DONE stayed high, SAE fired in the low phase and the next pulse never started. The logic of the gate list is unchanged.
+| class | option | effort | edges | reason |
+|---|---|---|---|---|
+| read | -effort | 4 | ck1, ck2, pg falling, WLEN and RWL rising, PCH_B rising (release), sae_b falling, SAE and ISO rising | the read time |
+| end | -effort_end | 2.5 | fin_b falling, end rising, end_b falling, p_b rising, WLEN falling | ends the pulse, so the word line falls before CLK |
+| write | -effort_write | 5 | pi, wenn and wen, both edges | WEN must be up before the word line rises |
+| restore | -effort_restore | 12 | PCH_B, SAE and ISO falling | restore after the word line has fallen, with the rest of the cycle |
+| delay | -effort | 4 | pd2, both edges | pd2 at L restore_l sets the restore delay, and narrower it holds precharge off into the next cycle |
+| setup | -effort_setup | 16 | the predecoders and rd, both edges | settle while CLK is low, in the setup time |
+| none | | narrowest | saen, el2 and fin rising, el1 falling | not timed |
 
-The gates add up to about 340 um of device width in the control block, of which the eight predecoders take 150 um. This is far more than the hand sizes, and the control leaf's planned 19.41 by 25.65 um may not hold it.
+The end class is lower than 4 because the pulse end is a chain of five control stages and the decoder, which at effort 4 kept the word line on past CLK's fall (below). Its untimed sides are at the narrowest, so each gate on that chain is skewed toward the edge that ends the pulse.
 
-tests/control.test holds the WLEN count against a hand count (16 enables of nand_n_w + nand_p_w at L 0.35 plus the rowslice wire) and the hand delay of the WLEN driver against ngspice. A step of the pmos current of the fit into the counted load and the driver's own drains gives 0.253 ns at ss and 85 C, against 0.328 ns from p_b falling to WLEN rising in the write deck, a ratio of 0.77. The test accepts 0.67 to 1.5, which catches a factor of 2.
+| driver | drives | counted load (fF) | nmos, pmos (um) | before (um) |
+|---|---|---|---|---|
+| ck2 | LCLK: 18 data latch clocks, pg and el2, 12 column wires | 127.1 | 3.28, 6.36 | 3.12, 6.08 |
+| ck1 | clk_b | 31.9 | 0.82, 1.59 | 0.78, 1.52 |
+| pa0 (all eight) | PA0: 4 decoder A inputs, rowslice wire | 35.5 | 0.42, 1.93 | 1.68, 7.72 |
+| wlen | WLEN: 16 decoder enables, rowslice wire | 96.3 | 3.96, 4.8 | 2.49, 4.83 |
+| rwl | RWL: 2 replica cells, rowslice wire | 6.2 | 0.42, 0.42 | 0.42, 0.42 |
+| pch | PCH_B: 12 precharges, the replica precharge, wires | 138.6 | 2.36, 6.92 | 7.12, 6.96 |
+| pd2 | pd_b: the pch input | 30.7 | 0.48, 1.2 | 0.73, 1.83 |
+| pi | p: the wenn input | 8.7 | 0.42, 0.76 | 0.59, 1.48 |
+| wenn | wen_b: the wen input | 34.0 | 2.37, 2.94 | 3.68, 4.6 |
+| wen | WEN: 12 write drivers, wires | 169.3 | 5.92, 14.72 | 7.4, 18.4 |
+| rd | rd_l: saen, iso and fin inputs | 35.5 | 0.42, 0.96 | 2.13, 5.28 |
+| saen | sae_b: sae and iso inputs | 40.8 | 2.1, 1.26 | 2.85, 1.26 |
+| sae | SAE: 12 sense amplifier tails, wires | 91.8 | 1.26, 4.59 | 2.37, 4.59 |
+| iso | ISO: 24 isolation gates, wires | 96.8 | 1.65, 4.83 | 4.95, 4.85 |
+| pg | p_b: wlen, rwl, pd1, pch and pi inputs | 68.2 | 5.28, 5.46 | 6.23, 4.06 |
+| el2 | end_b: pg and el1 inputs | 39.8 | 3.28, 1.68 | 1.96, 1.92 |
+| el1 | end: the el2 input | 16.4 | 0.42, 1.31 | 0.66, 0.64 |
+| fin | fin_b: the el1 input | 5.7 | 0.47, 0.42 | 0.42, 0.43 |
+
+The widths are those of the committed sizes/control.tcl, written by `bin/mimsize control -vdd 1.2 -corner ss -temp 85` at commit 86fdb54, whose comment lines give each count in parts and each edge's effort and reason. The before column is commit a590b6a, where every edge was sized at effort 4. The restore delay length (0.5 um) and the lvt length (0.35 um) are hand values, and the logic of the gate list is unchanged.
+
+The gates now add up to 193.9 um of device width, against 337.9 um at effort 4 on every edge, and the lvt gates to 114.9 um against 127.2 um. The eight predecoders went from 150 um to 38 um.
+
+tests/control.test holds the effort class of every edge and the default effort of each class, the WLEN count against a hand count (16 enables of nand_n_w + nand_p_w at L 0.35 plus the rowslice wire) and the hand delay of the WLEN driver against ngspice. A step of the pmos current of the fit into the counted load and the driver's own drains is checked against p_b falling to WLEN rising in the write deck, within a factor of 1.5 either way, which catches a factor of 2.
+
+## Pulse end
+
+The word line is ended by DONE through fin, the end latch (el1 and el2), the pulse gate pg, wlen, and the last decoder stage and word line driver in rowslice. We timed that chain on the slice deck at ss and 85 C with a read (CLK rising at 0 ns, falling at 3.846 ns), with the 50 % crossing of each node:
+
+| node, edge | effort 4 (ns) | now (ns) |
+|---|---|---|
+| DONE rising | 1.632 | 1.612 |
+| fin_b falling | 2.035 | 1.970 |
+| end rising | 2.373 | 2.203 |
+| end_b falling | 2.708 | 2.430 |
+| p_b rising | 3.164 | 2.734 |
+| WLEN falling | 3.544 | 2.973 |
+| word line 0 falling | 4.389 | 3.775 |
+
+At effort 4 every control stage took 0.34 to 0.46 ns, with 10 to 90 % edges of 0.4 to 0.6 ns, and p_b was the slowest because pch's nmos (7.1 um, sized for the restore edge at effort 4) loaded it with 46 fF of its 81 fF. With pch's nmos at the restore effort and the chain skewed at effort 2.5, DONE to WLEN falling went from 1.91 to 1.36 ns. The last stage, WLEN falling to the word line falling, stays at 0.80 ns. It is the decoder NAND3's pmos on EN (nand_p_w, 0.42 um in the replica's sizes) raising the word line driver's input, and a trial with 1.26 um cut it to 0.53 ns while slowing the word line's rise by 0.17 ns. That choice belongs to the replica sizing.
+
+On a write the chain runs from done_d instead, through the two-stage write delay, and ends 0.06 ns later. tests/control.test holds DONE to the word line falling on the write deck under 2.4 ns (2.73 ns at effort 4).
 
 ## Write delay
 
 The write delay is the chain wd1 to wd2 (an even count, so done_d follows DONE) of std inverters at 0.42 um and length write_delay_l. `mimsize control` runs a write of 1 into row 0 of one column at ss and 85 C on a slice deck: the control block, rowslice and one colslice at schematic level, the leaves of the other eleven columns on the shared lines, and the extracted wiring of both slices as capacitors. CLK stays high, so that only the chain ends the pulse. The cell has regenerated when Q0 is above 90 % and QB0 below 10 % of VDD. The margin is the time from then to the selected word line falling through 50 %, and it must be at least 100 ps. The length is bisected on a 0.05 um grid from 0.15 to 1.0 um, and the stage count moves by two when the ends of that range miss or both pass.
 
-| figure | ss, 85 C |
-|---|---|
-| word line at 50 % after CLK | 1.776 ns |
-| cell regenerated after CLK | 2.624 ns |
-| word line falls after CLK, with 2 stages at 0.15 um | 4.331 ns |
-| margin | 1706.8 ps |
+| figure | ss, 85 C, effort 4 | ss, 85 C, now |
+|---|---|---|
+| word line at 50 % after CLK | 1.776 ns | 1.785 ns |
+| cell regenerated after CLK | 2.624 ns | 2.700 ns |
+| word line falls after CLK, with 2 stages at 0.15 um | 4.331 ns | 3.835 ns |
+| margin | 1706.8 ps | 1135.8 ps |
 
-The least chain, two stages at 0.15 um, already leaves 1.7 ns, so it was chosen. The margin does not come from the chain. The end path after DONE (fin, the end latch, pg, wlen, the decoder and the word line driver) takes about 2.1 ns at ss and 85 C, and the cell regenerates 0.85 ns after the word line rises, most of it spent charging the floating high bitline through the cell's pull-up. Note that the word line then falls 4.3 ns after CLK, after CLK has fallen (3.846 ns at 130 MHz). The first run below shows the same on reads at ss and 85 C, where the word line is high for 2.35 ns. A faster end path would shorten the read pulse, which DR-10 asks for. The chain would then need its length again.
+The least chain, two stages at 0.15 um, still leaves 1.14 ns, so the search chose it again and the margin does not come from the chain. The cell regenerates 0.9 ns after the word line rises, and the pulse end after DONE is still 2.2 ns. The chain will bind only when the end path is about 1 ns shorter.
 
-The sizing takes 47 s on two cores (three ngspice runs of the write deck and one operating point).
+WEN rises through 50 % 0.23 ns before the word line on the same deck (1.559 against 1.785 ns after CLK), against 0.32 ns at effort 4. An effort of 8 on the WEN path left only 0.11 ns, so the write class was set to 5.
+
+The sizing takes 43 s on two cores (three ngspice runs of the write deck and one operating point).
 
 ## Leakage
 
-The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is 24.08 uA with every input low and 18.43 uA with CSL, WEL and AL0 to AL3 high (`bin/mimsize control -vdd 1.2 -corner ss -temp 85`, commit a590b6a, which runs this deck and prints both). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.08 um), wlen (4.83 um), pch (13.9 um), sae (4.59 um) and iso (9.7 um). With WEL high ISO rests high, so the iso pmos are on. This alone is about the stretch bound of 25 uA for the whole macro (DR-9, DR-14). PCH_B and ISO are not on the read edge in the way the word line is, so their pull-ups are the first candidates for L = 0.5 um or standard Vt, which would need the gate list to allow it.
+The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is printed by `bin/mimsize control` with the sizes. It came down from 24.08 to 21.44 uA with every input low, and from 18.43 to 16.72 uA with CSL, WEL and AL0 to AL3 high (commits a590b6a and 86fdb54). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.36 um), wlen (4.8 um), pch (13.8 um), sae (4.59 um), iso (9.7 um) and el1 (2.6 um). These are the read edge's pull-ups, kept at effort 4, and el1, whose pmos ends the pulse. The drop comes from the smaller pre-drivers and rd, since the off-edge devices that were shrunk are mostly nmos that rest on. PCH_B's release has about 0.5 ns of slack to the word line's rise at ss and 85 C, so its pmos are the next candidates for a larger effort, L = 0.5 um or standard Vt (DR-9, DR-14). The last two need the gate list to allow them.
 
 ## Replica with the control block's gates
 
@@ -108,21 +142,32 @@ Two slice decks at ss and 85 C, tests control-9.1 and control-9.2, each about 20
 
 ## First transistor-level run
 
-`mim::control::first_run` writes the deck from the macro's schematic and a list of operations, runs it at each corner and reads the figures back. The schematic used here is a scratch assembly of build/colslice/colslice.spice, build/rowslice/rowslice.spice, build/leaf/datalatch.spice and the control block's schematic, by the shared net contract, because `mimtile macro` is not built yet. The run is schematic level, CLK at 130 MHz with 100 ps edges and 50 % duty, 10 fF on each Q, inputs changing at the falling edge, `.option klu`, and only the measured nodes saved. The output latches start with Q = 000 and every written cell with the opposite of its data, both by .ic.
+`mim::control::first_run` writes the deck from the macro's schematic and a list of operations, runs it at each corner and reads the figures back. The run is schematic level, CLK at 130 MHz with 100 ps edges and 50 % duty, 10 fF on each Q, inputs changing at the falling edge, `.option klu`, and only the measured nodes saved. The output latches start with Q = 000 and every written cell with the opposite of its data, both by .ic. With the option `wiring` (the extracted colslice and rowslice netlists) it adds the extracted wiring of both slices as capacitors on the macro's nets and on the replica bitline inside rowslice.
 
 The cycles are idle, idle, write word 3 = A5C, write word 12 = 5A3, read word 3, read word 12. Q is sampled 0.1 ns before every rising edge, and a written cell has flipped when both storage nodes are within 10 % of their rails at the end of its cycle.
 
-| figure | tt, 27 C | ss, 85 C |
-|---|---|---|
-| Q words against the plan | all right | all right |
-| clock to Q, worst (Q2, read of word 3) | 2.041 ns | 2.571 ns |
-| word line above 50 %, write of word 3 / 12 | 1.874 / 1.872 ns | 2.420 / 2.417 ns |
-| word line above 50 %, read of word 3 / 12 | 1.782 / 1.781 ns | 2.345 / 2.346 ns |
-| SAE at 50 % after CLK | 1.443 ns | 1.811 ns |
-| least split at SAE, read of word 3 / 12 | 977.6 / 969.1 mV | 951.6 / 946.3 mV |
-| written cells | all flipped, within 0.1 mV of the rails | all flipped |
-| idle cycles, highest word line | 0.0 mV | 0.1 mV |
+The schematic is build/colbuf16x12/colbuf16x12.spice as `mim::tile::macro_schematic` writes it from build/leaf/datalatch.spice, the control block's schematic of the committed sizes, build/rowslice/rowslice.spice and build/colslice/colslice.spice. `make` could not draw the macro, because the control leaf's gate rows name wd3 and wd4 and the write delay now has two stages, so the schematic was written by that procedure alone. Every node that the deck probes (clk, sae, wl0 to wl15, bl_N and blb_N, the storage nodes inside each colslice, and the output latch's driver) was found in it. The runs below were made at commit 627a848 with
 
-Both corners ran as one call with two ngspice jobs on two cores in 63 s (commit a590b6a).
+    mim::control::first_run build/colbuf16x12/colbuf16x12.spice \
+        {idle idle {write 3 0xA5C} {write 12 0x5A3} {read 3} {read 12}} \
+        points {{tt 27} {ss 85}} jobs 2
 
-The split at SAE is four to five times the 150 to 250 mV that the replica aims for, because a schematic has no wiring. A bitline there carries about 10 fF of junctions against 22 fF with its extracted wire, so it falls twice as fast while the detector and SAE path keep their delay. We ran the tt deck once more with the extracted wiring of both slices added as capacitors on the macro's nets and on the replica bitline (by its hierarchical name). The data were right, clock to Q was 2.471 ns, and the least split was 393.4 mV, still well above the replica deck's 214 mV at tt. In the macro RWL is driven by the narrowest inverter and WLEN by a large one, while the replica deck raises both from ideal sources, so the replica's lead is smaller in the macro. The replica deck should take RWL and WLEN from the control block's own drivers, as it now does for SAE. The pattern bench on the extracted macro will give the figure that counts.
+and the wired columns with `wiring {build/extracted/colslice.spice build/extracted/rowslice.spice}` added.
+
+| figure | tt, 27 C | ss, 85 C | tt, 27 C, wired | ss, 85 C, wired |
+|---|---|---|---|---|
+| Q words against the plan | all right | all right | all right | all right |
+| clock to Q, worst | 2.076 ns | 2.611 ns | 2.492 ns | 3.137 ns |
+| word line above 50 %, write of word 3 / 12 | 1.561 / 1.561 ns | 1.979 / 1.977 ns | 1.739 / 1.737 ns | 2.237 / 2.233 ns |
+| word line above 50 %, read of word 3 / 12 | 1.460 / 1.461 ns | 1.889 / 1.894 ns | 1.658 / 1.659 ns | 2.176 / 2.184 ns |
+| word line falls after CLK, write / read | 2.69 / 2.59 ns | 3.39 / 3.30 ns | 3.18 / 3.10 ns | 4.04 / 3.97 ns |
+| SAE at 50 % after CLK | 1.475 ns | 1.863 ns | 1.849 ns | 2.346 ns |
+| least split at SAE, read of word 3 / 12 | 1053.6 / 1058.6 mV | 1064.5 / 1070.7 mV | 430.5 / 430.0 mV | see below / 461.4 mV |
+| written cells | all flipped | all flipped | all flipped | all flipped |
+| idle cycles, highest word line | 0.0 mV | 0.0 mV | 0.0 mV | 0.0 mV |
+
+Each pair of corners ran as one call with two ngspice jobs on two cores in about 31 s. At effort 4 on every edge the unwired ss run gave 2.571 ns clock to Q and read pulses of 2.35 ns.
+
+Without wiring the word line now falls before CLK at ss and 85 C, by 0.55 ns on a read and 0.46 ns on a write. With the extracted wiring it falls 0.12 ns after CLK on a read and 0.19 ns after it on a write, so the pulse end is not yet fixed where it counts. On the wired ss run SAE also rose in the low phase before the read of word 3, 1.34 ns ahead of CLK, which is why no split is given for that read. WEL returns low at CLK's fall while DONE is still high from the late write, so SAE (DONE ANDed with rd_l) fires until precharge has restored the replica bitline. The data were still right, because the real SAE of the read came after it. This hazard goes with the late pulse end.
+
+The split at SAE is still about twice the replica's 150 to 250 mV with the wiring added (430 mV at tt), because in the macro RWL is driven by the narrowest inverter and WLEN by a large one, while the replica deck raises both from ideal sources. The pattern bench on the extracted macro will give the figure that counts.
