@@ -166,6 +166,8 @@ and the wired columns with `wiring {build/extracted/colslice.spice build/extract
 | written cells | all flipped | all flipped | all flipped | all flipped |
 | idle cycles, highest word line | 0.0 mV | 0.0 mV | 0.0 mV | 0.0 mV |
 
+The same wired deck at fs, 85 C and at sf, 0 C read every word right and flipped every written cell to within 0.1 mV of its rails, with clock to Q of 2.766 and 2.596 ns.
+
 Each pair of corners ran as one call with two ngspice jobs on two cores in about 31 s. At effort 4 on every edge the unwired ss run gave 2.571 ns clock to Q and read pulses of 2.35 ns.
 
 Without wiring the word line now falls before CLK at ss and 85 C, by 0.55 ns on a read and 0.46 ns on a write. With the extracted wiring it falls 0.12 ns after CLK on a read and 0.19 ns after it on a write, so the pulse end is not yet fixed where it counts. On the wired ss run SAE also rose in the low phase before the read of word 3, 1.34 ns ahead of CLK, which is why no split is given for that read. WEL returns low at CLK's fall while DONE is still high from the late write, so SAE (DONE ANDed with rd_l) fires until precharge has restored the replica bitline. The data were still right, because the real SAE of the read came after it. This hazard goes with the late pulse end.
