@@ -2,7 +2,7 @@
 return {
     k           2
     detector_n_w 0.42
-    detector_p_w 0.92
+    detector_p_w 1.68
     detector_l  0.35
     nand_n_w    0.84
     nand_p_w    0.42

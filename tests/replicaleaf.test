@@ -46,4 +46,35 @@ test replicaleaf-1.2 {replicaoff holds its access gates on VGND and replica driv
     }
 } -result {{RWL RWL} {VGND VGND}}
 
+# DETECTOR
+# replicabot drawn with the replica sizes but for KEY VALUE pairs, as
+# {width height pins devices}.
+proc detector_leaf {args} {
+    set sizes [dict merge [mim::leaf::sizes replica] $args]
+    mim::leaf::load_script replicabot
+    set record [mim::draw::record {
+        mim::draw::with_ports replicabot [mim::leaf::ports replicabot] [list ::leaf::replicabot::layout $sizes]
+    }]
+    set devices {}
+    foreach line [split [::leaf::replicabot::schematic $sizes] \n] {
+        if {[regexp {^(X\S+) .* w=(\S+) l=\S+$} $line -> name w]} {
+            lappend devices $name $w
+        }
+    }
+    return [list [dict get $record width] [dict get $record height] [dict get $record pins] $devices]
+}
+
+test replicaleaf-2.1 {a 1.68 um detector pmos folds into two fingers and keeps replicabot's height} -body {
+    lassign [detector_leaf detector_n_w 0.42 detector_p_w 1.68] width height - devices
+    list $width $height $devices
+} -result {3.235 2.445 {XP1 1.0 XN2 0.42 XP2A 0.84 XP2B 0.84}}
+
+test replicaleaf-2.2 {the folded detector leaves every pin where the single finger has it} -body {
+    expr {[lindex [detector_leaf detector_p_w 1.68] 2] eq [lindex [detector_leaf detector_p_w 0.92] 2]}
+} -result 1
+
+test replicaleaf-2.3 {a detector pmos wider than two fingers fails and says what fits} -body {
+    detector_leaf detector_p_w 2.52
+} -returnCodes error -match glob -result {replicabot: detector_p_w 2.52 *2.0 um or less}
+
 cleanupTests
