@@ -31,11 +31,19 @@ Each slice is a NAND3 of its two predecoded lines and WLEN, and the word line dr
 
 The driver PMOS rests off and is on the read edge, so it stays lvt and is kept to the least width that meets the word line's rise time (DR-14). `mimsize replica` searches for it against a 10 to 90 % rise of 0.5 ns into 12 cells' access gates and the extracted metal3 of 12 columns, and finds 1.78 um, with 0.498 ns at ss and 85 C, the slowest point. The NAND devices and the driver NMOS are hand sizes kept in sizes/replica.tcl.
 
-The standby leakage of one slice is 1.12 uA at fs and 85 C and 4.5 nA at tt and 27 C, with WLEN low and either both predecoded lines low or both high, from a schematic operating point of the committed slice (ngspice, 2026-12-20). Nearly all of it is the off driver PMOS, so the 16 slices take about 17.8 uA of the 25 uA stretch bound, and the Q drivers come on top (DR-14). replicabot with one replica cell leaks 0.55 uA at fs and 85 C in the same run, mostly through the detector's off PMOS.
+The standby leakage of one slice is 1.12 uA at fs and 85 C and 4.5 nA at tt and 27 C, with WLEN low and either both predecoded lines low or both high, from a schematic operating point of the committed slice (ngspice, 2026-12-20). Nearly all of it is the off driver PMOS, so the 16 slices take about 17.8 uA of the 25 uA stretch bound, and the Q drivers come on top (DR-14). replicabot with one replica cell leaks 0.55 uA at fs and 85 C in the same run, mostly through the detector's off PMOS, which was 0.92 um wide then. The 1.68 um detector has not been run for leakage.
 
 ## Timing replica
 
 The replica column holds 16 replica cells on one replica bitline RBL, which is the BL track, with the array's tap rows. A replica cell is the bitcell drawn from its own plan with QB tied to VPWR, so it always reads a 0. The k cells nearest the detector take their access gates from RWL, and the rest have them on VGND, so that RBL carries a real bitline's load. The BLB track is tied to VPWR. Below the column, `replicabot` holds the RBL precharge (the precharge leaf's device, gate PCH_B) and the detector, an lvt inverter that raises DONE. The real word lines cross the column on metal3, and RWL runs up it on metal1 and hops to metal2 across each tap row's VGND strap.
+
+replicabot is 3.235 by 2.445 um, and its height is fixed by the floorplan, because rowslice's array rows must line up with the columns' rows and the control leaf below has a fixed height. Its PMOS strip holds the precharge and the detector's PMOS fingers side by side, and the first finger shares the precharge's VPWR column. Each finger is at most as tall as the 1.0 um precharge device, and a third finger would not fit the width, so the detector PMOS can be up to 2.0 um. The NMOS is one device under the DONE pin, at most 0.42 um. RBL reaches the joined detector gates on li across the gap between the two strips, and DONE crosses the gap on li from the PMOS drain to the NMOS drain. A wider detector is split as in the decoder slice, into as few equal fingers on the 5 nm grid as fit, and the schematic lists each finger (XP2A, XP2B).
+
+| device | W (um) | fingers |
+|---|---|---|
+| RBL precharge PMOS | 1.0 | 1 |
+| detector NMOS | 0.42 | 1 |
+| detector PMOS | 1.68 | 2 of 0.84 |
 
 RWL is driven from the pulse start, ahead of the decoder, so the replica leads the selected word line by the NAND and driver delay. That lead offsets the lag of the detector and the SAE buffer, while the real bitlines keep falling.
 
@@ -45,30 +53,37 @@ RWL is driven from the pulse start, ahead of the decoder, so the replica leads t
 
 - The hand estimate takes the cell's read current from the alpha-power fits of `mimsize model`, the bitline's wiring from the extracted colslice, and the stage delays from the lvt fits. The word line rises as a ramp, and the cell current follows it through the access device, so the real bitline starts late while the replica starts at the pulse.
 - ngspice then runs one schematic deck at each point: one column reading a 0 from row 0 through one decoder slice, the replica column, eleven more bitcells on the word line and eleven more sense amplifiers on SAE, with the extracted wiring added as capacitors. PCH_B, WLEN and RWL rise together. The split is V(SAOB) - V(SAO) when SAE crosses 50 %.
-- The SAE buffer belongs to the control block, which is not drawn yet. The deck stands in a NAND2 and an inverter sized from the counted load (188.6 fF of tails, isolation gates and their lines over 12 columns) at a stage effort of 4.
-- The search starts at the k whose hand split sits nearest the middle of the window and steps k while the runs ask for it. A candidate first runs at the two points where the hand puts its extremes, and at the other eight only when those fit.
+- SAE and ISO are driven by the control block's own saen, sae and iso gates at the widths of sizes/control.tcl, with 91.8 fF on SAE.
+- The search starts from the committed detector at the k whose hand split sits nearest the middle of the window and steps k while the runs ask for it. A candidate first runs at the two points where the hand puts its extremes, and at the other eight only when those fit.
 
-The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 85' -split '150 250'` on the tree of commit 26a28e0 (2026-12-20), whose result is the committed sizes/replica.tcl: k = 2 with a detector of 0.42 um NMOS and 0.92 um PMOS, which leaves 13.1 mV above the floor and 15.3 mV under the ceiling. Times are from the control edge at 50 %.
+The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -temp '0 85' -split '150 250'` on the tree of commit 33eb5c3 (2026-12-20), with the detector PMOS folded into two fingers in the deck as in the layout. Its result is the committed sizes/replica.tcl: k = 2 with a detector of 0.42 um NMOS and 1.68 um PMOS, which leaves 19.4 mV above the floor and 18.4 mV under the ceiling. Times are from the control edge at 50 %.
 
 | corner | C | hand split (mV) | split (mV) | WL at 50 % (ns) | WL rise (ns) | DONE (ns) | SAE (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 226.3 | 199.5 | 0.372 | 0.389 | 0.310 | 0.726 |
-| tt | 85 | 243.8 | 215.9 | 0.406 | 0.426 | 0.314 | 0.782 |
-| ss | 0 | 215.9 | 168.4 | 0.456 | 0.477 | 0.401 | 0.885 |
-| ss | 85 | 239.7 | 196.9 | 0.485 | 0.498 | 0.398 | 0.931 |
-| ff | 0 | 236.5 | 234.7 (greatest) | 0.314 | 0.333 | 0.242 | 0.608 |
-| ff | 85 | 245.7 | 232.0 | 0.348 | 0.377 | 0.249 | 0.668 |
-| sf | 0 | 258.1 | 163.1 (least) | 0.421 | 0.493 | 0.301 | 0.753 |
-| sf | 85 | 285.7 | 223.1 | 0.435 | 0.497 | 0.303 | 0.794 |
-| fs | 0 | 200.2 | 199.5 | 0.365 | 0.351 | 0.355 | 0.775 |
-| fs | 85 | 204.9 | 168.0 | 0.410 | 0.408 | 0.351 | 0.831 |
+| tt | 0 | 173.1 | 197.3 | 0.372 | 0.389 | 0.299 | 0.699 |
+| tt | 85 | 185.7 | 211.3 | 0.406 | 0.426 | 0.302 | 0.754 |
+| ss | 0 | 167.3 | 182.3 | 0.456 | 0.477 | 0.387 | 0.863 |
+| ss | 85 | 187.9 | 204.2 | 0.485 | 0.498 | 0.383 | 0.909 |
+| ff | 0 | 176.3 | 224.0 | 0.314 | 0.333 | 0.232 | 0.578 |
+| ff | 85 | 179.6 | 216.6 | 0.348 | 0.377 | 0.239 | 0.637 |
+| sf | 0 | 191.4 | 175.7 | 0.421 | 0.493 | 0.283 | 0.720 |
+| sf | 85 | 215.6 | 231.6 (greatest) | 0.435 | 0.497 | 0.286 | 0.765 |
+| fs | 0 | 161.3 | 204.3 | 0.365 | 0.351 | 0.346 | 0.760 |
+| fs | 85 | 155.3 | 169.4 (least) | 0.410 | 0.408 | 0.339 | 0.809 |
 
-The split spreads by about 72 mV over the corners, so the 100 mV window leaves little room, and the detector's switching point moves it by about 14 mV for each 0.08 um of its PMOS width. That run started from the detector of 0.84 um. The hand put k at 3, whose runs at the hand's extreme points gave 127.7 to 184.7 mV, so the search moved to k = 2, which gave 178.2 to 248.8 mV. Centring then raised the detector's PMOS to 0.92 um, and 1.0 um gave 149.4 to 222.6 mV, below the floor. The run took 56 ngspice runs.
+The split spreads by about 62 mV over the corners, so the 100 mV window leaves little room. That run started from the committed k = 2 and 1.68 um detector, ran it at all ten points and 2.52 um at the two extreme points (137.2 to 176.4 mV), and kept it, in 36 ngspice runs. `make` runs the same command for the [[rebuilt]] check and writes the same sizes.
 
-The hand split is 1.00 to 1.58 times the ngspice split, highest at sf and 0 C, where the hand's detector and buffer delays are short of the runs. At ss and 85 C the word line reaches 50 % 0.485 ns after WLEN and rises in 0.498 ns, and SAE fires 0.931 ns after the pulse start.
+That start came from two earlier runs of the same command, both from the 0.92 um detector:
+
+- On the tree of commit bd9ad61 it walks from a hand k of 8 down to k = 4 and writes k = 4 with a 1.0 um detector, 125.1 to 237.8 mV, without a fit. Both of those detectors are single fingers, so folding does not change that walk.
+- With `-k 2` added and the folded replicabot of commit 33eb5c3, the detector steps gave 254.3 to 311.0 mV at 0.92 um, 240.8 to 288.9 mV at 1.0 um and 199.7 to 287.1 mV at 1.26 um (at the extreme points), then 169.4 to 231.6 mV at 1.68 um at all ten points.
+- No detector of 1.0 um or less fits at k = 2, 3 or 4 (Control block note, section Replica with the control block's gates).
+- The same 1.68 um detector as one device gave 170.0 to 231.1 mV on the tree of commit d9ec13c (Control block note, section Replica with the control block's gates), so folding moves the split by less than 1 mV.
+
+The hand split is 0.79 to 1.09 times the ngspice split, highest at sf and 0 C and lowest at ff and 0 C. At ss and 85 C the word line reaches 50 % 0.485 ns after WLEN and rises in 0.498 ns, and SAE fires 0.909 ns after the pulse start.
 
 tests/replica.test holds the hand split at ss and 85 C against one ngspice run of the same deck within a factor of 1.5 either way, which catches a factor of 2 (DR-2), the hand DONE and SAE times against the same run, and the hand word line rise and delay against one run of the rise deck, all in the same way.
 
 ## Checks
 
-rowslice passes drc, lvs, pex and lef in signoff, with 243 devices and 30 ports matched (run L of the Run budget note). The committed lef/rowslice.lef and sizes/replica.tcl are [[rebuilt]] views, so `make` builds both again on a clean clone and signoff compares them.
+rowslice passes drc, lvs, pex and lef in signoff, with 244 devices and 30 ports matched, by `signoff run signoff/colbuf16x12.toml --only drc,lvs,pex,lef -j 2` at commit e51df17. It is 16.335 by 38.125 um with the 1.68 um detector. The committed lef/rowslice.lef and sizes/replica.tcl are [[rebuilt]] views, so `make` builds both again on a clean clone and signoff compares them.
