@@ -7,7 +7,7 @@ namespace eval leaf::replicabot {
         {VGND  inout  m2 ground}
     }
     variable done_x 2.41                ;# DONE pin, placed by the macro's floorplan
-    variable strap_rise 0.46            ;# VPWR and RBL straps over the pmos edge, which sets RBL's lower end
+    variable strap_rise 0.46            ;# straps over the pmos edge, which keeps RBL's pin where it was
 }
 
 # PLAN
@@ -82,7 +82,7 @@ proc leaf::replicabot::layout {sizes} {
 
     # FINGERS
     # One nmos under the DONE pin, and at most two pmos fingers, because a
-    # third would put diffusion past the nwell's edge.
+    # third would run past the leaf's right edge.
     set nmos_room [dict get $plan nmos_room]
     set pmos_room [dict get $plan pmos_room]
     set nmos [dict get $plan detector_n]
