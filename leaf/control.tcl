@@ -72,9 +72,11 @@ proc leaf::control::gates {sizes} {
     lappend gates [gate wenn nand2 {p WEL} wen_b std $wenn_n $wenn_p $std]
     lappend gates [gate wen inv wen_b WEN std $wen_n $wen_p $std]
 
-    # Read: SAE, and ISO for the whole of a write
+    # Read: SAE, and ISO for the whole of a write. SAE also waits for the
+    # pulse, because a pulse that ends late at ss leaves DONE high into the
+    # low phase, where WEL may already have turned to a read.
     lappend gates [gate rd inv WEL rd_l std $read_n $read_p $std]
-    lappend gates [gate saen nand2 {DONE rd_l} sae_b lvt $saen_n $saen_p $length]
+    lappend gates [gate saen nand3 {DONE rd_l p} sae_b lvt $saen_n $saen_p $length]
     lappend gates [gate sae inv sae_b SAE lvt $sae_n $sae_p $length]
     lappend gates [gate iso nand2 {sae_b rd_l} ISO lvt $iso_n $iso_p $length]
 

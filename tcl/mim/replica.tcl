@@ -219,7 +219,7 @@ proc mim::replica::sae_load {sizes wires} {
 # stage of the write delay, as one subcircuit for a read (rd_l high, WEL low).
 proc mim::replica::sae_gates {control} {
     mim::leaf::load_script control
-    set rename {rd_l VPWR WEL VGND done_d VGND}
+    set rename {rd_l VPWR p VPWR WEL VGND done_d VGND}
     set lines [list ".subckt saegates DONE SAE ISO VPWR VGND"]
     foreach gate [::leaf::control::gates $control] {
         if {[dict get $gate name] ni {saen sae iso fin wd1}} {
@@ -292,8 +292,8 @@ proc mim::replica::hand {fits sizes detector k corner temp vdd wires} {
     set p_det [mim::model::fit pfet_01v8_lvt [dict get $detector detector_l] $corner $temp $fits]
     set t_det [expr {$c_done * $half / [mim::model::current $p_det [dict get $detector detector_p_w] $vdd $vdd]}]
     set c_buffer [expr {[mim::control::own_load $control sae_b]
-        + $junction * ([dict get $control saen_n] + 2 * [dict get $control saen_p])}]
-    set t_buffer [expr {$c_buffer * $half / ([mim::model::current $fit(nfet_01v8_lvt) [dict get $control saen_n] $vdd $vdd] / 2.0)
+        + $junction * ([dict get $control saen_n] + 3 * [dict get $control saen_p])}]
+    set t_buffer [expr {$c_buffer * $half / ([mim::model::current $fit(nfet_01v8_lvt) [dict get $control saen_n] $vdd $vdd] / 3.0)
         + $sae * $half / [mim::model::current $fit(pfet_01v8_lvt) [dict get $control sae_p] $vdd $vdd]}]
     set t_sae [expr {$t_rbl + $t_det + $t_buffer}]
 
