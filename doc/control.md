@@ -4,7 +4,7 @@
 
 The control block turns the clock and the latched inputs into the timed lines of one access. The six input latches below it (datalatch leaves, transparent while CLK is low) hand it CSL, WEL and AL0 to AL3. Its gate list is leaf/control.tcl, and every width comes from sizes/control.tcl.
 
-The buffered clock LCLK, the latched CS and the end latch's complement end_b make the pulse p_b (active low). WLEN, RWL and PCH_B follow the pulse, and WEN is the pulse ANDed with WEL. DONE from the replica sets the end latch on a read, or on a write after the write delay, and the latch clears while LCLK is low. SAE is DONE ANDed with the latched read, and ISO is SAE OR WEL, so a write never reaches the sense amplifiers (DR-1).
+The buffered clock LCLK, the latched CS and the end latch's complement end_b make the pulse p_b (active low). WLEN, RWL and PCH_B follow the pulse, and WEN is the pulse ANDed with WEL. DONE from the replica sets the end latch on a read, or on a write after the write delay, and the latch clears while LCLK is low. SAE is DONE ANDed with the latched read and the pulse, and ISO is SAE OR WEL, so a write never reaches the sense amplifiers (DR-1). SAE waits for the pulse because a pulse that ends late leaves DONE high into the low phase, where WEL may already have turned to a read (First transistor-level run, below).
 
 | gate | type | flavour | role |
 |---|---|---|---|
@@ -17,7 +17,7 @@ The buffered clock LCLK, the latched CS and the end latch's complement end_b mak
 | pch | NAND2 | lvt | PCH_B, high from the pulse start until the restore delay after its end |
 | pi, wenn, wen | inverter, NAND2, inverter | std | WEN, the pulse ANDed with WEL |
 | rd | inverter | std | rd_l, the latched read |
-| saen, sae | NAND2, inverter | lvt | SAE, DONE ANDed with rd_l |
+| saen, sae | NAND3, inverter | lvt | SAE, DONE ANDed with rd_l and p |
 | iso | NAND2 | lvt | ISO, SAE OR WEL |
 | wd1, wd2 | inverters | std, L write_delay_l | write delay, DONE to done_d |
 | fin | AOI22 | lvt | sets the end latch from DONE on a read or done_d on a write |
@@ -45,28 +45,28 @@ The end class is lower than 4 because the pulse end is a chain of five control s
 
 | driver | drives | counted load (fF) | nmos, pmos (um) | before (um) |
 |---|---|---|---|---|
-| ck2 | LCLK: 18 data latch clocks, pg and el2, 12 column wires | 127.1 | 3.28, 6.36 | 3.12, 6.08 |
-| ck1 | clk_b | 31.9 | 0.82, 1.59 | 0.78, 1.52 |
+| ck2 | LCLK: 18 data latch clocks, pg and el2, 12 column wires | 128.4 | 3.28, 6.4 | 3.12, 6.08 |
+| ck1 | clk_b | 32.0 | 0.82, 1.6 | 0.78, 1.52 |
 | pa0 (all eight) | PA0: 4 decoder A inputs, rowslice wire | 35.5 | 0.42, 1.93 | 1.68, 7.72 |
 | wlen | WLEN: 16 decoder enables, rowslice wire | 96.3 | 3.96, 4.8 | 2.49, 4.83 |
 | rwl | RWL: 2 replica cells, rowslice wire | 6.2 | 0.42, 0.42 | 0.42, 0.42 |
 | pch | PCH_B: 12 precharges, the replica precharge, wires | 138.6 | 2.36, 6.92 | 7.12, 6.96 |
 | pd2 | pd_b: the pch input | 30.7 | 0.48, 1.2 | 0.73, 1.83 |
-| pi | p: the wenn input | 8.7 | 0.42, 0.76 | 0.59, 1.48 |
+| pi | p: the wenn and saen inputs | 13.6 | 0.69, 1.72 | 0.59, 1.48 |
 | wenn | wen_b: the wen input | 34.0 | 2.37, 2.94 | 3.68, 4.6 |
 | wen | WEN: 12 write drivers, wires | 169.3 | 5.92, 14.72 | 7.4, 18.4 |
-| rd | rd_l: saen, iso and fin inputs | 35.5 | 0.42, 0.96 | 2.13, 5.28 |
-| saen | sae_b: sae and iso inputs | 40.8 | 2.1, 1.26 | 2.85, 1.26 |
+| rd | rd_l: saen, iso and fin inputs | 40.4 | 0.44, 1.1 | 2.13, 5.28 |
+| saen | sae_b: sae and iso inputs | 40.8 | 3.16, 1.68 | 2.85, 1.26 |
 | sae | SAE: 12 sense amplifier tails, wires | 91.8 | 1.26, 4.59 | 2.37, 4.59 |
 | iso | ISO: 24 isolation gates, wires | 96.8 | 1.65, 4.83 | 4.95, 4.85 |
-| pg | p_b: wlen, rwl, pd1, pch and pi inputs | 68.2 | 5.28, 5.46 | 6.23, 4.06 |
-| el2 | end_b: pg and el1 inputs | 39.8 | 3.28, 1.68 | 1.96, 1.92 |
-| el1 | end: the el2 input | 16.4 | 0.42, 1.31 | 0.66, 0.64 |
-| fin | fin_b: the el1 input | 5.7 | 0.47, 0.42 | 0.42, 0.43 |
+| pg | p_b: wlen, rwl, pd1, pch and pi inputs | 70.2 | 5.4, 5.58 | 6.23, 4.06 |
+| el2 | end_b: pg and el1 inputs | 42.0 | 3.44, 1.68 | 1.96, 1.92 |
+| el1 | end: the el2 input | 16.9 | 0.42, 1.35 | 0.66, 0.64 |
+| fin | fin_b: the el1 input | 5.8 | 0.48, 0.42 | 0.42, 0.43 |
 
-The widths are those of the committed sizes/control.tcl, written by `bin/mimsize control -vdd 1.2 -corner ss -temp 85` at commit 86fdb54, whose comment lines give each count in parts and each edge's effort and reason. The before column is commit a590b6a, where every edge was sized at effort 4. The restore delay length (0.5 um) and the lvt length (0.35 um) are hand values, and the logic of the gate list is unchanged.
+The widths are those of the committed sizes/control.tcl, written by `bin/mimsize control -vdd 1.2 -corner ss -temp 85` at commit 0424135, where saen became a NAND3 with the pulse, whose comment lines give each count in parts and each edge's effort and reason. The before column is commit a590b6a, where every edge was sized at effort 4. The restore delay length (0.5 um) and the lvt length (0.35 um) are hand values, and the logic of the gate list is unchanged.
 
-The gates now add up to 193.9 um of device width, against 337.9 um at effort 4 on every edge, and the lvt gates to 114.9 um against 127.2 um. The eight predecoders went from 150 um to 38 um.
+The gates now add up to 204.3 um of device width, against 337.9 um at effort 4 on every edge, and the lvt gates to 123.9 um against 127.2 um. The eight predecoders went from 150 um to 38 um.
 
 tests/control.test holds the effort class of every edge and the default effort of each class, the WLEN count against a hand count (16 enables of nand_n_w + nand_p_w at L 0.35 plus the rowslice wire) and the hand delay of the WLEN driver against ngspice. A step of the pmos current of the fit into the counted load and the driver's own drains is checked against p_b falling to WLEN rising in the write deck, within a factor of 1.5 either way, which catches a factor of 2.
 
@@ -107,7 +107,7 @@ The sizing takes 43 s on two cores (three ngspice runs of the write deck and one
 
 ## Leakage
 
-The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is printed by `bin/mimsize control` with the sizes. It came down from 24.08 to 21.44 uA with every input low, and from 18.43 to 16.72 uA with CSL, WEL and AL0 to AL3 high (commits a590b6a and 86fdb54). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.36 um), wlen (4.8 um), pch (13.8 um), sae (4.59 um), iso (9.7 um) and el1 (2.6 um). These are the read edge's pull-ups, kept at effort 4, and el1, whose pmos ends the pulse. The drop comes from the smaller pre-drivers and rd, since the off-edge devices that were shrunk are mostly nmos that rest on. PCH_B's release has about 0.5 ns of slack to the word line's rise at ss and 85 C, so its pmos are the next candidates for a larger effort, L = 0.5 um or standard Vt (DR-9, DR-14). The last two need the gate list to allow them.
+The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is printed by `bin/mimsize control` with the sizes. It came down from 24.08 to 21.48 uA with every input low, and from 18.43 to 16.76 uA with CSL, WEL and AL0 to AL3 high (commits a590b6a and 0424135). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.36 um), wlen (4.8 um), pch (13.8 um), sae (4.59 um), iso (9.7 um) and el1 (2.6 um). These are the read edge's pull-ups, kept at effort 4, and el1, whose pmos ends the pulse. The drop comes from the smaller pre-drivers and rd, since the off-edge devices that were shrunk are mostly nmos that rest on. PCH_B's release has about 0.5 ns of slack to the word line's rise at ss and 85 C, so its pmos are the next candidates for a larger effort, L = 0.5 um or standard Vt (DR-9, DR-14). The last two need the gate list to allow them.
 
 ## Replica with the control block's gates
 
@@ -131,7 +131,7 @@ The before column is `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf fs' -te
 - From the committed 0.92 um detector the same command walked from a hand k of 8 down to k = 4 and wrote k = 4 with a 1.0 um detector, 125.1 to 237.8 mV, without a fit.
 - With `-k 2` it found the 1.68 um detector. The committed sizes are the default command's own output from that start, and make rebuilds them unchanged.
 - No detector of 1.0 um or less fits at k = 2, 3 or 4 (k = 3 with 0.92 um gives 176.4 to 297.5 mV).
-- replicabot grows with a detector pmos wider than its 1.0 um precharge device, so rowslice is now 16.335 by 38.805 um, 0.68 um taller than the floorplan's 38.125 um. lef/rowslice.lef is rebuilt to match.
+- replicabot folds the detector pmos into two fingers of 0.84 um, so rowslice keeps its 16.335 by 38.125 um (Row side, section Timing replica). With saen a NAND3 the same command keeps k = 2 and the 0.42 by 1.68 um detector, 168.2 to 219.8 mV (commit 0424135).
 
 ## Power-up and idle cycles
 
@@ -146,7 +146,7 @@ Two slice decks at ss and 85 C, tests control-9.1 and control-9.2, each about 20
 
 The cycles are idle, idle, write word 3 = A5C, write word 12 = 5A3, read word 3, read word 12. Q is sampled 0.1 ns before every rising edge, and a written cell has flipped when both storage nodes are within 10 % of their rails at the end of its cycle.
 
-The schematic is build/colbuf16x12/colbuf16x12.spice as `mim::tile::macro_schematic` writes it from build/leaf/datalatch.spice, the control block's schematic of the committed sizes, build/rowslice/rowslice.spice and build/colslice/colslice.spice. `make` could not draw the macro, because the control leaf's gate rows name wd3 and wd4 and the write delay now has two stages, so the schematic was written by that procedure alone. Every node that the deck probes (clk, sae, wl0 to wl15, bl_N and blb_N, the storage nodes inside each colslice, and the output latch's driver) was found in it. The runs below were made at commit 627a848 with
+The schematic is build/colbuf16x12/colbuf16x12.spice, which `mim::tile::macro_schematic` writes for `mimtile macro` from build/leaf/datalatch.spice, the control block's schematic, build/rowslice/rowslice.spice and build/colslice/colslice.spice. Every node that the deck probes (clk, sae, wl0 to wl15, bl_N and blb_N, the storage nodes inside each colslice, and the output latch's driver) is in it. The runs below were made at commit 0424135 with
 
     mim::control::first_run build/colbuf16x12/colbuf16x12.spice \
         {idle idle {write 3 0xA5C} {write 12 0x5A3} {read 3} {read 12}} \
@@ -157,19 +157,18 @@ and the wired columns with `wiring {build/extracted/colslice.spice build/extract
 | figure | tt, 27 C | ss, 85 C | tt, 27 C, wired | ss, 85 C, wired |
 |---|---|---|---|---|
 | Q words against the plan | all right | all right | all right | all right |
-| clock to Q, worst | 2.076 ns | 2.611 ns | 2.492 ns | 3.137 ns |
-| word line above 50 %, write of word 3 / 12 | 1.561 / 1.561 ns | 1.979 / 1.977 ns | 1.739 / 1.737 ns | 2.237 / 2.233 ns |
-| word line above 50 %, read of word 3 / 12 | 1.460 / 1.461 ns | 1.889 / 1.894 ns | 1.658 / 1.659 ns | 2.176 / 2.184 ns |
-| word line falls after CLK, write / read | 2.69 / 2.59 ns | 3.39 / 3.30 ns | 3.18 / 3.10 ns | 4.04 / 3.97 ns |
-| SAE at 50 % after CLK | 1.475 ns | 1.863 ns | 1.849 ns | 2.346 ns |
-| least split at SAE, read of word 3 / 12 | 1053.6 / 1058.6 mV | 1064.5 / 1070.7 mV | 430.5 / 430.0 mV | see below / 461.4 mV |
+| clock to Q, worst | 2.127 ns | 2.666 ns | 2.549 ns | 3.221 ns |
+| word line above 50 %, write of word 3 / 12 | 1.592 / 1.593 ns | 1.992 / 1.994 ns | 1.763 / 1.764 ns | 2.289 / 2.293 ns |
+| word line above 50 %, read of word 3 / 12 | 1.515 / 1.514 ns | 1.959 / 1.963 ns | 1.705 / 1.709 ns | 2.239 / 2.245 ns |
+| word line falls after CLK, write / read | 2.73 / 2.65 ns | 3.41 / 3.37 ns | 3.21 / 3.15 ns | 4.09 / 4.03 ns |
+| SAE at 50 % after CLK | 1.549 ns | 1.946 ns | 1.906 ns | 2.410 ns |
+| least split at SAE, read of word 3 / 12 | 1210.4 / 1208.8 mV | 1203.9 / 1206.3 mV | 527.0 / 525.6 mV | 543.3 / 549.1 mV |
 | written cells | all flipped | all flipped | all flipped | all flipped |
 | idle cycles, highest word line | 0.0 mV | 0.0 mV | 0.0 mV | 0.0 mV |
 
-The same wired deck at fs, 85 C and at sf, 0 C read every word right and flipped every written cell to within 0.1 mV of its rails, with clock to Q of 2.766 and 2.596 ns.
+Each pair of corners ran as one call with two ngspice jobs on two cores in about 31 s.
 
-Each pair of corners ran as one call with two ngspice jobs on two cores in about 31 s. At effort 4 on every edge the unwired ss run gave 2.571 ns clock to Q and read pulses of 2.35 ns.
-
-Without wiring the word line now falls before CLK at ss and 85 C, by 0.55 ns on a read and 0.46 ns on a write. With the extracted wiring it falls 0.12 ns after CLK on a read and 0.19 ns after it on a write, so the pulse end is not yet fixed where it counts. On the wired ss run SAE also rose in the low phase before the read of word 3, 1.34 ns ahead of CLK, which is why no split is given for that read. WEL returns low at CLK's fall while DONE is still high from the late write, so SAE (DONE ANDed with rd_l) fires until precharge has restored the replica bitline. The data were still right, because the real SAE of the read came after it. This hazard goes with the late pulse end.
-
-The split at SAE is still about twice the replica's 150 to 250 mV with the wiring added (430 mV at tt), because in the macro RWL is driven by the narrowest inverter and WLEN by a large one, while the replica deck raises both from ideal sources. The pattern bench on the extracted macro will give the figure that counts.
+- Before saen took the pulse as its third input (commit d79f501), the wired ss run showed SAE rising in the low phase before the read of word 3, 1.34 ns ahead of CLK. WEL returns low at CLK's fall while DONE is still high from the late write, so DONE ANDed with rd_l fired until precharge had restored the replica bitline. The data were still right, because the real SAE of the read came after it. With the pulse in saen, SAE rises once on each read and never in a write's cycle. It costs 0.06 ns of SAE at ss 85 C wired (2.346 ns before).
+- Without wiring the word line falls before CLK at ss and 85 C, by 0.47 ns on a read. With the extracted wiring it falls 0.19 ns after CLK on a read and 0.25 ns after it on a write, so the pulse end is not yet fixed where it counts. The access then overlaps the low phase, where the input latches are open. Every written cell had flipped.
+- The wired clock to Q at ss and 85 C is 3.221 ns against the specification's 3.5 ns, on lumped wiring. The pattern bench on the extracted macro will give the figure that counts.
+- The split at SAE is about 2.5 times the replica's window with the wiring added (527 mV at tt), and SAE comes 0.62 ns after the word line's 50 % point at ss and 85 C against 0.43 ns in the replica deck. The replica deck raises PCH_B, WLEN and RWL from ideal sources at one instant. In the macro they come from pch, wlen and rwl, and PCH_B, the heaviest line, also releases the replica bitline's precharge in replicabot, so its release delay eats the replica's lead. The replica sizing must take the control block's own drivers before the pattern bench can meet the 150 to 250 mV window.
