@@ -164,6 +164,25 @@ test gates-3.2 {a blocked track moves to the next free step} -body {
     lindex [lsearch -inline -index 0 [dict get [lindex $routes 0] items] m3] 2
 } -result 1.83
 
+# Another net's via2 cut 0.16 um right of the pin's at y 1.0 keeps the
+# track's own cut 0.2 um away, so the track goes up to the next step at 1.5.
+test gates-3.5 {a track keeps its via2 the cut space from another net's} -body {
+    mim::route::reset
+    mim::route::block via2 other 3.3 0.86 3.58 1.14
+    set routes [mim::route::route [list {name n pins {{1.0 1.0 0} {3.0 1.0 0}} edges {}}] $frame]
+    lindex [lsearch -inline -index 0 [dict get [lindex $routes 0] items] m3] 2
+} -result 1.33
+
+# Cuts 0.3 um apart are 0.02 um apart at the edges, under the 0.2 um space,
+# so one goes; 0.48 um apart they keep exactly the space and both stay.
+test gates-3.6 {via2 cuts of one net closer than the cut space merge} -body {
+    lmap second {1.3 1.48} {
+        mim::route::reset
+        set routes [mim::route::route [list [list name n pins [list {1.0 1.0 0} [list $second 1.0 0]] edges {}]] $frame]
+        llength [lsearch -all -index 1 [dict get [lindex $routes 0] items] via2]
+    }
+} -result {1 2}
+
 test gates-3.3 {a net with one pin fails} -body {
     mim::route::reset
     mim::route::route [list {name n pins {{1.0 1.0 0}} edges {}}] $frame

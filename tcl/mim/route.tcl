@@ -1,5 +1,5 @@
 namespace eval mim::route {
-    variable spacing {m2 0.14 m3 0.3 m4 0.3}
+    variable spacing {m2 0.14 m3 0.3 m4 0.3 via2 0.2 via3 0.2}
     variable bin 1.0                ;# width of a bucket of shapes, um
     variable shapes                 ;# layer,bucket -> {net x1 y1 x2 y2} ...
     array set shapes {}
@@ -127,8 +127,31 @@ proc mim::route::shapes {net y frame} {
         set x1 [expr {$x1 - $grow}]
         set x2 [expr {$x2 + $grow}]
     }
+    set items [merged_vias $items]
     lappend items [list m3 $x1 [expr {$y - $track}] $x2 [expr {$y + $track}]]
     return $items
+}
+
+# Via2 cuts of one track nearer each other than the cut space become one,
+# with their metal2 pads joined.
+proc mim::route::merged_vias {items} {
+    variable spacing
+    set least [expr {[mim::draw::rule via2] + [dict get $spacing via2]}]
+    set half [expr {[mim::draw::rule via2] / 2.0}]
+    set long [expr {$half + [mim::draw::rule via2_end]}]
+    set vias [lsort -real -index 2 [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $items via] via2]]
+    set kept [lsearch -all -inline -not -index 1 $items via2]
+    set last ""
+    foreach via $vias {
+        lassign $via - - x y
+        if {$last ne "" && $x - $last < $least - 1e-6} {
+            lappend kept [list m2 [expr {$last - $half}] [expr {$y - $long}] [expr {$x + $half}] [expr {$y + $long}]]
+            continue
+        }
+        lappend kept $via
+        set last $x
+    }
+    return $kept
 }
 
 proc mim::route::cost {net y frame} {
@@ -281,8 +304,24 @@ proc mim::route::commit {name items} {
         lassign $item layer
         if {$layer ne "via"} {
             block $layer $name {*}[lrange $item 1 end]
+        } else {
+            lassign [lindex [cuts [list $item]] 0] cut x1 y1 x2 y2
+            block $cut $name $x1 $y1 $x2 $y2
         }
     }
+}
+
+# The cut of each via item as {layer x1 y1 x2 y2}.
+proc mim::route::cuts {items} {
+    set result {}
+    foreach item $items {
+        lassign $item layer cut x y
+        if {$layer eq "via"} {
+            set half [expr {[mim::draw::rule $cut] / 2.0}]
+            lappend result [list $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+        }
+    }
+    return $result
 }
 
 # Tracks for each group of pins and a metal4 trunk between them, at the x
@@ -377,7 +416,7 @@ proc mim::route::grouped {net frame {by group}} {
 }
 
 proc mim::route::fits {name items} {
-    foreach item $items {
+    foreach item [concat $items [cuts $items]] {
         lassign $item layer x1 y1 x2 y2
         if {$layer ne "via" && ![clear $layer $name $x1 $y1 $x2 $y2]} {
             return 0
