@@ -134,6 +134,12 @@ namespace eval leaf::control {
     variable vpwr_spine 0.43
     variable vgnd_spine 1.04
     variable keep_right 1.3         ;# column 0's wells and devices
+    # Nets that the router takes first, the order its last search found for
+    # the committed sizes. Other sizes still route, after a longer search.
+    variable route_first {
+        SAE DONE AL0 al3_b PA1 al2_b PB0 AL1 pd_b wen_b WEN AL2 WEL PA3 p AL3 PB1 PB2 PB3 WLEN
+        al0_b al1_b RWL sae_b PCH_B p_b rd_l
+    }
 }
 
 # Edge pins that the router reaches, by net, placed from the right edge of a
@@ -315,6 +321,7 @@ proc leaf::control::port_pin {name layer x1 y1 x2 y2} {
 
 proc leaf::control::layout {sizes} {
     variable frame
+    variable route_first
     variable height
     variable pitch
     variable row_left
@@ -496,7 +503,7 @@ proc leaf::control::layout {sizes} {
     }
     set order [lmap item [lsort -real -increasing -index 0 $order] {lindex $item 1}]
     set frame [dict create top $height right $width low 1.0 high [expr {$height - $edge - $track}] step 0.17]
-    set routes [mim::route::route $order $frame 40]
+    set routes [mim::route::route $order $frame 40 $route_first]
     mim::route::draw $routes
 
     # PINS

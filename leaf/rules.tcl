@@ -38,6 +38,7 @@ namespace eval leaf {
         m3_over_via2       0.03
         m3_spacing         0.30
         m3_area            0.24
+        m4_area            0.24
         via3               0.32
         via3_end           0.03
         sdm_over_diff      0.125

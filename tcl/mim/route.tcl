@@ -173,20 +173,22 @@ proc mim::route::cost {net y frame} {
 # ROUTER
 # A net that finds no way moves to the front of the order, ahead of the
 # nets with fixed trunks or tracks too, and the routes start again, up to
-# ATTEMPTS orders. Each net first tries one track for all of its pins, the free one that
+# ATTEMPTS orders, starting with the nets in FIRST. Each net first tries one track for all of its pins, the free one that
 # needs the least stub length. A net that finds none gets a track for each
 # group of pins (one gate row, or the top edge) and a metal4 trunk that
 # joins them, because metal4 crosses the rows where a metal2 stub would
 # meet their pins. Nets with a pin on metal4 at the bottom edge, which
 # fixes their trunk, go first, then those with a fixed track. FRAME holds top, right,
 # and the tracks' range, low to high by step.
-proc mim::route::route {nets frame {attempts 1}} {
+proc mim::route::route {nets frame {attempts 1} {first {}}} {
     variable shapes
     set base [array get shapes]
-    set urgent {}
+    set urgent [lmap name $first {expr {[lsearch -index 1 $nets $name] >= 0 ? $name : [continue]}}]
     for {set attempt 1} {1} {incr attempt} {
         try {
-            return [route_once $nets $frame $urgent]
+            set routes [route_once $nets $frame $urgent]
+            mim::progress "route: [llength $nets] nets in $attempt orders, first [join $urgent]"
+            return $routes
         } trap {MIM ROUTE NET} {message options} {
             if {$attempt >= $attempts} {
                 fail "$message, after $attempt orders of the nets"
@@ -400,6 +402,13 @@ proc mim::route::grouped {net frame {by group}} {
         }
         if {[dict get $frame top] in $trunk_ends} {
             set high [dict get $frame top]
+        }
+        set least [expr {[mim::draw::rule m4_area] / (2.0 * $trunk_half) + 2 * [mim::draw::rule grid]}]
+        if {$high - $low < $least} {
+            set middle [expr {($low + $high) / 2.0}]
+            set low [expr {max(0.0, $middle - $least / 2.0)}]
+            set high [expr {min([dict get $frame top], $low + $least)}]
+            set low [expr {$high - $least}]
         }
         set trunk [list m4 [expr {$x - $trunk_half}] $low [expr {$x + $trunk_half}] $high]
         set total [expr {$total + 0.2 * ($high - $low)}]
