@@ -45,30 +45,36 @@ The end class is lower than 4 because the pulse end is a chain of five control s
 
 | driver | drives | counted load (fF) | nmos, pmos (um) | before (um) |
 |---|---|---|---|---|
-| ck2 | LCLK: 18 data latch clocks, pg and el2, 12 column wires | 128.4 | 3.28, 6.4 | 3.12, 6.08 |
-| ck1 | clk_b | 32.0 | 0.82, 1.6 | 0.78, 1.52 |
+| ck2 | LCLK: 18 data latch clocks, pg and el2, 12 column wires | 128.9 | 3.32, 6.44 | 3.12, 6.08 |
+| ck1 | clk_b | 32.3 | 0.83, 1.61 | 0.78, 1.52 |
 | pa0 (all eight) | PA0: 4 decoder A inputs, rowslice wire | 35.5 | 0.42, 1.93 | 1.68, 7.72 |
 | wlen | WLEN: 16 decoder enables, rowslice wire | 96.3 | 3.96, 4.8 | 2.49, 4.83 |
 | rwl | RWL: 2 replica cells, rowslice wire | 6.2 | 0.42, 0.42 | 0.42, 0.42 |
 | pch | PCH_B: 12 precharges, the replica precharge, wires | 138.6 | 2.36, 6.92 | 7.12, 6.96 |
 | pd2 | pd_b: the pch input | 30.7 | 0.48, 1.2 | 0.73, 1.83 |
-| pi | p: the wenn and saen inputs | 13.6 | 0.69, 1.72 | 0.59, 1.48 |
+| pi | p: the wenn and saen inputs | 24.7 | 0.86, 2.14 | 0.59, 1.48 |
 | wenn | wen_b: the wen input | 34.0 | 2.37, 2.94 | 3.68, 4.6 |
 | wen | WEN: 12 write drivers, wires | 169.3 | 5.92, 14.72 | 7.4, 18.4 |
 | rd | rd_l: saen, iso and fin inputs | 40.4 | 0.44, 1.1 | 2.13, 5.28 |
 | saen | sae_b: sae and iso inputs | 40.8 | 3.16, 1.68 | 2.85, 1.26 |
 | sae | SAE: 12 sense amplifier tails, wires | 91.8 | 1.26, 4.59 | 2.37, 4.59 |
 | iso | ISO: 24 isolation gates, wires | 96.8 | 1.65, 4.83 | 4.95, 4.85 |
-| pg | p_b: wlen, rwl, pd1, pch and pi inputs | 70.2 | 5.4, 5.58 | 6.23, 4.06 |
-| el2 | end_b: pg and el1 inputs | 42.0 | 3.44, 1.68 | 1.96, 1.92 |
-| el1 | end: the el2 input | 16.9 | 0.42, 1.35 | 0.66, 0.64 |
-| fin | fin_b: the el1 input | 5.8 | 0.48, 0.42 | 0.42, 0.43 |
+| pg | p_b: wlen, rwl, pd1, pch and pi inputs | 71.2 | 5.46, 5.7 | 6.23, 4.06 |
+| el2 | end_b: pg and el1 inputs | 42.8 | 3.52, 1.68 | 1.96, 1.92 |
+| el1 | end: the el2 input | 17.2 | 0.42, 1.37 | 0.66, 0.64 |
+| fin | fin_b: the el1 input | 5.9 | 0.49, 0.42 | 0.42, 0.43 |
 
-The widths are those of the committed sizes/control.tcl, written by `bin/mimsize control -vdd 1.2 -corner ss -temp 85` at commit 0424135, where saen became a NAND3 with the pulse, whose comment lines give each count in parts and each edge's effort and reason. The before column is commit a590b6a, where every edge was sized at effort 4. The restore delay length (0.5 um) and the lvt length (0.35 um) are hand values, and the logic of the gate list is unchanged.
+The widths are those of the committed sizes/control.tcl, written by `bin/mimsize control -vdd 1.2 -corner ss -temp 85` at commit 3337de4, after saen became a NAND3 with the pulse (commit 0424135). The command reads the committed sizes for the loads, so it was run until its output no longer changed (two runs), and make rebuilds that file unchanged. The file's comment lines give each count in parts and each edge's effort and reason. The before column is commit a590b6a, where every edge was sized at effort 4. The restore delay length (0.5 um) and the lvt length (0.35 um) are hand values, and the logic of the gate list is unchanged.
 
-The gates now add up to 204.3 um of device width, against 337.9 um at effort 4 on every edge, and the lvt gates to 123.9 um against 127.2 um. The eight predecoders went from 150 um to 38 um.
+The gates now add up to 205.8 um of device width, against 337.9 um at effort 4 on every edge, and the lvt gates to 124.8 um against 127.2 um. The eight predecoders went from 150 um to 38 um.
 
 tests/control.test holds the effort class of every edge and the default effort of each class, the WLEN count against a hand count (16 enables of nand_n_w + nand_p_w at L 0.35 plus the rowslice wire) and the hand delay of the WLEN driver against ngspice. A step of the pmos current of the fit into the counted load and the driver's own drains is checked against p_b falling to WLEN rising in the write deck, within a factor of 1.5 either way, which catches a factor of 2.
+
+## Layout
+
+The control leaf is drawn from the gate list at build time by the gate-row generator (tcl/mim/gates.tcl) and the router (tcl/mim/route.tcl), so a resized driver needs no hand edit. Each gate has its nmos strip along VGND, its pmos strip along VPWR and one vertical poly for each input, in the type's Euler order, and a gate wider than the fingers allow (1.0 um of nmos, 2.0 um of pmos) is drawn as whole copies. Five rows, mirrored to share their rails, take the gates in a fixed order, and the leaf is the least width (on a 0.1 um step, at least the 19.41 um of the input latches) whose rows hold them. Every net gets a metal3 track with metal2 stubs to its pins, or a track for each row and a metal4 trunk that joins them. Well and substrate taps stand at both ends of every rail and at most 20 um apart. The pins keep their places from the leaf's right edge, where the input latches, rowslice and column 0 stand.
+
+With the committed sizes the leaf is 29.51 by 25.65 um (756.93 um2, `control.area_um2` in signoff) and passes drc, lvs and pex on its own and in the macro (Macro floorplan). A router that starts with the nets in their list order needs 30 orders of the nets (516 s in tclsh) before every net finds a way, so leaf/control.tcl keeps the order that search found (`route_first`), and the router takes those nets first and routes in one pass (18 s). Other sizes still route, after the longer search.
 
 ## Pulse end
 
@@ -107,7 +113,7 @@ The sizing takes 43 s on two cores (three ngspice runs of the write deck and one
 
 ## Leakage
 
-The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is printed by `bin/mimsize control` with the sizes. It came down from 24.08 to 21.48 uA with every input low, and from 18.43 to 16.76 uA with CSL, WEL and AL0 to AL3 high (commits a590b6a and 0424135). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.36 um), wlen (4.8 um), pch (13.8 um), sae (4.59 um), iso (9.7 um) and el1 (2.6 um). These are the read edge's pull-ups, kept at effort 4, and el1, whose pmos ends the pulse. The drop comes from the smaller pre-drivers and rd, since the off-edge devices that were shrunk are mostly nmos that rest on. PCH_B's release has about 0.5 ns of slack to the word line's rise at ss and 85 C, so its pmos are the next candidates for a larger effort, L = 0.5 um or standard Vt (DR-9, DR-14). The last two need the gate list to allow them.
+The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is printed by `bin/mimsize control` with the sizes. It came down from 24.08 to 21.52 uA with every input low, and from 18.43 to 16.80 uA with CSL, WEL and AL0 to AL3 high (commits a590b6a and 3337de4). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.36 um), wlen (4.8 um), pch (13.8 um), sae (4.59 um), iso (9.7 um) and el1 (2.6 um). These are the read edge's pull-ups, kept at effort 4, and el1, whose pmos ends the pulse. The drop comes from the smaller pre-drivers and rd, since the off-edge devices that were shrunk are mostly nmos that rest on. PCH_B's release has about 0.5 ns of slack to the word line's rise at ss and 85 C, so its pmos are the next candidates for a larger effort, L = 0.5 um or standard Vt (DR-9, DR-14). The last two need the gate list to allow them.
 
 ## Replica with the control block's gates
 

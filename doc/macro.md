@@ -1,6 +1,6 @@
 # Macro floorplan
 
-`mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12` tiles colbuf16x12 from the drawn leaves, colslice and rowslice. Its plan (`mim::tile::macro_plan`) is computed in tclsh from the leaf plans and the slices' LEF, and the same plan writes the layout, the pins and the hierarchical schematic. The figures below are from the build of commit 3337de4 and the signoff run of drc, lvs, pex and lef on it.
+`mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12` tiles colbuf16x12 from the drawn leaves, colslice and rowslice. Its plan (`mim::tile::macro_plan`) is computed in tclsh from the leaf plans and the slices' LEF, and the same plan writes the layout, the pins and the hierarchical schematic. The figures below are from `make` at commit c5bd050 and the signoff run of drc, lvs, pex and lef on it, which all four cells pass.
 
 ## Floorplan
 
