@@ -71,7 +71,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - One NMOS of the latch pair narrowed to 0.42 um shifts the offset by about 27 mV, and against a 150 mV least split the planted budget still passes, so row 5 cannot catch the latch fault.
      - high
      - ``make offset-budget`` also holds the planted copy's 40-sample mean against the clean copy's mean over the same seeds and fails on a shift above 10 mV. The report will say that this balance check, not row 5, catches the fault. The check assumes that the clean mean comes from the devices, so SAO and SAOB are routed as a balanced pair.
-     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (Column periphery, section Sense amplifier sizing and offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. The data input latch changed that order, and the same seeds now give a mean of -7.35 mV and a sigma of 20.85 mV, outside the 3 mV that the balance check assumes, while the offset without mismatch moved by 0.07 mV. Over seeds 1 to 120 the netlists before and after the latch give -1.60 and -4.56 mV (Column periphery, section Sense amplifier sizing and offset). ``make offset-budget`` with its mean-shift check and its tcltest come with the pattern bench, and signoff/pending holds fault:latch_input_narrowed until then.
+     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (Column periphery, section Sense amplifier sizing and offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. The data input latch changed that order, and the same seeds gave a mean of -7.35 mV and a sigma of 20.85 mV, outside the 3 mV that the balance check assumes, while the offset without mismatch moved by 0.07 mV. Over seeds 1 to 120 the netlists before and after the latch give -1.60 and -4.56 mV (Column periphery, section Sense amplifier sizing and offset). The leaf changes for abutment in the macro (the bitcell's pull-ups, the data latch, and substrate taps in the write driver and the output latch) changed the order again, and the signoff run of the spec rows at commit c5bd050 gives a mean of 1.01 mV and a sigma of 15.81 mV. Which of those changes moved it was not worked out. ``make offset-budget`` with its mean-shift check and its tcltest come with the pattern bench, and signoff/pending holds fault:latch_input_narrowed until then.
    * - DR-13
      - The CI budget's rows summed to 62.5 minutes on two cores, with the sizings that ``make`` repeats taking 6.5 minutes of it.
      - high
