@@ -21,6 +21,17 @@ The macro is W + 38.82 um wide and 67.86 um tall, where W is the width of the co
 - Each Q runs down its column on metal4 from the output latch to the bottom edge. VGND and VPWR straps on metal3 cross the latch row under its clock line.
 - The space left of rowslice above the control leaf (13.175 by 38.125 um) and left of the latches under it (10.1 by 4.085 um) is empty.
 
+## Leaf changes for abutment
+
+The leaves had been checked one column at a time, and the first tiled macro failed drc where they met their neighbours. We changed four of them, keeping every width, height and shared pin:
+
+- The bitcell's pull-ups moved 0.11 um in from the right edge, so their gate ends keep the 0.21 um poly space from the next column's word line pad (poly.2 at every column boundary and at rowslice). The replica variants follow.
+- The data latch's nmos moved 0.11 um right and its well tap 0.195 um left, so no implant piece under 0.38 um is left between two latches or against the next column's output latch (nsdm.2, psdm.2).
+- The write driver and the output latch each got a substrate tap, because across the array the sense amplifier and precharge well bands close their pwell in on both sides and the nearest tap was more than 15 um away (LU.2).
+- The control leaf's CLK and LCLK pins moved right of latch 0's DI pad, so CLK comes straight down to the bottom edge.
+
+The signoff run of the spec rows at commit c5bd050 gives the same read SNM (187.1 mV worst, 238.8 mV at tt) and write trip margin (249.15 mV) as before, and a sense amplifier offset of 15.81 mV sigma and 1.01 mV mean over 40 samples (20.85 and -7.35 mV before).
+
 ## Pins
 
 Every pin is at the bottom edge, in the order of the pin table from left to right.
