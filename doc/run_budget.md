@@ -19,6 +19,8 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | K | `.ci/run` on a clean clone with an empty HOME, as run A, at commit 588e575 | two cores (`taskset -c 0,1`), 2026-12-20 |
 | L | `.ci/run` on a clean clone with an empty HOME, as run A, at commit 26a28e0, while two other ngspice jobs shared the machine | two cores (`taskset -c 0,1`), 2026-12-20 |
 | M | `farm-bench -n 1 --pin 0,1` of `bin/mimsize replica` with the options of the Makefile, on the tree of commit 614dcda, on an otherwise idle machine | two cores, 2026-12-20 |
+| N | `.ci/run` on a clean clone with an empty HOME, as run A, at commit c5bd050, while other ngspice and signoff jobs shared the machine | two cores (`taskset -c 0,1`), 2026-12-20 |
+| O | `signoff run signoff/colbuf16x12.toml --only drc,lvs,pex,lef -j 2` on the build of commit c5bd050, and each of drc, lvs and pex alone on the macro at commit f04d06a | two cores (`taskset -c 0,1`), 2026-12-20 |
 
 ## Drawn sizes
 
@@ -30,6 +32,8 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | colslice with the data input latch | 3.235 x 67.86 um | 219.53 | `colslice.area_um2`, run L |
 | decoder slice | 7.91 x 2.02 um | 15.98 | leaf size, run L |
 | rowslice, 16 decoder slices, the replica column, its foot and the bus | 16.335 x 38.125 um | 622.77 | `rowslice.area_um2`, run L |
+| control leaf | 29.51 x 25.65 um | 756.93 | `control.area_um2`, run N |
+| colbuf16x12 | 68.33 x 67.86 um | 4636.87 | `colbuf16x12.area_um2`, run N |
 
 The plan's area table assumed 9 um2 for each bitcell, so the array comes to about 1250 um2 instead of 1730 um2. The column periphery is 3.235 by 28.1 um (91 um2), against the plan's 160 um2.
 
@@ -44,6 +48,8 @@ The plan's area table assumed 9 um2 for each bitcell, so the array comes to abou
 | spec | 166 | 11 butterfly, 10 writetrip and 40 saoffset runs |
 | faults | 312 | 5 faults, with 13 butterfly runs, 10 writetrip runs, one drc and one lvs |
 | whole signoff run | 479 | |
+
+The macro's own checks are quick. In run O, drc, lvs and pex of the macro alone took 6, 5 and 4 s on two cores, and in run N the drc, lvs, pex and lef steps of all four cells (colslice, rowslice, control and colbuf16x12) took 8, 16, 16 and 1 s. The macro's area table is in the Macro floorplan note.
 
 ## Simulation cost
 
@@ -68,6 +74,8 @@ The plan's area table assumed 9 um2 for each bitcell, so the array comes to abou
 | `mimsize writedriver`, 19 column runs and 41 cell runs from the hand width, two cores | 57, 62 | run I, commit 96891ac |
 | `make`, all four sizings two at a time, leaves and colslice, two cores | 151 | run H |
 | `mimsize replica` from the committed sizes, 24 rise runs and 20 split runs, two cores | 97 (172 s of CPU) | run M |
+| `mimsize control` from the committed sizes, three write runs and one operating point, two cores | 24 to 47 | Control block note |
+| routing of the control leaf, from the committed net order / from the list order (30 orders) | 18 / 516 | tclsh, one core, commit c5bd050 |
 
 The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. The 40 saoffset samples are the largest single cost of a signoff run, about 9 core-minutes with the bisection stopped at 1 mV, and every fault that touches the offset rows will repeat them.
 
@@ -75,15 +83,17 @@ The plan assumed about 8 s of library loading per ngspice run, which is what a `
 
 ## CI
 
-| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) |
-|---|---|---|---|
-| install packages and check tools | 1 | 1 | 0 |
-| make (model tables, the sizings, leaves, colslice, and in run L the colslice extraction, the replica and rowslice) | 387 | 147 | 259 |
-| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) |
-| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L) | | | 19 |
-| make test, signoff spec | 590 | 604 | 547 |
-| make test, signoff faults (5 faults) | 528 | 499 | 451 |
-| make test, whole | 1188 | 1234 | 1140 |
-| whole `.ci/run` | 1576 | 1382 | 1399 |
+| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) | run N, commit c5bd050 (s) |
+|---|---|---|---|---|
+| install packages and check tools | 1 | 1 | 0 | 0 |
+| make (model tables, the sizings, leaves, colslice, and in runs L and N the colslice extraction, the replica and rowslice, and in run N the control sizing and leaf and the macro) | 387 | 147 | 259 | 222 |
+| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) | 154 (505 cases) |
+| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L, and the control leaf and the macro in run N) | | | 19 | 41 |
+| make test, signoff spec | 590 | 604 | 547 | 305 |
+| make test, signoff faults (5 faults) | 528 | 499 | 451 | 278 |
+| make test, whole | 1188 | 1234 | 1140 | 738 |
+| whole `.ci/run` | 1576 | 1382 | 1399 | 960 |
 
 All three runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes, and run L 23.3. In run L, `make` grew by about 110 s over run K. Most of it is `mimsize replica`, which `make` repeats for the [[rebuilt]] check (97 s alone on two cores in run M), and the rest the extraction of colslice, four more leaves and rowslice. Its search starts from the committed detector at the hand's k, so when nothing has changed it runs the committed candidate and one neighbour. rowslice's drc, lvs, pex and lef add a few seconds to signoff. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
+
+Run N takes 16 of its 60 minutes. `make` now also sizes the control block, routes its leaf and tiles the macro, and still came in under run L, because the sizings reran from committed sizes that had not moved. The spec and fault steps took about half of run L's time, with the same benches, and we did not work out why. Run L shared the machine with two other ngspice jobs. tcltest grew by the tests of the port tables, the gates and router, the control block and the macro plan.
