@@ -12,7 +12,7 @@ TCL := $(wildcard tcl/mim/*.tcl)
 CORNERS := tt ss ff sf fs
 TEMPS := 0 27 85
 
-.PHONY: all sizes models leaves colslice rowslice macro test signoff pending clean
+.PHONY: all sizes models leaves colslice rowslice macro decks test signoff offset-budget offset-record pending clean
 
 SIZED := build/sizes/bitcell.tcl build/sizes/senseamp.tcl build/sizes/writedriver.tcl build/sizes/replica.tcl \
 	build/sizes/control.tcl
@@ -92,11 +92,27 @@ macro: build/colbuf16x12/colbuf16x12.gds
 build/colbuf16x12/colbuf16x12.gds: $(LEAF_MAG) build/leaf/control.mag build/colslice/colslice.gds build/rowslice/rowslice.gds $(TCL)
 	bin/mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12
 
+# BENCHES
+# The pattern deck is committed, and tests/pattern.test holds it to its
+# generator. make decks writes it in place.
+decks:
+	MIM_ROOT=$(CURDIR) tclsh tcl/mim/shell_main.tcl mim::pattern::write tests/cases/patterns/main.pat bench/pattern.sp
+
 # CHECKS
+# The record of the last full run must match the run that make test just
+# made, or the latch fault was judged against stale figures.
 test: all
 	+tclsh tests/all.tcl
 	+signoff run signoff/colbuf16x12.toml
+	tclsh bench/offset_budget.tcl compare
 	@$(MAKE) --no-print-directory pending
+
+# The latch fault's own check, and the record that it holds the samples to
+offset-budget: build/colslice/colslice.gds
+	tclsh bench/offset_budget.tcl check
+
+offset-record:
+	tclsh bench/offset_budget.tcl record
 
 signoff: all
 	+signoff run signoff/colbuf16x12.toml

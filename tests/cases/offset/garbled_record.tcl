@@ -1,0 +1,2 @@
+# a record with a stray word
+split_mv 150.0 split_where tt mean_mv

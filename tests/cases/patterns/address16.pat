@@ -1,0 +1,2 @@
+idle
+write 16 fff

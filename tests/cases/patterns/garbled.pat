@@ -1,0 +1,3 @@
+idle
+write 3
+read 3

@@ -1,0 +1,2 @@
+idle
+erase 3

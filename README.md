@@ -11,7 +11,9 @@ On a fresh machine with the tools below:
     make          # model tables, sizes, leaves, colslice, rowslice and the macro colbuf16x12, with their GDS and LEF
     make test     # tcltest, then signoff on every configuration, then signoff/pending
 
-`make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first. The comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+`make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first.
+
+The pattern bench (bench/pattern.sp) is written from tests/cases/patterns/main.pat by `make decks`. `make offset-budget` is the latch fault's own check, and `make offset-record` writes the figures of the last full signoff run that it holds the offset to (doc/readwrite.md). The comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
 
 ## Using the tool
 
