@@ -16,17 +16,17 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A read leaves Q[0] = 1, then a write of another word with D[0] = 0 passes the driven bitline to the sense amplifier, and Q[0] falls during the write.
      - high
      - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read and the pulse, and the isolation devices stay off for the whole write.
-     - Partly built. The control block makes SAE from DONE ANDed with the latched read and the pulse, and ISO from SAE OR WEL, so ISO stays high and SAE low for the whole of a write (Control block, section Design). The pulse joins SAE because, on lumped wiring at ss and 85 C, a write's pulse ended after CLK fell and DONE, still high, fired SAE in the low phase once WEL had turned to a read. The first transistor-level run of the macro reads back two words with opposite data at tt and at ss and 85 C (Control block, section First transistor-level run). The pattern bench (read, write of another word with opposite data, read, write then read of one word, Q checked before every rising edge) comes with the next part.
+     - The control block makes SAE from DONE ANDed with the latched read and the pulse, and ISO from SAE OR WEL, so ISO stays high and SAE low for the whole of a write (Control block, section Design). The pulse joins SAE because, on lumped wiring at ss and 85 C, a write's pulse ended after CLK fell and DONE, still high, fired SAE in the low phase once WEL had turned to a read. The pattern bench on the extracted macro runs the steps of this finding (read fff from word 1, write 000 to word 2, read word 2, then write and read word 5) and checks every Q bit 100 ps before every rising edge. At tt 0 C, ff 0 C and ff 85 C the whole pattern gives no wrong bit, so Q holds fff through the write. At the other seven corner temperatures the macro fails before the write can be judged, because each access runs into the next cycle (Read and write note), and the row stays pending.
    * - DR-2
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
      - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
-     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` counts the replica's lead and its lag through the control block's own SAE and ISO gates at every corner on a schematic deck with the extracted wiring. It keeps k = 2 with a 0.42 by 1.68 um detector, folded into two fingers in replicabot, for 168.2 to 219.8 mV over the ten corner temperatures (Row side, section Timing replica, and Control block, section Replica with the control block's gates). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way. The deck still raises PCH_B, WLEN and RWL from ideal sources. In the first transistor-level run of the macro with lumped wiring SAE came 0.62 ns after the word line instead of 0.43 ns, and the split was 527 to 549 mV, so the replica sizing must take the control block's drivers before ``bl_split_mv`` on the extracted macro can meet the window.
+     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` counts the replica's lead and its lag through the control block's own SAE and ISO gates at every corner on a schematic deck with the extracted wiring. It keeps k = 2 with a 0.42 by 1.68 um detector, folded into two fingers in replicabot, for 168.2 to 219.8 mV over the ten corner temperatures (Row side, section Timing replica, and Control block, section Replica with the control block's gates). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way. The deck still raises PCH_B, WLEN and RWL from ideal sources. ``bl_split_mv`` of the pattern bench on the extracted macro is 438.6 to 480.7 mV at tt 0 C, ff 0 C and ff 85 C, about twice the ceiling, and -0.7 mV at sf 0 C, where the splits of back-to-back reads alternate between 254 to 493 mV and -1 to 104 mV. At the other six corner temperatures SAE does not fire in every read, so the row has no value there (Read and write note). The window is not met, and the replica sizing must take the macro's own drivers and loads first (DR-15, DR-25).
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high
      - A command fault runs our own ``make offset-budget``. The saoffset bench searches a signed range of plus and minus VDD/2 and voids a run that finds no flip.
-     - Partly built. bench/saoffset.sp searches plus and minus VDD/2 within one run and prints no figure without a flip, and tests/senseamp.test holds a void sample to an error that names its folder. The [[fault]] with ``make offset-budget`` needs the least split of the pattern bench and is not built yet.
+     - bench/saoffset.sp searches plus and minus VDD/2 within one run and prints no figure without a flip, and tests/senseamp.test holds a void sample to an error that names its folder. The [[fault]] ``latch_input_narrowed`` runs ``make offset-budget`` in every signoff run. That check runs the 40 saoffset samples of its tree with ``signoff sim`` and holds the size of the mean plus 6 sigma against the least split of the last full run, and the mean against that run's clean mean, failing on a shift above 10 mV (DR-12). tests/offset.test holds both limits just past each side, and fails a missing or garbled record or values table. On the planted copy the mean moves from 1.01 to -27.25 mV (sigma 15.21 mV), which the balance check catches, while the split budget (118.5 mV) would pass against a 150 mV split. The last full run has no least split, because the pattern bench measures none at six corner temperatures, so the budget cannot be judged, the command fails on the clean copy too, and the fault stays pending (Read and write note, section Latch fault).
    * - DR-4
      - A cell ratio of 1 keeps a wide read SNM, so the cell-ratio fault cannot break the read SNM rows. Halving a marginal write driver may leave 240.3 mV.
      - high
@@ -61,7 +61,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At tt the bitline keeps falling for about 0.95 ns after the replica trips, which costs 0.47 pJ of restore over 13 bitlines.
      - medium
      - The word line is ended from the replica detector directly, in parallel with SAE.
-     - Partly built. The replica detector raises DONE, which ends the word line through the control block's end latch and pulse gate, in parallel with SAE. The pulse-end chain is sized at a stage effort of 2.5, which brought DONE to WLEN falling from 1.91 to 1.36 ns at ss and 85 C. With lumped wiring the word line still falls 0.19 ns after CLK falls on a read at ss and 85 C, and 0.80 ns of the chain is the decoder's NAND3 pmos on EN (Control block, section Pulse end). The energy bench of the macro adds ``energy_read`` at tt.
+     - Partly built. The replica detector raises DONE, which ends the word line through the control block's end latch and pulse gate, in parallel with SAE. The pulse-end chain is sized at a stage effort of 2.5, which brought DONE to WLEN falling from 1.91 to 1.36 ns at ss and 85 C on the slice deck (Control block, section Pulse end). On the extracted macro at ss and 85 C the word line of a read falls 1.9 ns after CLK, 3.1 ns after DONE, and PCH_B restores the bitlines only 0.45 ns before the next rising edge, so the next access finds DONE still high and fires no pulse. Where the reads work the least split is still 439 to 481 mV, so the bitlines swing far on every read (Read and write note). The energy bench of the macro adds ``energy_read`` at tt.
    * - DR-11
      - The sized cell's write trip point has a sigma of 35.7 mV at fs and 0 C, so a guard band of three sigma would put the driver's target at 347 mV, above the 299 mV that the cell reaches with no driver. The halving step of the driver fault would then no longer exceed the guard band.
      - high
@@ -71,7 +71,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - One NMOS of the latch pair narrowed to 0.42 um shifts the offset by about 27 mV, and against a 150 mV least split the planted budget still passes, so row 5 cannot catch the latch fault.
      - high
      - ``make offset-budget`` also holds the planted copy's 40-sample mean against the clean copy's mean over the same seeds and fails on a shift above 10 mV. The report will say that this balance check, not row 5, catches the fault. The check assumes that the clean mean comes from the devices, so SAO and SAOB are routed as a balanced pair.
-     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (Column periphery, section Sense amplifier sizing and offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. The data input latch changed that order, and the same seeds gave a mean of -7.35 mV and a sigma of 20.85 mV, outside the 3 mV that the balance check assumes, while the offset without mismatch moved by 0.07 mV. Over seeds 1 to 120 the netlists before and after the latch give -1.60 and -4.56 mV (Column periphery, section Sense amplifier sizing and offset). The leaf changes for abutment in the macro (the bitcell's pull-ups, the data latch, and substrate taps in the write driver and the output latch) changed the order again, and the signoff run of the spec rows at commit c5bd050 gives a mean of 1.01 mV and a sigma of 15.81 mV. Which of those changes moved it was not worked out. ``make offset-budget`` with its mean-shift check and its tcltest come with the pattern bench, and signoff/pending holds fault:latch_input_narrowed until then.
+     - Partly built. SAO and SAOB are routed as a balanced pair, and the extracted mean of the 40 saoffset samples is 0.94 mV (sigma 17.71 mV) against 9.40 mV for the first routing (Column periphery, section Sense amplifier sizing and offset). The mean moves by about 3 mV with the device order of the extracted netlist, which is about one standard error of 40 samples. The data input latch changed that order, and the same seeds gave a mean of -7.35 mV and a sigma of 20.85 mV, outside the 3 mV that the balance check assumes, while the offset without mismatch moved by 0.07 mV. Over seeds 1 to 120 the netlists before and after the latch give -1.60 and -4.56 mV (Column periphery, section Sense amplifier sizing and offset). The leaf changes for abutment in the macro (the bitcell's pull-ups, the data latch, and substrate taps in the write driver and the output latch) changed the order again, and the signoff run of the spec rows at commit c5bd050 gives a mean of 1.01 mV and a sigma of 15.81 mV. Which of those changes moved it was not worked out. ``make offset-budget`` with its mean-shift check and its tcltest came with the pattern bench (DR-3). On the planted copy the mean moves by 28.3 mV against the run's clean mean of 1.01 mV, which the balance check catches and the split budget would not.
    * - DR-13
      - The CI budget's rows summed to 62.5 minutes on two cores, with the sizings that ``make`` repeats taking 6.5 minutes of it.
      - high

@@ -192,7 +192,7 @@ test pattern-2.3 {every Q bit of the main pattern toggles both ways} -body {
 test pattern-2.4 {the main pattern reads a word through a write of the opposite data to another word} -body {
     set operations [mim::pattern::read_file [file join $cases main.pat]]
     set found 0
-    foreach {first second third} [lrange $operations 0 end] index [lsearch -all $operations *] {
+    for {set index 0} {$index + 2 < [llength $operations]} {incr index} {
         lassign [lrange $operations $index [expr {$index + 2}]] first second third
         if {[lindex $first 0] eq "read" && [lindex $second 0] eq "write" && [lindex $third 0] eq "read"
                 && [lindex $second 1] != [lindex $first 1]} {

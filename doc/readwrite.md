@@ -35,7 +35,7 @@ The two CLK to Q figures come from the same crossings by two routes, and the pos
 
 ## Results
 
-Run P (below) on the extracted macro at the design of commit 9587dcb. A figure in parentheses is the `_seen` figure of a run whose own figure is left out.
+From run P (section Cost) on the extracted macro. A figure in parentheses is the `_seen` figure of a run whose own figure is left out.
 
 | corner, temperature | bit errors | CLK to Q (ns) | late Q changes | least split (mV) | reads without SAE |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Run P (below) on the extracted macro at the design of commit 9587dcb. A figure i
 | fs, 0 C | 90 | (3.493) | 90 | (-435.8) | 2 |
 | fs, 85 C | 137 | (3.812) | 125 | (-394.1) | 8 |
 
-Row 1 (no wrong bit) is met at tt 0 C, ff 0 C and ff 85 C only. Row 2 (3.5 ns at ss and 85 C) has no figure, because 112 changes of Q did not come at all, and the reads that did come took up to 4.516 ns. The split is measured at every corner temperature where SAE fires in every read, and there it is 439 to 481 mV, about twice the ceiling of 250 mV that the replica aims for (DR-15). Where a read returns wrong data its split is negative, which is why the least split seen is below zero.
+Row 1 (no wrong bit) is met at tt 0 C, ff 0 C and ff 85 C only. Row 2 (3.5 ns at ss and 85 C) has no figure, because 112 changes of Q did not come at all, and the reads that did come took up to 4.516 ns. At tt 0 C and at ff, where every read is right, the least split is 439 to 481 mV, about twice the ceiling of 250 mV that the replica aims for (DR-15). Where a read returns wrong data its split is negative, which is why the least split seen is below zero.
 
 The stages of the slowest read at ss and 85 C (cycle 34, Q8) took, in ns:
 
@@ -66,9 +66,9 @@ A second run of the same deck at ss and 85 C, with the end latch, PCH_B, the rep
 
 In the next read (cycle 19) the replica bitline is still being restored. It crosses the detector's threshold again only 0.29 ns after CLK rises, and DONE falls at 1.12 ns. By then LCLK has risen (0.69 ns) and released the end latch's clear, and the latch has been set again by the DONE of the last cycle (end_b falls at 1.11 ns). The pulse gate never fires, so no word line rises, SAE stays low and Q keeps the word before. That cycle leaves the replica bitline high, so the access after it works again. The same run shows p_b falling in cycles 2, 4 and every even cycle up to 38 and in no odd cycle, so the writes of words 1, 3 and every odd word up to 15 are lost as well, and the write of a5a to word 5 in cycle 37.
 
-At sf and 0 C SAE fires in every read, but the splits of the back-to-back reads alternate between 254 to 493 mV and -1 to 104 mV, and the read of word 8 returns ones in bits 4 to 11. At tt and 85 C and at the fs corners the reads fail as at ss.
+At sf and 0 C SAE fires in every read, but the splits of the back-to-back reads alternate between 254 to 493 mV and -1 to 104 mV, and the read of word 8 returns ones in bits 4 to 11. At tt and 85 C, ss and 0 C, sf and 85 C and at the fs corners SAE is missing in 2 to 8 of the 19 reads as well. We did not trace those runs node by node.
 
-So at every failing corner the access is not over when the next one starts. The word line falls after CLK, and PCH_B's restore, which is sized at the restore effort of 12 (Control block, section Sizing), adds about 2.9 ns after the pulse end at ss and 85 C. Both are what issue 15 sizes again on the extracted loads.
+At ss and 85 C the access is not over when the next one starts. The word line falls after CLK, and PCH_B's restore, which is sized at the restore effort of 12 (Control block, section Sizing), adds about 2.9 ns after the pulse end at ss and 85 C. Both are what issue 15 sizes again on the extracted loads.
 
 ## Simulation step
 
@@ -82,21 +82,21 @@ The deck runs with KLU and a largest step of 0.1 ns. We ran the first 160 ns of 
 | 0.5 ns | gear | 3.508 | 508.3 | 1414 |
 | 0.5 ns | default | 3.625 | 499.4 | 1114 |
 
-With the default tolerance, a step of 0.5 ns puts the read 0.2 ns late, and the whole pattern with 0.25 ns gave 3.509 ns for the same read. The 0.1 ns step is within 17 ps of the tightest run. It is the coarsest that we found within 20 ps, so we keep it.
+With the default tolerance, a step of 0.5 ns puts the read 0.2 ns late, and the whole pattern with 0.25 ns gave 3.509 ns for the same read. The 0.1 ns step is within 17 ps of the tightest run, and of the settings within 20 ps of it, it needs the fewest time points (119 s for the 160 ns against 187 s with reltol 1e-4), so we keep it.
 
 ## Cost
 
-One pattern run of the whole deck on one core took ... (run Q). The ten runs of the spec step ...
+One run of the whole deck took 240 s at ss and 85 C and 260 s at ff and 0 C, each alone on one core (run Q of the Run budget note), against the 5 minutes that we allow. The ten runs are most of the spec step, which took 1425 s on two cores in the clean CI run at commit de15b8f (run S), and the whole `.ci/run` took 2036 s of its 60 minutes. The runs of the table above are from run P, `signoff run signoff/colbuf16x12.toml -v` on eight cores, with the bench of commit de15b8f and the design of commit 9587dcb. Run S gave the same figures.
 
 ## Latch fault
 
-`make offset-budget` runs the 40 saoffset samples of the tree it is in with `signoff sim`, at tt and with the seeds of the spec step. It holds |mean| + 6 sigma against the least split of the last full signoff run, and the mean against the clean mean of that run, with a shift of more than 10 mV failing (DR-12). The figures of the last full run are in bench/offset_record.tcl, which `make offset-record` writes from build/signoff/colbuf16x12/spec/values.csv. `make test` compares the record with the run that it has just made and fails when they differ, so the fault is never judged against stale figures.
+`make offset-budget` runs the 40 saoffset samples of the tree it is in with `signoff sim`, at tt and with the seeds of the spec step. It holds the size of the mean plus 6 sigma against the least split of the last full signoff run, and the mean against the clean mean of that run, with a shift of more than 10 mV failing (DR-12). The figures of the last full run are in bench/offset_record.tcl, which `make offset-record` writes from build/signoff/colbuf16x12/spec/values.csv. `make test` compares the record with the run that it has just made and fails when they differ, so the fault is never judged against stale figures.
 
 The fault narrows XN1, the latch nmos on SAO, from 0.48 to 0.42 um, in the schematic and in the layout.
 
-| copy | mean (mV) | sigma (mV) | |mean| + 6 sigma (mV) | shift of the mean (mV) | source |
+| copy | mean (mV) | sigma (mV) | size of the mean + 6 sigma (mV) | shift of the mean (mV) | source |
 |---|---|---|---|---|---|
 | clean | 1.01 | 15.81 | 95.9 | | run P, spec step |
-| planted | -27.25 | 15.21 | 118.5 | 28.26 | `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 2` on the planted copy, run R |
+| planted | -27.25 | 15.21 | 118.5 | 28.26 | run R of the Run budget note, `signoff sim` of the saoffset samples on the planted copy |
 
-The balance check catches the planted copy by its shift of 28.3 mV. The split budget alone would not, because 118.5 mV is under the least split of 150 mV that the replica aims for, as DR-12 expected. In run P no least split exists, because the bl_split row has no value where SAE did not fire in every read. The record therefore holds no split, and `make offset-budget` fails before it runs any sample, on the clean copy as well, so signoff cannot judge the fault and it stays on the pending list until the pattern bench measures a split at all ten corner temperatures.
+The balance check catches the planted copy by its shift of 28.3 mV. `make offset-budget` on the planted copy, with a record whose split was set to 150 mV for the trial, gave the same mean and sigma and printed "offset-budget: FAIL, caught by the balance check". The split budget alone would not, because 118.5 mV is under the least split of 150 mV that the replica aims for, as DR-12 expected. In run P no least split exists, because the bl_split row has no value where SAE did not fire in every read. The record therefore holds no split, and `make offset-budget` fails before it runs any sample, on the clean copy as well, so signoff cannot judge the fault and it stays on the pending list until the pattern bench measures a split at all ten corner temperatures.

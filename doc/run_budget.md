@@ -21,6 +21,10 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | M | `farm-bench -n 1 --pin 0,1` of `bin/mimsize replica` with the options of the Makefile, on the tree of commit 614dcda, on an otherwise idle machine | two cores, 2026-12-20 |
 | N | `.ci/run` on a clean clone with an empty HOME, as run A, at commit c5bd050, while other ngspice and signoff jobs shared the machine | two cores (`taskset -c 0,1`), 2026-12-20 |
 | O | `signoff run signoff/colbuf16x12.toml --only drc,lvs,pex,lef -j 2` on the build of commit c5bd050, and each of drc, lvs and pex alone on the macro at commit f04d06a | two cores (`taskset -c 0,1`), 2026-12-20 |
+| P | `signoff run signoff/colbuf16x12.toml -v` with the pattern bench of commit de15b8f on the design of 9587dcb, beside other ngspice jobs | eight cores, 2026-12-20 |
+| Q | `ngspice -b` on the pattern decks of run P at ss 85 C and ff 0 C, each once, pinned to one core with `taskset -c 2` and `-c 3` while run S used cores 0 and 1 | one core each, 2026-12-20 |
+| R | `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 2` on a copy with the latch fault planted | two jobs on the eight-core machine, 2026-12-20 |
+| S | `.ci/run` on a clean clone with an empty HOME, as run A, at commit de15b8f | two cores (`taskset -c 0,1`), 2026-12-20 |
 
 ## Drawn sizes
 
@@ -76,6 +80,9 @@ The macro's own checks are quick. In run O, drc, lvs and pex of the macro alone 
 | `mimsize replica` from the committed sizes, 24 rise runs and 20 split runs, two cores | 97 (172 s of CPU) | run M |
 | `mimsize control` from the committed sizes, three write runs and one operating point, two cores | 24 to 47 | Control block note |
 | routing of the control leaf, from the committed net order / from the list order (30 orders) | 18 / 516 | tclsh, one core, commit c5bd050 |
+| one pattern run on the extracted macro, 303.8 ns, ss 85 C / ff 0 C | 240 / 260 | run Q |
+| the same ten runs of the spec step, eight at a time beside other jobs | 223 to 334 each | run P |
+| 40 saoffset samples on the planted latch fault, two jobs | 236 | run R |
 
 The plan assumed about 8 s of library loading per ngspice run, which is what a `.lib` call costs. signoff writes the corner's section out as includes, and `mim::spice::header` does the same, so a count of short runs is cheap. The 40 saoffset samples are the largest single cost of a signoff run, about 9 core-minutes with the bisection stopped at 1 mV, and every fault that touches the offset rows will repeat them.
 
@@ -83,17 +90,19 @@ The plan assumed about 8 s of library loading per ngspice run, which is what a `
 
 ## CI
 
-| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) | run N, commit c5bd050 (s) |
-|---|---|---|---|---|
-| install packages and check tools | 1 | 1 | 0 | 0 |
-| make (model tables, the sizings, leaves, colslice, and in runs L and N the colslice extraction, the replica and rowslice, and in run N the control sizing and leaf and the macro) | 387 | 147 | 259 | 222 |
-| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) | 154 (505 cases) |
-| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L, and the control leaf and the macro in run N) | | | 19 | 41 |
-| make test, signoff spec | 590 | 604 | 547 | 305 |
-| make test, signoff faults (5 faults) | 528 | 499 | 451 | 278 |
-| make test, whole | 1188 | 1234 | 1140 | 738 |
-| whole `.ci/run` | 1576 | 1382 | 1399 | 960 |
+| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) | run N, commit c5bd050 (s) | run S, commit de15b8f (s) |
+|---|---|---|---|---|---|
+| install packages and check tools | 1 | 1 | 0 | 0 | 0 |
+| make (model tables, the sizings, leaves, colslice, and in runs L and N the colslice extraction, the replica and rowslice, and in run N the control sizing and leaf and the macro) | 387 | 147 | 259 | 222 | 209 |
+| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) | 154 (505 cases) | 175 (562 cases) |
+| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L, and the control leaf and the macro in run N) | | | 19 | 41 | 34 |
+| make test, signoff spec | 590 | 604 | 547 | 305 | 1425 |
+| make test, signoff faults (5 faults, 6 in run S) | 528 | 499 | 451 | 278 | 225 |
+| make test, whole | 1188 | 1234 | 1140 | 738 | 1827 |
+| whole `.ci/run` | 1576 | 1382 | 1399 | 960 | 2036 |
 
-All three runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes, and run L 23.3. In run L, `make` grew by about 110 s over run K. Most of it is `mimsize replica`, which `make` repeats for the [[rebuilt]] check (97 s alone on two cores in run M), and the rest the extraction of colslice, four more leaves and rowslice. Its search starts from the committed detector at the hand's k, so when nothing has changed it runs the committed candidate and one neighbour. rowslice's drc, lvs, pex and lef add a few seconds to signoff. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
+All the runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes, and run L 23.3. In run L, `make` grew by about 110 s over run K. Most of it is `mimsize replica`, which `make` repeats for the [[rebuilt]] check (97 s alone on two cores in run M), and the rest the extraction of colslice, four more leaves and rowslice. Its search starts from the committed detector at the hand's k, so when nothing has changed it runs the committed candidate and one neighbour. rowslice's drc, lvs, pex and lef add a few seconds to signoff. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
 
 Run N takes 16 of its 60 minutes. `make` now also sizes the control block, routes its leaf and tiles the macro, and still came in under run L, because the sizings reran from committed sizes that had not moved. The spec and fault steps took about half of run L's time, with the same benches, and we did not work out why. Run L shared the machine with two other ngspice jobs. tcltest grew by the tests of the port tables, the gates and router, the control block and the macro plan.
+
+Run S takes 34 of its 60 minutes. The spec step now runs the pattern bench at ten corner temperatures on the extracted macro, and those ten runs of about 4 minutes each on one core (run Q) take about 20 of its 24 minutes. The latch fault's check fails before it runs any sample while the last full run has no least split (Read and write note), so the fault step did not grow. Once the split is measured, the fault step will run 40 saoffset samples on the clean copy and 40 on the planted one, about 4 minutes each on two cores (run R), and the whole run will come to about 42 minutes.
