@@ -16,12 +16,12 @@ We keep one row for each finding of the design review of the column buffer plan.
      - A read leaves Q[0] = 1, then a write of another word with D[0] = 0 passes the driven bitline to the sense amplifier, and Q[0] falls during the write.
      - high
      - DONE ends the word line pulse on every access. SAE is DONE ANDed with the latched read and the pulse, and the isolation devices stay off for the whole write.
-     - The control block makes SAE from DONE ANDed with the latched read and the pulse, and ISO from SAE OR WEL, so ISO stays high and SAE low for the whole of a write (Control block, section Design). The pulse joins SAE because, on lumped wiring at ss and 85 C, a write's pulse ended after CLK fell and DONE, still high, fired SAE in the low phase once WEL had turned to a read. The pattern bench on the extracted macro runs the steps of this finding (read fff from word 1, write 000 to word 2, read word 2, then write and read word 5) and checks every Q bit 100 ps before every rising edge. At tt 0 C, ff 0 C and ff 85 C the whole pattern gives no wrong bit, so Q holds fff through the write. At the other seven corner temperatures the macro fails before the write can be judged, because each access runs into the next cycle (Read and write note), and the row stays pending.
+     - The control block makes SAE from DONE ANDed with the latched read and the pulse, and ISO from SAE OR WEL, so ISO stays high and SAE low for the whole of a write (Control block, section Design). The pulse joins SAE because, on lumped wiring at ss and 85 C, a write's pulse ended after CLK fell and DONE, still high, fired SAE in the low phase once WEL had turned to a read. The pattern bench on the extracted macro runs the steps of this finding (read fff from word 1, write 000 to word 2, read word 2, then write and read word 5) and checks every Q bit 100 ps before every rising edge. In run W of the Run budget note the whole pattern gives no wrong bit at seven corner temperatures, so Q holds fff through the write there. At ss 0 C, ss 85 C and sf 0 C the macro still fails, because the latched address comes late or an access is lost to a late restore (Control block, section Stage tables), and the row stays pending.
    * - DR-2
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
      - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
-     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` counts the replica's lead and its lag through the control block's own SAE and ISO gates at every corner on a schematic deck with the extracted wiring. It keeps k = 2 with a 0.42 by 1.68 um detector, folded into two fingers in replicabot, for 168.2 to 219.8 mV over the ten corner temperatures (Row side, section Timing replica, and Control block, section Replica with the control block's gates). tests/replica.test holds the hand split against one ngspice run at ss and 85 C within a factor of 1.5 either way. The deck still raises PCH_B, WLEN and RWL from ideal sources. ``bl_split_mv`` of the pattern bench on the extracted macro is 438.6 to 480.7 mV at tt 0 C, ff 0 C and ff 85 C, about twice the ceiling, and -0.7 mV at sf 0 C, where the splits of back-to-back reads alternate between 254 to 493 mV and -1 to 104 mV. At the other six corner temperatures SAE does not fire in every read, so the row has no value there (Read and write note). The window is not met, and the replica sizing must take the macro's own drivers and loads first (DR-15, DR-25).
+     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` runs its split on the slice deck, where PCH_B, WLEN, RWL, SAE and ISO come from the control block's own gates and every line carries the extracted macro's wiring. At k = 2 with its strongest drawable detector (0.42 by 1.68 um) it gives 286.5 to 452.8 mV over the ten corner temperatures, and more cells on RWL only slow RWL, so the window is missed (Row side, section Timing replica). The hand split, which still assumes ideal control edges, is a listed miss against the ideal-edge deck (0.61 at ss and 85 C). ``bl_split_mv`` of the pattern bench on the extracted macro is 285.6 to 420.9 mV at the seven corner temperatures that read right in run W of the Run budget note, -15.0 mV at ss 0 C and -455.7 mV at sf 0 C, where the address comes late, and has no value at ss 85 C, where SAE does not fire in every read (Control block, section Stage tables). The window is not met (DR-15, DR-25).
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high
@@ -81,4 +81,14 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At fs and 85 C the output latch and Q driver PMOS alone leak about 25.5 uA with all Q low, over the 25 uA stretch bound, and they are on the read edge, so they must stay lvt.
      - medium
      - Off PMOS on the read edge are kept to the least width that meets the read time. The leakage row is a stretch row, measured and listed with its figure if it is missed.
-     - Partly built. The word line driver's PMOS is the least width that meets a 10 to 90 % word line rise of 0.5 ns at every corner temperature, 1.78 um, searched by ``mimsize replica``, and the 16 slices take about 17.8 uA at fs and 85 C (Row side, section Decoder slice). The control block's read-edge drivers are sized at a stage effort of 4 from their counted loads, and their resting-off lvt pmos take most of its 21.5 uA (Control block, section Leakage). The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.
+     - Partly built. The word line driver's PMOS is the least width that meets a 10 to 90 % word line rise of 0.5 ns at every corner temperature, 1.79 um, searched by ``mimsize replica``, and the 16 slices take about 17.8 uA at fs and 85 C (Row side, section Decoder slice). The control block's read-edge drivers are sized at a stage effort of 4 from their counted loads, and their resting-off lvt pmos take most of its 21.5 uA (Control block, section Leakage). The Q driver PMOS is still at its hand width of 2.0 um, because the read time that bounds it comes from the pattern bench. The leakage bench of the macro adds ``standby_leakage_worst`` at 10 corner temperatures, and signoff/pending holds its rows until then.
+   * - DR-17
+     - At ss and 85 C the read takes 3.22 ns on lumped wiring against the specification's 3.5 ns, with the word line at 50 % about 1.79 ns after CLK and SAE 0.62 ns after it, and the pulse gate hanging on LCLK beside 18 latch clocks.
+     - high
+     - The pulse gate takes its clock from its own buffer (pcn and pcb, CLK ANDed with CSL), so LCLK's latch load leaves the read edge, and saen is a NAND2 of DONE and the read ANDed with the pulse. The replica is sized on the slice deck with the control block's own gates and the extracted macro's wiring. The extracted macro is the judge.
+     - Not met. ``read_clk_to_q`` of the pattern bench on the extracted macro has no figure at ss and 85 C in run W of the Run budget note, because 7 of 19 reads fire no SAE, and the reads that fire take up to 5.463 ns. On an isolated read the stage table of ``make stages`` gives 4.389 ns (4.521 ns before issue 15), with the word line at 50 % 2.396 ns after CLK, DONE at 2.559 ns, SAE at 3.299 ns and Q 1.090 ns after SAE. Every lvt stage at effort 4 takes 0.42 to 0.50 ns on the extracted loads at ss and 85 C, and the path has 13 of them (Control block note, section Stage tables). The row stays on signoff/pending. A run with wire resistance has not been made.
+   * - DR-25
+     - The macro fails after extraction at the slow corners, because every timed line was sized on schematics without junction or wiring load. At tt and 27 C CLK to Q is 3.48 ns, at ss and 85 C 158 bits are wrong, and DONE to the word line's fall takes 2.35 ns at tt and 27 C.
+     - high
+     - The sizing decks count the drawn drains (``mim::gates::diffusion``, from the strips that the gate-row generator draws) and the wiring of the slices, and the split deck of ``mimsize replica`` the wiring of the extracted macro. The pulse end lost two stages (fin_b ends the pulse through pg), the write delay went to no stages, the restore got shorter and stronger, and the decoder's NAND PMOS went to 0.84 um. ``mimsize control`` counts the slices' wiring and not the macro's, because with the macro's the grown gates cannot be routed in the control leaf.
+     - Partly met. Run W gives no wrong bit at seven corner temperatures (71 to 137 wrong bits at seven before), and 11 at ss 0 C, 80 at ss 85 C and 128 at sf 0 C, where the latched address comes late through the standard-Vt input latches and the replica's restore ends too near the next edge. ``wl_end_margin_ns`` is 0.018 to 1.021 ns at the seven and held by our own row in signoff/colbuf16x12.toml. At ss and 85 C DONE to the word line's fall takes 1.940 ns (3.036 ns before). tests/control.test holds the drawn drains of a folded pch device against the extracted control leaf, the counted WLEN load against the extracted macro within 10 %, and the fixed point's stopping rule. The hand WLEN delay is 0.60 of the extracted run, a listed miss. Stage tables at tt 27 C, ss 85 C and fs 0 C before and after each change are in the Control block note, section Stage tables.

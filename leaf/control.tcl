@@ -30,11 +30,12 @@ namespace eval leaf::control {
 
 # GATES
 # The input latches (datalatch leaves) sit below this leaf and hand it CSL,
-# WEL and AL0 to AL3. The pulse is the AND of the buffered clock, the latched
-# CS and the end latch's complement, so it starts at the rising edge and the
-# end latch, set by DONE on a read or by DONE through the write delay on a
-# write, ends it. The end latch clears while the clock is low, so a pulse
-# that starts at power-up runs through the replica and ends within the cycle.
+# WEL and AL0 to AL3. The pulse is the AND of the pulse clock (CLK and the
+# latched CS), the end latch's complement and fin_b, so it starts at the
+# rising edge, and fin_b, low once DONE has risen on a read or DONE through
+# the write delay on a write, ends it. The end latch holds it off after
+# that, and clears while the clock is low, so a pulse that starts at
+# power-up runs through the replica and ends within the cycle.
 # Precharge returns after the pulse by the restore delay. Gates on the read
 # edge and the drivers that rest with their pmos off are lvt at the least
 # width that does the job (DR-14); the rest are standard Vt (DR-9).
@@ -48,9 +49,14 @@ proc leaf::control::gates {sizes} {
     lappend gates [gate ck1 inv CLK clk_b lvt $ck1_n $ck1_p $length]
     lappend gates [gate ck2 inv clk_b LCLK lvt $lclk_n $lclk_p $length]
 
+    # The pulse gate takes its clock from its own buffer, gated by CSL, so
+    # that the 18 latch clocks on LCLK stay off the read edge.
+    lappend gates [gate pcn nand2 {CLK CSL} pclk_b lvt $pclkn_n $pclkn_p $length]
+    lappend gates [gate pcb inv pclk_b pclk lvt $pclk_n $pclk_p $length]
+
     # Predecoders: PA from A1 A0, PB from A3 A2
     foreach bit {0 1 2 3} {
-        lappend gates [gate ia$bit inv AL$bit al${bit}_b std $least $least $std]
+        lappend gates [gate ia$bit inv AL$bit al${bit}_b std $address_n $address_p $std]
     }
     foreach {line low high} {PA 0 1 PB 2 3} {
         foreach code {0 1 2 3} {
@@ -61,8 +67,9 @@ proc leaf::control::gates {sizes} {
         }
     }
 
-    # Pulse and its drivers
-    lappend gates [gate pg nand3 {LCLK CSL end_b} p_b lvt $pulse_n $pulse_p $length]
+    # Pulse and its drivers. fin_b ends the pulse two stages after DONE, and
+    # the end latch holds it off once DONE has fallen.
+    lappend gates [gate pg nand3 {pclk end_b fin_b} p_b lvt $pulse_n $pulse_p $length]
     lappend gates [gate wlen inv p_b WLEN lvt $wlen_n $wlen_p $length]
     lappend gates [gate rwl inv p_b RWL lvt $rwl_n $rwl_p $length]
     lappend gates [gate pd1 inv p_b pd std $least $least $restore_l]
@@ -73,10 +80,12 @@ proc leaf::control::gates {sizes} {
     lappend gates [gate wen inv wen_b WEN std $wen_n $wen_p $std]
 
     # Read: SAE, and ISO for the whole of a write. SAE also waits for the
-    # pulse, because a pulse that ends late at ss leaves DONE high into the
-    # low phase, where WEL may already have turned to a read.
+    # pulse (rdp is the read ANDed with it), because a pulse that ends late
+    # at ss leaves DONE high into the low phase, where WEL may already have
+    # turned to a read.
     lappend gates [gate rd inv WEL rd_l std $read_n $read_p $std]
-    lappend gates [gate saen nand3 {DONE rd_l p} sae_b lvt $saen_n $saen_p $length]
+    lappend gates [gate rp nor2 {p_b WEL} rdp std $rdp_n $rdp_p $std]
+    lappend gates [gate saen nand2 {DONE rdp} sae_b lvt $saen_n $saen_p $length]
     lappend gates [gate sae inv sae_b SAE lvt $sae_n $sae_p $length]
     lappend gates [gate iso nand2 {sae_b rd_l} ISO lvt $iso_n $iso_p $length]
 
@@ -87,7 +96,13 @@ proc leaf::control::gates {sizes} {
         lappend gates [gate wd$stage inv $net $next std $least $least $write_delay_l]
         set net $next
     }
-    lappend gates [gate fin aoi22 {DONE rd_l done_d WEL} fin_b lvt $finish_n $finish_p $length]
+    # Without a write delay a write ends as a read does, and fin is DONE's
+    # inverter.
+    if {$write_delay_stages == 0} {
+        lappend gates [gate fin inv DONE fin_b lvt $finish_n $finish_p $length]
+    } else {
+        lappend gates [gate fin aoi22 {DONE rd_l done_d WEL} fin_b lvt $finish_n $finish_p $length]
+    }
     lappend gates [gate el1 nand2 {fin_b end_b} end lvt $latch_n $latch_p $length]
     lappend gates [gate el2 nand2 {end LCLK} end_b lvt $end_n $end_p $length]
     return $gates
@@ -114,15 +129,17 @@ namespace eval leaf::control {
     # bottom up, each row as far as the leaf's width allows. Odd rows have
     # VGND below, even rows are mirrored.
     variable order {
-        ck1 ck2 pg el2 el1
-        fin wd* pd1 pd2
-        rd saen sae pi wenn
+        ck1 ck2 pcn pcb fin pg el1 el2
+        wd* pd1 pd2
+        rd rp saen sae pi wenn
         ia* wlen rwl pch wen iso
         pa* pb*
     }
+    variable optional {wd*}         ;# the write delay may have no stages
     variable row_count 5
     variable frame 19.41            ;# the edge pins' frame, on the right edge
     variable width_step 0.1
+    variable spare 0.0              ;# width added past the least, for the router
     variable height 25.65
     variable pitch 3.235            ;# data latch width
     variable row_left 1.4             ;# a first pin's via pad clears the VGND spine
@@ -137,8 +154,8 @@ namespace eval leaf::control {
     # Nets that the router takes first, the order its last search found for
     # the committed sizes. Other sizes still route, after a longer search.
     variable route_first {
-        SAE DONE AL0 al3_b PA1 al2_b PB0 AL1 pd_b wen_b WEN AL2 WEL PA3 p AL3 PB1 PB2 PB3 WLEN
-        al0_b al1_b RWL sae_b PCH_B p_b rd_l
+        pd_b DONE p_b CLK LCLK fin_b end_b pclk CSL PA0 AL0 al2_b wen_b PA3 AL3 AL2 PB0 PA1 al3_b AL1 PA2
+        PCH_B WEL WLEN WEN ISO RWL rd_l p end al0_b al1_b sae_b PB1 PB3 PB2 SAE
     }
 }
 
@@ -167,6 +184,7 @@ proc leaf::control::edges {width} {
 # The gates in the order of the patterns, each as its list of copies.
 proc leaf::control::ordered {sizes} {
     variable order
+    variable optional
     set gates [gates $sizes]
     set placed {}
     set result {}
@@ -183,7 +201,7 @@ proc leaf::control::ordered {sizes} {
                 set found 1
             }
         }
-        if {!$found} {
+        if {!$found && $pattern ni $optional} {
             return -code error "control: no gate matches the row entry $pattern"
         }
     }
@@ -278,7 +296,8 @@ proc leaf::control::placement {sizes} {
         set length [expr {$length + [dict get [mim::gates::row_plan $copies 0.0 1e9] right]}]
     }
     set least [expr {$row_left + $length / $row_count}]
-    set steps [expr {max(0, int(floor(($least + $row_margin - $frame) / $width_step)))}]
+    variable spare
+    set steps [expr {max(0, int(floor(($least + $row_margin + $spare - $frame) / $width_step)))}]
     set rows ""
     for {set step $steps} {$rows eq ""} {incr step} {
         set width [mim::draw::snap [expr {$frame + $step * $width_step}]]

@@ -15,7 +15,7 @@ testConstraint spice [expr {[auto_execok ngspice] ne "" && [info exists env(PDK_
 proc made_up_options {args} {
     global cases
     mim::control::options [list -extracted [file join $cases colslice_caps.spice] \
-        -rows_extracted [file join $cases rowslice_caps.spice] {*}$args]
+        -rows_extracted [file join $cases rowslice_caps.spice] -macro_extracted "" {*}$args]
 }
 
 proc femto {value} {
@@ -72,13 +72,21 @@ test control-2.4 {a rowslice file given as the colslice extraction fails} -body 
 
 # COUNTED LOADS
 # WLEN by hand: the NAND3 enable input of 16 decoder slices, one nmos and one
-# pmos each, with the replica's gate model, and the made-up rowslice wire.
+# pmos each, with the replica's gate model, the made-up rowslice wire, and
+# the driver's drains as drawn (an inverter's drain is its end region, 0.33
+# um long, with its whole perimeter) at 70 % of the kit's zero-bias figures.
 test control-3.1 {the WLEN load against a hand count} -body {
     set sizes [mim::control::leaf_sizes]
     set wires [mim::control::wiring [made_up_options]]
     set decoder [dict get $sizes replica]
     set per_um [expr {8.3e-15 * [dict get $decoder length] + 0.4e-15}]
-    set hand [expr {16 * ([dict get $decoder nand_n_w] + [dict get $decoder nand_p_w]) * $per_um + 30e-15}]
+    lassign [mim::gates::fingers [mim::control::gate_of [dict get $sizes control] wlen]] copies n_w p_w
+    set drains 0.0
+    foreach width [list $n_w $p_w] unit {{1.21e-15 3.23e-17 1.80e-16} {7.71e-16 9.16e-17 2.39e-16}} {
+        lassign $unit bottom side edge
+        set drains [expr {$drains + $copies * 0.7 * (0.33 * $width * $bottom + ($width + 0.66) * $side + $width * $edge)}]
+    }
+    set hand [expr {16 * ([dict get $decoder nand_n_w] + [dict get $decoder nand_p_w]) * $per_um + 30e-15 + $drains}]
     set load [mim::control::line_load $sizes $wires wlen]
     list [expr {abs([dict get $load total] - $hand) < 1e-18}] [femto [dict get $load wiring]]
 } -result {1 30.00}
@@ -147,16 +155,18 @@ test control-4.12 {the effort class of each driver's edges} -body {
 } -result {{wlen read end} {rwl read end} {pch read restore} {pd2 delay delay} {wen write write} {sae read restore}\
  {iso read restore} {pa0 setup setup} {pa1 setup setup} {pa2 setup setup} {pa3 setup setup} {pb0 setup setup}\
  {pb1 setup setup} {pb2 setup setup} {pb3 setup setup} {wenn write write} {pi write write} {saen none read}\
- {pg end read} {el2 none end} {el1 end none} {fin none end} {rd setup setup} {ck2 read read} {ck1 read read}}
+ {rp enable restore} {pg end read} {pcb read none} {pcn none read} {el2 none end} {el1 end none} {fin none read}\
+ {rd setup setup} {ia0 address address} {ia1 address address} {ia2 address address} {ia3 address address}\
+ {ck2 read read} {ck1 read read}}
 
 test control-4.13 {the default efforts of each class} -body {
     set options [mim::control::options {}]
     lmap name {effort effort_end effort_write effort_restore effort_setup} {dict get $options $name}
-} -result {4 2.5 5 12 16}
+} -result {4 2.5 5 6 16}
 
 test control-4.14 {a line whose class has no effort fails} -body {
     mim::control::size_drivers [mim::control::leaf_sizes] [mim::control::wiring [made_up_options]] {lvt 1.94 std 2.5} \
-        {read 4 end 2.5 write 5 restore 12 setup 16}
+        {read 4 end 2.5 write 5 enable 5 restore 12 setup 16 address 4}
 } -returnCodes error -match glob -result {*line pd2 has no effort for its fall class 'delay'}
 
 test control-4.6 {an unknown gate type fails} -body {
@@ -172,7 +182,7 @@ proc predecode_note {pa0 pb3} {
     set path [makeFile $text rows.spice]
     set wires [mim::control::wiring [made_up_options -rows_extracted $path]]
     lassign [mim::control::size_drivers [mim::control::leaf_sizes] $wires {lvt 1.94 std 2.5} \
-        {read 4 delay 4 end 2.5 write 5 restore 12 setup 16}] sizes notes
+        {read 4 delay 4 end 2.5 write 5 enable 5 restore 12 setup 16 address 4}] sizes notes
     removeFile rows.spice
     lindex [lsearch -inline -glob $notes predecode_n/*] 4
 }
@@ -212,6 +222,16 @@ test control-5.4 {a committed count whose shortest length passes steps down} -bo
     set chosen [mim::control::write_delay made_up_margin 6 100.0]
     list [dict get $chosen stages] [dict get $chosen length]
 } -result {2 0.25}
+
+test control-5.9 {two stages at the shortest length that pass try a write without delay, which passes} -body {
+    set chosen [mim::control::write_delay made_up_margin 2 -240.0]
+    list [dict get $chosen stages] [dict get $chosen length] [dict get $chosen margin]
+} -result {0 0.15 -240.0}
+
+test control-5.10 {a write without delay just short of the target keeps two stages} -body {
+    set chosen [mim::control::write_delay made_up_margin 2 -239.9]
+    list [dict get $chosen stages] [dict get $chosen length]
+} -result {2 0.15}
 
 test control-5.5 {an odd committed count starts at the next even one} -body {
     dict get [mim::control::write_delay made_up_margin 3 410.0] stages
@@ -408,7 +428,7 @@ proc slice_run {name deck} {
 proc slice_inputs {} {
     global root
     set options [mim::control::options [list -extracted [file join $root build extracted colslice.spice] \
-        -rows_extracted [file join $root build extracted rowslice.spice]]]
+        -rows_extracted [file join $root build extracted rowslice.spice] -macro_extracted ""]]
     list [mim::control::leaf_sizes] [mim::control::wiring $options]
 }
 
@@ -455,6 +475,190 @@ test control-9.4 {DONE to the word line falling on a write at ss and 85 C is und
     list [expr {$end < 2.4}] [format %.2f $end]
 } -cleanup {
     file delete -force [file join [temporaryDirectory] control]
+} -match glob -result {1 *}
+
+# DRAWN DRAINS AND THE FIXED POINT
+# make extracts the control leaf and the macro beside the slices.
+proc extracted {cell} {
+    global root
+    set path [file join $root build extracted $cell.spice]
+    if {![file isfile $path]} {
+        error "no $path (make runs signoff extract for it)"
+    }
+    return $path
+}
+
+# The drain or source on NET of the device of gate GATE and model MODEL in
+# an extracted netlist, as {area perimeter}.
+proc extracted_side {path gate model net} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        lassign $fields name drain input source - device
+        if {![string match X* $name] || $input ne $gate || $device ne $model || $net ni [list $drain $source]} {
+            continue
+        }
+        set side [expr {$drain eq $net ? {ad pd} : {as ps}}]
+        return [lmap key $side {regexp "\\m$key=(\\S+)" $line -> value; set value}]
+    }
+    error "no $model with gate $gate on $net in $path"
+}
+
+proc drawn_side {name device} {
+    set gate [mim::control::gate_of [dict get [mim::control::leaf_sizes] control] $name]
+    set line [lsearch -inline -regexp [mim::gates::spice $gate] "^$device "]
+    regexp {ad=(\S+) pd=(\S+)} $line -> area perimeter
+    list [lindex [mim::gates::fingers $gate] 0] [list $area $perimeter]
+}
+
+test control-10.1 {the drawn drain of a folded pch pmos against the extracted control leaf} -body {
+    lassign [drawn_side pch Xpch_p3_0] copies drawn
+    set found [extracted_side [extracted control] pd_b sky130_fd_pr__pfet_01v8_lvt PCH_B]
+    list [expr {$copies > 1}] [expr {$drawn eq $found}] $drawn $found
+} -match glob -result {1 1 *}
+
+test control-10.2 {the drawn drain of a folded pch nmos against the extracted control leaf} -body {
+    lassign [drawn_side pch Xpch_n1_0] copies drawn
+    set found [extracted_side [extracted control] pd_b sky130_fd_pr__nfet_01v8_lvt PCH_B]
+    list [expr {$copies > 1}] [expr {$drawn eq $found}] $drawn $found
+} -match glob -result {1 1 *}
+
+test control-10.3 {a size that moves by one grid step has not moved} -body {
+    mim::control::moved {pulse_n 5.46 pulse_p 5.7} {pulse_n 5.47 pulse_p 5.69}
+} -result {}
+
+test control-10.4 {a size that moves by two grid steps has moved, up or down} -body {
+    list [mim::control::moved {pulse_n 5.46 wlen_n 3.96} {pulse_n 5.48 wlen_n 3.96}] \
+        [mim::control::moved {pulse_n 5.48 wlen_n 3.96} {pulse_n 5.46 wlen_n 3.96}]
+} -result {{{pulse_n 5.46 5.48}} {{pulse_n 5.48 5.46}}}
+
+test control-10.5 {a key on one side only has moved} -body {
+    mim::control::moved {pulse_n 5.46} {pulse_n 5.46 pclk_n 0.84}
+} -result {{pclk_n {} 0.84}}
+
+test control-10.13 {a folded width moves by one grid step on each of its fingers} -body {
+    set steps {control.wlen_p 0.03}
+    list [mim::control::moved {control.wlen_p 5.01} {control.wlen_p 5.04} 1 $steps] \
+        [mim::control::moved {control.wlen_p 5.01} {control.wlen_p 5.07} 1 $steps]
+} -result {{} {{control.wlen_p 5.01 5.07}}}
+
+proc sizes_folder {name control replica} {
+    set folder [file join [temporaryDirectory] $name]
+    file mkdir $folder
+    foreach leaf {control replica} values [list $control $replica] {
+        set channel [open [file join $folder $leaf.tcl] w]
+        puts $channel "return {$values}"
+        close $channel
+    }
+    return $folder
+}
+
+test control-10.14 {a pass whose widths move by a finger's grid step at most is the fixed point} -body {
+    set before [sizes_folder before {wlen_n 3.4 wlen_p 6.6 restore_l 0.3} {k 2 driver_p_w 1.79}]
+    set after [sizes_folder after {wlen_n 3.42 wlen_p 6.62 restore_l 0.3} {k 2 driver_p_w 1.8}]
+    mim::control::fixpoint_pass $before $after
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] before] [file join [temporaryDirectory] after]
+} -result fixed
+
+test control-10.15 {a pass that moves the replica's k or a width by two steps is not} -body {
+    set before [sizes_folder before {wlen_n 3.4 wlen_p 6.6} {k 2 driver_p_w 1.79}]
+    set after [sizes_folder after {wlen_n 3.4 wlen_p 6.66} {k 3 driver_p_w 1.79}]
+    mim::control::fixpoint_pass $before $after
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] before] [file join [temporaryDirectory] after]
+} -result "control.wlen_p 6.6 -> 6.66\nreplica.k 2 -> 3"
+
+test control-10.16 {a pass without its replica sizes fails} -body {
+    set before [sizes_folder before {wlen_n 3.4 wlen_p 6.6} {k 2}]
+    file delete [file join $before replica.tcl]
+    mim::control::fixpoint_pass $before $before
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] before]
+} -returnCodes error -match glob -result {*no sizes file */replica.tcl}
+
+test control-10.17 {a garbled sizes file fails} -body {
+    set before [sizes_folder before {wlen_n 3.4 wlen_p} {k 2}]
+    mim::control::fixpoint_pass $before $before
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] before]
+} -returnCodes error -match glob -result {*sizes file */control.tcl does not parse}
+
+test control-10.6 {a size that is not a number fails} -body {
+    mim::control::moved {pulse_n 5.46} {pulse_n wide}
+} -returnCodes error -match glob -result {*size pulse_n is '5.46' before and 'wide' after*}
+
+# A width's own drains follow its committed value, so the nudge is taken
+# from the width that the nudged sizes give, one or two finger steps away.
+test control-10.7 {a committed width one grid step a finger away is kept, two steps away is not} -body {
+    set sizes [mim::control::leaf_sizes]
+    set wires [mim::control::wiring [made_up_options]]
+    set efforts {read 4 delay 4 end 2.5 write 5 enable 5 restore 12 setup 16 address 4}
+    set free [dict get [lindex [mim::control::size_drivers $sizes $wires {lvt 1.94 std 2.5} $efforts 0] 0] control]
+    set copies [mim::control::Copies [dict get $free wlen_n] [dict get $free wlen_p]]
+    set result [list [expr {$copies > 1}]]
+    foreach steps {1 2} {
+        set offset [expr {0.01 * $copies * $steps}]
+        set control [dict replace [dict get $sizes control] wlen_p [expr {[dict get $free wlen_p] + $offset}]]
+        set again [dict get [lindex [mim::control::size_drivers [dict replace $sizes control $control] $wires \
+            {lvt 1.94 std 2.5} $efforts 0] 0] control wlen_p]
+        set nudged [dict replace $control wlen_p [expr {$again + $offset}]]
+        set held [dict get [lindex [mim::control::size_drivers [dict replace $sizes control $nudged] $wires \
+            {lvt 1.94 std 2.5} $efforts 1] 0] control]
+        lappend result [expr {abs([dict get $held wlen_p] - [dict get $nudged wlen_p]) < 1e-9 ? "kept" : "sized"}]
+    }
+    set result
+} -result {1 kept sized}
+
+test control-10.8 {a missing extracted netlist fails} -body {
+    mim::control::extracted_load [file join [temporaryDirectory] none.spice] wlen
+} -returnCodes error -match glob -result {*no extracted netlist*}
+
+test control-10.9 {a device line without its drain area fails} -setup {
+    set path [makeFile "X1 wlen p_b VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 pd=1 as=0.3 ps=1" bad.spice]
+} -body {
+    mim::control::extracted_load $path wlen
+} -cleanup {
+    removeFile bad.spice
+} -returnCodes error -match glob -result {*a device without its ad*}
+
+test control-10.10 {a net that the netlist does not hold fails} -setup {
+    set path [makeFile "X1 wlen p_b VGND VGND sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.3 pd=1 as=0.3 ps=1" one.spice]
+} -body {
+    mim::control::extracted_load $path sae
+} -cleanup {
+    removeFile one.spice
+} -returnCodes error -match glob -result {*has no net sae}
+
+# The count that mimsize control sizes WLEN's driver from, held against
+# the extracted macro's own devices and capacitors on wlen.
+test control-10.11 {the counted WLEN load against the extracted macro within 10 %} -body {
+    set options [mim::control::options [list -extracted [extracted colslice] -rows_extracted [extracted rowslice] \
+        -macro_extracted [extracted colbuf16x12]]]
+    set counted [dict get [mim::control::line_load [mim::control::leaf_sizes] [mim::control::wiring $options] wlen] total]
+    set found [dict get [mim::control::extracted_load [extracted colbuf16x12] wlen] total]
+    set ratio [expr {$counted / $found}]
+    list [expr {$ratio > 0.9 && $ratio < 1.1}] [format %.3f $ratio]
+} -match glob -result {1 *}
+
+# The hand delay of the WLEN driver against p_b falling to WLEN rising in a
+# read on the extracted macro at ss and 85 C, within a factor of 1.5 either
+# way, so a factor of 2 is caught.
+test control-10.12 {hand WLEN driver delay against the extracted macro at ss and 85 C} -constraints spice -body {
+    set options [mim::control::options [list -extracted [extracted colslice] -rows_extracted [extracted rowslice] \
+        -macro_extracted [extracted colbuf16x12]]]
+    set wires [mim::control::wiring $options]
+    lassign [mim::stages::results points {{ss 85}} jobs 1 pattern tests/cases/stages/short.pat \
+        read_cycle 4 write_cycle 2 work [file join [temporaryDirectory] stages]] - results
+    set run [lindex [lsearch -inline -index 0 [dict get $results {ss 85} read_path] WLEN] 2]
+    set fits [mim::model::load_fits [file join $root tests cases models]]
+    set hand [expr {1e9 * [mim::control::hand_wlen $fits [mim::control::leaf_sizes] $wires ss 85 1.2]}]
+    set ratio [expr {$hand / $run}]
+    list [expr {$ratio > 0.67 && $ratio < 1.5}] [format %.2f $ratio]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] stages]
 } -match glob -result {1 *}
 
 cleanupTests

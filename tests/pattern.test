@@ -23,6 +23,22 @@ proc rise_at {cycle delay} {
     expr {1e-9 * ([mim::pattern::rising $mim::pattern::defaults $cycle] + $delay)}
 }
 
+# A word line's steps from {cycle rise fall} pulses, in ns after CLK's rise
+proc pulses {args} {
+    global vdd
+    set steps {}
+    foreach {cycle rise fall} $args {
+        lappend steps [rise_at $cycle $rise] $vdd [rise_at $cycle $fall] 0
+    }
+    return $steps
+}
+
+# The start of a fall, in ns after CLK's rise, that crosses 50 % AHEAD ns
+# before CLK falls
+proc ahead_of_clock {ahead} {
+    expr {[mim::pattern::period $mim::pattern::defaults] / 2.0 - 0.02 - $ahead}
+}
+
 proc steps_of {edges name default} {
     expr {[dict exists $edges $name] ? [dict get $edges $name] : $default}
 }
@@ -44,8 +60,9 @@ proc short_waves {path {edges {}}} {
         set end [expr {$vdd - $start}]
         dict set chain $node [list [rise_at 2 $delay] $end [rise_at 2 $back] $start [rise_at 4 $delay] $end [rise_at 4 $back] $start]
     }
-    dict set chain xdut.wl1 [list [rise_at 2 1.0] $vdd [rise_at 2 2.8] 0]
-    dict set chain xdut.wl0 [list [rise_at 4 1.0] $vdd [rise_at 4 2.8] 0]
+    # Word lines of the writes in cycles 1 (word 1) and 3 (word 0) and of the reads
+    dict set chain xdut.wl1 [pulses 1 1.0 2.9 2 1.0 2.8]
+    dict set chain xdut.wl0 [pulses 3 1.0 3.0 4 1.0 2.8]
     # Splits at SAE: 150 and 120 mV in cycle 2, 180 and 200 mV in cycle 4
     set sense {
         xdut.sao_0  {2 -0.15 4 0}
@@ -338,6 +355,97 @@ test pattern-5.11 {the greatest and the least are picked in either order} -body 
 test pattern-5.12 {nothing to pick from fails} -body {
     mim::pattern::extreme {} 2 least
 } -returnCodes error -result {nothing to pick the least from}
+
+# WORD LINE END
+# CLK falls through 50 % 3.8462 ns after its rise. The word lines of the
+# short run fall through 50 % 2.92 and 3.02 ns after it in the writes and
+# 2.82 ns after it in the reads.
+test pattern-6.1 {the least word line margin of the short run is the later write} -body {
+    set text [post_lines [short_waves [file join [temporaryDirectory] wl_right.dat]]]
+    list [figure $text wl_end_margin_ns] [figure $text wl_end_margin_seen_ns] \
+        [regexp -line {^least word line margin in the write of cycle 3$} $text]
+} -result {0.8262 0.8262 1}
+
+test pattern-6.2 {each access has its margin, and none is missing} -body {
+    set options [dict merge $mim::pattern::defaults $small]
+    set cycles [mim::pattern::expect [mim::pattern::read_file $short 4 2]]
+    set waves [mim::pattern::read_waves [short_waves [file join [temporaryDirectory] wl_each.dat]]]
+    lassign [mim::pattern::wl_end_margins $waves $cycles $options $vdd] found missing
+    list [lmap entry $found {list [lindex $entry 0] [format %.4f [lindex $entry 1]]}] $missing
+} -result {{{1 0.9262} {2 1.0262} {3 0.8262} {4 1.0262}} {}}
+
+test pattern-6.3 {a word line that falls 10 ps before CLK leaves a margin of 0.01 ns} -body {
+    set edges [dict create xdut.wl0 [pulses 3 1.0 3.0 4 1.0 [ahead_of_clock 0.01]]]
+    set text [post_lines [short_waves [file join [temporaryDirectory] wl_ahead.dat] $edges]]
+    list [figure $text wl_end_margin_ns] [regexp -line {^least word line margin in the read of cycle 4$} $text]
+} -result {0.0100 1}
+
+test pattern-6.4 {a word line that falls 10 ps after CLK leaves a margin of -0.01 ns} -body {
+    set edges [dict create xdut.wl0 [pulses 3 1.0 3.0 4 1.0 [ahead_of_clock -0.01]]]
+    set text [post_lines [short_waves [file join [temporaryDirectory] wl_behind.dat] $edges]]
+    list [figure $text wl_end_margin_ns] [figure $text wl_end_margin_seen_ns] \
+        [regexp -line {^least word line margin in the read of cycle 4$} $text]
+} -result {-0.0100 -0.0100 1}
+
+test pattern-6.5 {the least margin is picked whichever access holds it} -body {
+    set results {}
+    foreach {second fourth} {0.3 0.5 0.5 0.3} {
+        set edges [dict create \
+            xdut.wl1 [pulses 1 1.0 2.0 2 1.0 [ahead_of_clock $second]] \
+            xdut.wl0 [pulses 3 1.0 2.0 4 1.0 [ahead_of_clock $fourth]]]
+        set text [post_lines [short_waves [file join [temporaryDirectory] wl_order.dat] $edges]]
+        regexp -line {^least word line margin in the (.*)$} $text -> where
+        lappend results [figure $text wl_end_margin_ns] $where
+    }
+    set results
+} -result {0.3000 {read of cycle 2} 0.3000 {read of cycle 4}}
+
+test pattern-6.6 {a word line that never falls leaves the margin unprinted} -body {
+    set edges [dict create xdut.wl0 [concat [pulses 3 1.0 3.0] [list [rise_at 4 1.0] $vdd]]]
+    set text [post_lines [short_waves [file join [temporaryDirectory] wl_stuck.dat] $edges]]
+    list [figure $text wl_end_margin_ns] [figure $text wl_end_margin_seen_ns] \
+        [regexp -line {^wl_end_margin_ns is not printed: the word line of cycle 4 does not fall within its cycle$} $text]
+} -result {none 0.8262 1}
+
+test pattern-6.7 {a word line that falls after the next rising edge leaves the margin unprinted} -body {
+    # The write of cycle 1 holds word 1 until 0.5 ns into the read of it
+    set edges [dict create xdut.wl1 [pulses 1 1.0 [expr {[mim::pattern::period $mim::pattern::defaults] + 0.5}] 2 1.0 2.8]]
+    set text [post_lines [short_waves [file join [temporaryDirectory] wl_late.dat] $edges]]
+    list [figure $text wl_end_margin_ns] [figure $text wl_end_margin_seen_ns] \
+        [regexp -line {^wl_end_margin_ns is not printed: the word line of cycle 1 does not fall within its cycle$} $text]
+} -result {none 0.8262 1}
+
+test pattern-6.8 {two missing word line ends are named together} -body {
+    set edges [dict create \
+        xdut.wl1 [concat [list [rise_at 1 1.0] $vdd [rise_at 2 0.5] 0] [pulses 2 1.0 2.8]] \
+        xdut.wl0 [pulses 3 1.0 3.0]]
+    set text [post_lines [short_waves [file join [temporaryDirectory] wl_two.dat] $edges]]
+    list [figure $text wl_end_margin_ns] [figure $text wl_end_margin_seen_ns] \
+        [regexp -line {^wl_end_margin_ns is not printed: the word lines of cycles 1, 4 do not fall within their cycles$} $text] \
+        [regexp -line {^least word line margin in the write of cycle 3$} $text]
+} -result {none 0.8262 1 1}
+
+test pattern-6.9 {a missing word line vector fails} -body {
+    set options [dict merge $mim::pattern::defaults $small]
+    set cycles [mim::pattern::expect [mim::pattern::read_file $short 4 2]]
+    set waves [mim::pattern::read_waves [short_waves [file join [temporaryDirectory] wl_none.dat]]]
+    mim::pattern::wl_end_margins [dict remove $waves xdut.wl0] $cycles $options $vdd
+} -returnCodes error -result {the waveforms have no vector xdut.wl0}
+
+test pattern-6.10 {a CLK that does not fall in an access fails} -body {
+    set options [dict merge $mim::pattern::defaults $small]
+    set cycles [mim::pattern::expect [mim::pattern::read_file $short 4 2]]
+    set edges [dict create clk [list [rise_at 0 -0.02] $vdd]]
+    set waves [mim::pattern::read_waves [short_waves [file join [temporaryDirectory] wl_clock.dat] $edges]]
+    mim::pattern::wl_end_margins $waves $cycles $options $vdd
+} -returnCodes error -result {CLK does not fall in cycle 1}
+
+test pattern-6.11 {a pattern of idle cycles has no word line to measure} -body {
+    set options [dict merge $mim::pattern::defaults $small]
+    set cycles [mim::pattern::expect {idle idle idle idle idle}]
+    set waves [mim::pattern::read_waves [short_waves [file join [temporaryDirectory] wl_idle.dat]]]
+    mim::pattern::wl_end_margins $waves $cycles $options $vdd
+} -returnCodes error -result {the pattern has no read or write}
 
 file delete {*}$made
 cleanupTests

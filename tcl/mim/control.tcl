@@ -1,10 +1,10 @@
 namespace eval mim::control {
     variable defaults {
         vdd 1.2 corner ss temp 85 kit sky130 effort 4 effort_end 2.5 effort_write 5
-        effort_restore 12 effort_setup 16 margin 100
+        effort_restore 6 effort_setup 16 margin 100
         models tests/cases/models extracted build/extracted/colslice.spice
-        rows_extracted build/extracted/rowslice.spice
-        out sizes/control.tcl work build/mimsize/control jobs 0 steps 8
+        rows_extracted build/extracted/rowslice.spice macro_extracted build/extracted/colbuf16x12.spice
+        out sizes/control.tcl work build/mimsize/control jobs 0 steps 8 hold 1
     }
     variable help {
         vdd         {V      "supply"}
@@ -13,30 +13,40 @@ namespace eval mim::control {
         kit         {kit    "process kit"}
         effort      {ratio  "stage effort of every edge on the read path"}
         effort_end  {ratio  "stage effort of the edges that end the pulse, DONE to WLEN falling"}
-        effort_write {ratio "stage effort of the WEN path, both edges"}
+        effort_write {ratio "stage effort of the WEN path, both edges, and of rdp's rise"}
         effort_restore {ratio "stage effort of the edges that restore precharge and reset SAE and ISO"}
         effort_setup {ratio "stage effort of the predecoders and rd, which settle while CLK is low"}
         margin      {ps     "least time from the written cell's regeneration to the word line's fall"}
         models      {folder "model tables of mimsize model"}
         extracted   {file   "extracted colslice netlist (signoff extract)"}
         rows_extracted {file "extracted rowslice netlist (signoff extract)"}
+        macro_extracted {file "extracted macro netlist (signoff extract), whose wiring replaces the slices', or \"\" for the slices"}
+        hold        {count  "grid steps within which a committed width is kept"}
         out         {file   "sizes written"}
         work        {folder "one run folder for each ngspice run"}
         jobs        {count  "ngspice runs at once, 0 for one a core"}
         steps       {count  "most bisection steps of the write delay length"}
     }
-    variable paths {rows_extracted extracted}
+    variable paths {rows_extracted extracted macro_extracted}
     variable shown {vdd corner temp effort effort_end effort_write effort_restore effort_setup margin}
     variable keys {ck1_n ck1_p lclk_n lclk_p predecode_n predecode_p pulse_n pulse_p wlen_n wlen_p
         rwl_n rwl_p pch_n pch_p restore_n restore_p pi_n pi_p wenn_n wenn_p wen_n wen_p
-        read_n read_p saen_n saen_p sae_n sae_p iso_n iso_p finish_n finish_p latch_n latch_p
-        end_n end_p restore_l write_delay_stages write_delay_l length}
+        read_n read_p rdp_n rdp_p saen_n saen_p sae_n sae_p iso_n iso_p finish_n finish_p latch_n latch_p
+        end_n end_p pclkn_n pclkn_p pclk_n pclk_p address_n address_p restore_l write_delay_stages
+        write_delay_l length}
     variable rows 16
     variable columns 12
     variable input_latches 6
     variable narrowest 0.42
     variable grid 0.01
-    variable junction 1.0e-15          ;# F/um of drain width, as in the replica's hand
+    # Zero-bias junction capacitance of the kit's models at tt, as {area
+    # F/um2, sidewall F/um, gate edge F/um}, and its mean share over a full
+    # swing.
+    variable junctions {
+        lvt {n {1.21e-15 3.23e-17 1.80e-16} p {7.71e-16 9.16e-17 2.39e-16}}
+        std {n {1.35e-15 3.67e-17 2.38e-16} p {7.41e-16 9.89e-17 2.39e-16}}
+    }
+    variable swing 0.7
 
     # Line drivers, each with its keys, the net it drives, the leaf ports on
     # that net as {leaf port count}, the nets of the extracted colslice (once
@@ -63,11 +73,18 @@ namespace eval mim::control {
         wenn  {keys {wenn_n wenn_p} net wen_b ports {} column {} row {} rise write fall write}
         pi    {keys {pi_n pi_p} net p ports {} column {} row {} rise write fall write}
         saen  {keys {saen_n saen_p} net sae_b ports {} column {} row {} rise none fall read}
+        rp    {keys {rdp_n rdp_p} net rdp ports {} column {} row {} rise enable fall restore}
         pg    {keys {pulse_n pulse_p} net p_b ports {} column {} row {} rise end fall read}
+        pcb   {keys {pclk_n pclk_p} net pclk ports {} column {} row {} rise read fall none}
+        pcn   {keys {pclkn_n pclkn_p} net pclk_b ports {} column {} row {} rise none fall read}
         el2   {keys {end_n end_p} net end_b ports {} column {} row {} rise none fall end}
         el1   {keys {latch_n latch_p} net end ports {} column {} row {} rise end fall none}
-        fin   {keys {finish_n finish_p} net fin_b ports {} column {} row {} rise none fall end}
+        fin   {keys {finish_n finish_p} net fin_b ports {} column {} row {} rise none fall read}
         rd    {keys {read_n read_p} net rd_l ports {} column {} row {} rise setup fall setup}
+        ia0   {keys {address_n address_p} net al0_b ports {} column {} row {} rise address fall address}
+        ia1   {keys {address_n address_p} net al1_b ports {} column {} row {} rise address fall address}
+        ia2   {keys {address_n address_p} net al2_b ports {} column {} row {} rise address fall address}
+        ia3   {keys {address_n address_p} net al3_b ports {} column {} row {} rise address fall address}
         ck2   {keys {lclk_n lclk_p} net LCLK ports {{datalatch CLK latches}} column CLK row {} rise read fall read}
         ck1   {keys {ck1_n ck1_p} net clk_b ports {} column {} row {} rise read fall read}
     }
@@ -76,9 +93,11 @@ namespace eval mim::control {
         read    "read path"
         end     "ends the pulse, so the word line falls before CLK"
         write   "WEN has from the pulse start until the word line rises"
+        enable  "rdp has from the pulse start until DONE rises"
         restore "restores after the word line has fallen, with the rest of the cycle to do it"
-        delay   "sets the restore delay at L restore_l, which a narrower stage stretches into the next cycle"
+        delay   "sets the restore delay at L restore_l, which a narrower stage stretches into the next cycle, where DONE must have fallen"
         setup   "settles while CLK is low, in the setup time"
+        address "the latched address's complement, which at effort 16 left the word line late at ss and sf, 0 C"
         none    "not timed"
     }
     # Balanced widths per input in units of the nmos of an inverter: each
@@ -106,7 +125,7 @@ proc mim::control::options {arguments} {
     try {
         set options [mim::options::parse $mim::control::defaults $arguments]
         mim::options::vdd $options
-        mim::options::counts $options {steps jobs}
+        mim::options::counts $options {steps jobs hold}
         mim::options::kit [dict get $options kit] [list [dict get $options corner]] [list [dict get $options temp]]
     } trap {MIM OPTION} {message details} {
         fail [lindex [dict get $details -errorcode] 2] $message
@@ -114,6 +133,9 @@ proc mim::control::options {arguments} {
     set given [mim::options::given $mim::control::defaults $arguments]
     foreach name $paths {
         set path [dict get $options $name]
+        if {$path eq ""} {
+            continue
+        }
         dict set options $name [expr {[dict exists $given $name] ? [file normalize $path]
             : [file normalize [file join $mim::root $path]]}]
     }
@@ -208,6 +230,110 @@ proc mim::control::own_load {control net} {
     return $total
 }
 
+# Junction capacitance of a drain or source of AREA um2 and PERIMETER um,
+# gate edge included, on a device WIDTH um wide.
+proc mim::control::junction {flavour kind area perimeter width} {
+    variable junctions
+    variable swing
+    lassign [dict get $junctions $flavour $kind] bottom side edge
+    expr {$swing * ($area * $bottom + ($perimeter - $width) * $side + $width * $edge)}
+}
+
+# Junctions on NET of the control block's own gates, every copy as drawn.
+proc mim::control::drain_load {control net} {
+    set total 0.0
+    foreach gate [gates $control] {
+        lassign [mim::gates::fingers $gate] count n_w p_w
+        set nets [dict create Y [dict get $gate output] VGND VGND VPWR VPWR]
+        foreach port [dict get $mim::gates::inputs [dict get $gate type]] input [dict get $gate inputs] {
+            dict set nets $port $input
+        }
+        set areas [mim::gates::diffusion [dict get $gate type] [dict get $gate length] $n_w $p_w]
+        foreach device [mim::gates::topology [dict get $gate type]] area $areas {
+            lassign $device kind drain - source
+            lassign $area ad pd as ps
+            set width [expr {$kind eq "n" ? $n_w : $p_w}]
+            foreach terminal [list $drain $source] a [list $ad $as] p [list $pd $ps] {
+                if {[dict exists $nets $terminal] && [dict get $nets $terminal] eq $net} {
+                    set total [expr {$total + $count * [junction [dict get $gate flavour] $kind $a $p $width]}]
+                }
+            }
+        }
+    }
+    return $total
+}
+
+# Load of NET in an extracted netlist as a dict of wiring, gates, drains
+# and total in F, with the gates and junctions counted as line_load counts
+# them, so that the two can be held against each other.
+proc mim::control::extracted_load {path net} {
+    if {![file isfile $path]} {
+        fail EXTRACTED "no extracted netlist $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set wiring 0.0
+    set gates 0.0
+    set drains 0.0
+    set devices 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[regexp -nocase {^C} $line]} {
+            lassign $fields - first second value
+            set farads [mim::replica::Farads $value]
+            if {[llength $fields] != 4 || $farads eq ""} {
+                fail EXTRACTED "$path line $number: a capacitor line that does not parse: $line"
+            }
+            if {$net in [list $first $second]} {
+                set wiring [expr {$wiring + $farads}]
+            }
+            continue
+        }
+        if {![regexp -nocase {^X} $line] || [llength $fields] < 6} {
+            continue
+        }
+        lassign $fields - drain gate source - model
+        if {![regexp {sky130_fd_pr__([np])fet_01v8(_lvt)?$} $model -> kind lvt]} {
+            continue
+        }
+        set values {}
+        foreach key {w l ad pd as ps} {
+            if {![regexp "\\m$key=(\\S+)" $line -> value] || ![string is double -strict $value]} {
+                fail EXTRACTED "$path line $number: a device without its $key: $line"
+            }
+            dict set values $key $value
+        }
+        set flavour [expr {$lvt ne "" ? "lvt" : "std"}]
+        if {$gate eq $net} {
+            set gates [expr {$gates + [mim::replica::gate [dict get $values w] [dict get $values l]]}]
+            incr devices
+        }
+        foreach terminal [list $drain $source] area {ad as} perimeter {pd ps} {
+            if {$terminal eq $net} {
+                set drains [expr {$drains + [junction $flavour $kind [dict get $values $area] \
+                    [dict get $values $perimeter] [dict get $values w]]}]
+                incr devices
+            }
+        }
+    }
+    if {!$devices && $wiring <= 0} {
+        fail EXTRACTED "$path has no net $net"
+    }
+    return [dict create wiring $wiring gates $gates drains $drains total [expr {$wiring + $gates + $drains}]]
+}
+
+# Name of a control net in the flat extracted macro
+proc mim::control::macro_net {net} {
+    mim::leaf::load_script control
+    if {[lsearch -index 0 $::leaf::control::ports $net] >= 0} {
+        return [string tolower $net]
+    }
+    return xcontrol_$net
+}
+
 proc mim::control::count {word sizes} {
     variable rows
     variable columns
@@ -249,6 +375,14 @@ proc mim::control::line_load {sizes wires name} {
         lappend parts [list "control gates" $own]
         set gates [expr {$gates + $own}]
     }
+    set drains [drain_load [dict get $sizes control] $net]
+    lappend parts [list "drains" $drains]
+    set gates [expr {$gates + $drains}]
+    if {[dict exists $wires macro]} {
+        set wire [dict get $wires macro [macro_net $net]]
+        lappend parts [list "macro wiring" $wire]
+        return [dict create net $net gates $gates wiring $wire total [expr {$gates + $wire}] parts $parts]
+    }
     set wiring 0.0
     if {[dict get $line column] ne ""} {
         set wire [expr {$columns * [dict get $wires column [dict get $line column]]}]
@@ -275,10 +409,23 @@ proc mim::control::wiring {options} {
     try {
         set column [mim::replica::wiring [dict get $options extracted] $column_nets colslice]
         set row [mim::replica::wiring [dict get $options rows_extracted] $row_nets rowslice]
+        set wires [dict create column $column row $row]
+        if {[dict get $options macro_extracted] ne ""} {
+            variable lines
+            set macro_nets [lmap {name line} $lines {macro_net [dict get $line net]}]
+            lappend macro_nets done
+            foreach gate [gates [dict get [leaf_sizes] control]] {
+                lappend macro_nets [macro_net [dict get $gate output]]
+            }
+            for {set row 0} {$row < $rows} {incr row} {
+                lappend macro_nets wl$row
+            }
+            dict set wires macro [mim::replica::wiring [dict get $options macro_extracted] [lsort -unique $macro_nets] colbuf16x12]
+        }
     } trap {MIM REPLICA} {message} {
         fail EXTRACTED [regsub {^mimsize replica: } $message {}]
     }
-    return [dict create column $column row $row]
+    return $wires
 }
 
 # EFFORT SIZING
@@ -343,6 +490,28 @@ proc mim::control::effort_widths {type length load effort beta} {
     return $widths
 }
 
+# Copies of a gate of N_W and P_W um as the layout folds it
+proc mim::control::Copies {n_w p_w} {
+    expr {max(1, int(ceil($n_w / $mim::gates::most_n - 1e-9)), int(ceil($p_w / $mim::gates::most_p - 1e-9)))}
+}
+
+# The step of each folded width of CONTROL: one grid step on every finger.
+proc mim::control::steps {control} {
+    variable lines
+    variable grid
+    set steps {}
+    dict for {name line} $lines {
+        lassign [dict get $line keys] n p
+        if {![dict exists $control $n] || ![dict exists $control $p]} {
+            continue
+        }
+        set step [expr {[Copies [dict get $control $n] [dict get $control $p]] * $grid}]
+        dict set steps control.$n $step
+        dict set steps control.$p $step
+    }
+    return $steps
+}
+
 proc mim::control::Width {value} {
     set text [format %.2f $value]
     regsub {0+$} $text {} text
@@ -353,11 +522,13 @@ proc mim::control::Width {value} {
 # Drivers sized from the outputs back, so each pre-driver sees the sized
 # inputs of its loads. EFFORTS maps each class to its stage effort. Returns
 # {sizes notes}.
-proc mim::control::size_drivers {sizes wires betas efforts} {
+proc mim::control::size_drivers {sizes wires betas efforts {hold 0}} {
     variable lines
     variable reasons
+    variable grid
     set efforts [dict merge $efforts {none -}]
     set control [dict get $sizes control]
+    set committed $control
     set notes {}
     set done {}
     foreach name [dict keys $lines] {
@@ -389,6 +560,14 @@ proc mim::control::size_drivers {sizes wires betas efforts} {
         set effort [lmap class $classes {dict get $efforts $class}]
         set widths [effort_widths [dict get $gate type] [dict get $gate length] [dict get $worst total] \
             $effort [dict get $betas [dict get $gate flavour]]]
+        # A width within HOLD grid steps of every finger of the committed one
+        # keeps it, so that sizing on the layout drawn from these sizes comes
+        # back to them.
+        set step [expr {[Copies {*}$widths] * $grid}]
+        set widths [lmap key $keys width $widths {
+            expr {[dict exists $committed $key] && abs($width - [dict get $committed $key]) <= $hold * $step + 1e-9
+                ? [dict get $committed $key] : $width}
+        }]
         foreach key $keys width $widths {
             dict set control $key $width
         }
@@ -408,6 +587,67 @@ proc mim::control::size_drivers {sizes wires betas efforts} {
             [dict get $worst net] [expr {1e15 * [dict get $worst total]}] $parts [join $edges {, }]]
     }
     return [list $sizes $notes]
+}
+
+# FIXED POINT
+# Keys of BEFORE and AFTER whose values differ by more than COUNT steps, as
+# {key before after}. A key's step is its entry in STEPS, or one grid step.
+# A key missing on either side counts.
+proc mim::control::moved {before after {count 1} {steps {}}} {
+    variable grid
+    set moved {}
+    foreach key [lsort -unique [concat [dict keys $before] [dict keys $after]]] {
+        if {![dict exists $before $key] || ![dict exists $after $key]} {
+            lappend moved [list $key [expr {[dict exists $before $key] ? [dict get $before $key] : ""}] \
+                [expr {[dict exists $after $key] ? [dict get $after $key] : ""}]]
+            continue
+        }
+        set old [dict get $before $key]
+        set new [dict get $after $key]
+        if {![string is double -strict $old] || ![string is double -strict $new]} {
+            fail SIZES "size $key is '$old' before and '$new' after, not both numbers"
+        }
+        set step [expr {[dict exists $steps $key] ? [dict get $steps $key] : $grid}]
+        if {abs($new - $old) > $count * $step + 1e-9} {
+            lappend moved [list $key $old $new]
+        }
+    }
+    return $moved
+}
+
+# Sizes of the leaves that the fixed point moves, from the files in FOLDER.
+proc mim::control::sized {folder} {
+    set sizes {}
+    foreach name {control replica} {
+        set path [file join $folder $name.tcl]
+        if {![file isfile $path]} {
+            fail SIZES "no sizes file $path"
+        }
+        if {[catch {mim::leaf::Read $path} values] || [catch {dict size $values}]} {
+            fail SIZES "sizes file $path does not parse"
+        }
+        dict for {key value} $values {
+            dict set sizes $name.$key $value
+        }
+    }
+    return $sizes
+}
+
+# One pass of the fixed point: the widths that moved by more than one grid
+# step from the sizes in BEFORE to those in AFTER, a line each, or "fixed".
+proc mim::control::fixpoint_pass {before after} {
+    set sizes [sized $after]
+    set control [dict create]
+    dict for {key value} $sizes {
+        if {[string match control.* $key]} {
+            dict set control [string range $key 8 end] $value
+        }
+    }
+    set moved [moved [sized $before] $sizes 1 [steps $control]]
+    if {![llength $moved]} {
+        return fixed
+    }
+    join [lmap entry $moved {format "%s %s -> %s" {*}$entry}] \n
 }
 
 # DECK PIECES
@@ -450,8 +690,17 @@ proc mim::control::slice_circuit {sizes wires} {
     variable input_latches
     set cell [dict get $sizes bitcell]
     mim::leaf::load_script control
-    set lines [list [mim::tile::column_schematic $rows] "" [rows_text $sizes] "" \
-        [::leaf::control::schematic [dict get $sizes control]] ""]
+    set control [::leaf::control::schematic [dict get $sizes control]]
+    if {[dict exists $wires macro]} {
+        set inner {}
+        dict for {net farads} [dict get $wires macro] {
+            if {[string match xcontrol_* $net]} {
+                lappend inner [format "CW_%s %s VGND %.4gf" $net [string range $net 9 end] [expr {1e15 * $farads}]]
+            }
+        }
+        set control [string map [list "\n.ends control" "\n[join $inner \n]\n.ends control"] $control]
+    }
+    set lines [list [mim::tile::column_schematic $rows] "" [rows_text $sizes] "" $control ""]
     set word_lines [lmap row [Range 0 [expr {$rows - 1}]] {string cat wl $row}]
     lappend lines "* CONTROL, ROWS AND COLUMN 0" \
         "Xcontrol clk csl wel al0 al1 al2 al3 done lclk pa0 pa1 pa2 pa3 pb0 pb1 pb2 pb3 wlen rwl pch_b wen sae iso vpwr 0 control" \
@@ -482,6 +731,16 @@ proc mim::control::slice_circuit {sizes wires} {
     for {set row 0} {$row < $rows} {incr row} {
         dict set caps wl$row [expr {$columns * [dict get $wires column WL$row] + [dict get $wires row WL$row]
             + ($row ? $access : 0.0)}]
+    }
+
+    # The extracted macro's wiring replaces the slices' where it is read
+    if {[dict exists $wires macro]} {
+        dict for {net farads} [dict get $wires macro] {
+            if {[dict exists $caps $net]} {
+                set extra [expr {[string match wl* $net] && $net ne "wl0" ? $access : 0.0}]
+                dict set caps $net [expr {$farads + $extra}]
+            }
+        }
     }
     dict for {net farads} $caps {
         lappend lines [format "CW_%s %s 0 %.4gf" $net $net [expr {1e15 * $farads}]]
@@ -524,11 +783,8 @@ proc mim::control::write_deck {sizes wires corner temp vdd} {
     set low [expr {0.1 * $vdd}]
     set half [expr {$vdd / 2.0}]
     set stop 7.0
-    set lines [list "* write delay at $corner, $temp C with [dict get $sizes control write_delay_stages] stages at L [dict get $sizes control write_delay_l]" \
-        [mim::spice::header $corner $temp] [slice_circuit $sizes $wires] "" "* SOURCES" \
-        {*}[slice_sources $vdd "0 0 0.45n 0 0.55n $vdd" 1 1 1] \
-        ".ic v(q0)=0 v(qb0)=$vdd" \
-        ".tran 5p ${stop}n" ".control" "set num_threads=1" \
+    set title "* write delay at $corner, $temp C with [dict get $sizes control write_delay_stages] stages at L [dict get $sizes control write_delay_l]"
+    set lines [list {*}[slice_head $title $sizes $wires $corner $temp $vdd 1 $stop] \
         "save v(clk) v(wl0) v(q0) v(qb0) v(done) v(wlen) v(xcontrol.p_b)" "run" \
         "let regen_a = v(q0) - $high" "let regen_b = $low - v(qb0)" \
         "let regen = (regen_a + regen_b - abs(regen_a - regen_b)) / 2 + 10 * (time gt [expr {$stop - 0.01}]e-9)" \
@@ -540,6 +796,35 @@ proc mim::control::write_deck {sizes wires corner temp vdd} {
         [Measure t_done when v(done)=$half rise=1] \
         [Measure t_regen when regen=0 rise=1] \
         [Measure t_wl_fall when word_line=$half fall=1] \
+        ".endc" ".end"]
+    return [join $lines \n]\n
+}
+
+# Opening lines of a slice deck: CLK rising at 0.5 ns and staying high,
+# CS latched high, WEL and the data at WRITE, and row 0 of column 0
+# holding 0.
+proc mim::control::slice_head {title sizes wires corner temp vdd write stop} {
+    list $title [mim::spice::header $corner $temp] [slice_circuit $sizes $wires] "" "* SOURCES" \
+        {*}[slice_sources $vdd "0 0 0.45n 0 0.55n $vdd" 1 $write $write] \
+        ".ic v(q0)=0 v(qb0)=$vdd" ".tran 5p ${stop}n" ".control" "set num_threads=1"
+}
+
+# READ SPLIT DECK
+# A read of row 0 of column 0, which holds 0, so BL falls and the split
+# SAOB - SAO is positive. CLK rises at 0.5 ns and stays high. Times are
+# printed from CLK's rise through 50 %.
+proc mim::control::read_deck {sizes wires corner temp vdd} {
+    set half [expr {$vdd / 2.0}]
+    set lines [list {*}[slice_head "* read split at $corner, $temp C with k = [dict get $sizes replica k]" \
+        $sizes $wires $corner $temp $vdd 0 4.0] \
+        "save v(clk) v(wl0) v(done) v(sae) v(sao) v(saob)" "run" \
+        [Measure t_en when v(clk)=$half rise=1] \
+        [Measure t_wl when v(wl0)=$half rise=1] \
+        [Measure t_done when v(done)=$half rise=1] \
+        [Measure t_sae when v(sae)=$half rise=1] \
+        "meas tran sao_at find v(sao) when v(sae)=$half rise=1" \
+        "meas tran saob_at find v(saob) when v(sae)=$half rise=1" \
+        "let split_mv = 1000 * (saob_at - sao_at)" "echo split_mv = \$&split_mv" \
         ".endc" ".end"]
     return [join $lines \n]\n
 }
@@ -619,7 +904,7 @@ proc mim::control::write_runs {sizes wires candidates options} {
 proc mim::control::write_delay {evaluate start_stages target {shortest 0.15} {longest 1.0} {grid 0.05} {most 12} {steps 8}} {
     variable tried
     set tried [dict create]
-    set stages [expr {max(2, $start_stages + $start_stages % 2)}]
+    set stages [expr {max(2, $start_stages + $start_stages % 2)}]     ;# 0 is tried last
     set move ""
     while 1 {
         try {
@@ -645,6 +930,13 @@ proc mim::control::write_delay {evaluate start_stages target {shortest 0.15} {lo
             continue
         }
         break
+    }
+
+    # Two stages at the shortest length still pass, so a write that ends
+    # as a read does is tried last.
+    if {$stages == 2 && $length <= $shortest && $move ne "up"
+            && [lindex [Probe $evaluate $target 0 $shortest] 1]} {
+        set stages 0
     }
     return [dict create stages $stages length $length margin [dict get $tried [list $stages $length]] tried $tried]
 }
@@ -719,13 +1011,11 @@ proc mim::control::leakage_deck {control corner temp vdd} {
 }
 
 # HAND DELAY OF THE WLEN DRIVER
-# A step into the counted load plus the driver's own drains, with the pmos
-# current of the alpha-power fit.
+# A step into the counted load, the driver's own drains included, with the
+# pmos current of the alpha-power fit.
 proc mim::control::hand_wlen {fits sizes wires corner temp vdd} {
-    variable junction
     set control [dict get $sizes control]
     set load [dict get [line_load $sizes $wires wlen] total]
-    set load [expr {$load + $junction * ([dict get $control wlen_n] + [dict get $control wlen_p])}]
     set mim::model::vdd $vdd
     set fit [mim::model::fit pfet_01v8_lvt [dict get $control length] $corner $temp $fits]
     set current [mim::model::current $fit [dict get $control wlen_p] $vdd $vdd]
@@ -759,12 +1049,14 @@ proc mim::control::size {args} {
     set betas [betas $fits $corner $temp $vdd]
 
     # Drivers
-    set efforts [dict create read [dict get $options effort] delay [dict get $options effort] end [dict get $options effort_end] \
-        write [dict get $options effort_write] restore [dict get $options effort_restore] \
+    set efforts [dict create read [dict get $options effort] delay [dict get $options effort] \
+        address [dict get $options effort] end [dict get $options effort_end] \
+        write [dict get $options effort_write] enable [dict get $options effort_write] restore [dict get $options effort_restore] \
         setup [dict get $options effort_setup]]
-    lassign [size_drivers $sizes $wires $betas $efforts] sizes notes
-    set notes [linsert $notes 0 [format "drive ratio nmos/pmos at %s %s C: lvt %.2f, std %.2f; wiring of the extracted colslice and rowslice" \
-        $corner $temp [dict get $betas lvt] [dict get $betas std]]]
+    lassign [size_drivers $sizes $wires $betas $efforts [dict get $options hold]] sizes notes
+    set source [expr {[dict exists $wires macro] ? "the extracted macro" : "the extracted colslice and rowslice"}]
+    set notes [linsert $notes 0 [format "drive ratio nmos/pmos at %s %s C: lvt %.2f, std %.2f; wiring of %s, drawn drains, widths within %d grid steps of the committed ones kept" \
+        $corner $temp [dict get $betas lvt] [dict get $betas std] $source [dict get $options hold]]]
     mim::progress "control: drivers sized, read path at effort [dict get $options effort]"
 
     # Write delay

@@ -91,7 +91,55 @@ proc mim::gates::topology {type} {
     fail "unknown type '$type'"
 }
 
-# SPICE lines of one gate, every finger listed as drawn.
+# DIFFUSION
+# Drain and source of each device of one copy as drawn, in topology order,
+# as {ad pd as ps} in um2 and um. A region between two polys is shared by
+# its two devices, each taking half its area and a perimeter of the width
+# plus the region's length, as Magic's extraction splits it. An end region
+# belongs to its one device with its whole perimeter.
+proc mim::gates::diffusion {type length n_w p_w} {
+    variable shapes
+    set plan [columns $type $length]
+    set polys [dict get $plan polys]
+    set width [dict get $plan width]
+    lassign [dict get $shapes $type] order n_terminals p_terminals
+    set last [llength $polys]
+    set regions {}
+    foreach strip {n p} strip_w [list $n_w $p_w] {
+        for {set index 0} {$index <= $last} {incr index} {
+            set left [expr {$index == 0 ? 0.0 : [lindex $polys $index-1 1]}]
+            set right [expr {$index == $last ? $width : [lindex $polys $index 0]}]
+            set span [expr {$right - $left}]
+            if {$index == 0 || $index == $last} {
+                dict set regions $strip $index [list [expr {$strip_w * $span}] [expr {2.0 * ($strip_w + $span)}]]
+            } else {
+                dict set regions $strip $index [list [expr {$strip_w * $span / 2.0}] [expr {$strip_w + $span}]]
+            }
+        }
+    }
+    set result {}
+    foreach device [topology $type] {
+        lassign $device kind drain gate_port source
+        set terminals [expr {$kind eq "n" ? $n_terminals : $p_terminals}]
+        set index [lsearch -exact $order $gate_port]
+        if {$index < 0} {
+            fail "type $type: input $gate_port has no poly"
+        }
+        set left [lindex $terminals $index]
+        set right [lindex $terminals $index+1]
+        set drain_side [expr {$right eq $drain || $left eq $source || ($left ne $drain && $right ne $source) ? $index + 1 : $index}]
+        set source_side [expr {$drain_side == $index ? $index + 1 : $index}]
+        lappend result [concat [dict get $regions $kind $drain_side] [dict get $regions $kind $source_side]]
+    }
+    return $result
+}
+
+proc mim::gates::Area {value} {
+    string trimright [string trimright [format %.5f $value] 0] .
+}
+
+# SPICE lines of one gate, every finger listed as drawn, with the drawn
+# drain and source of each device.
 proc mim::gates::spice {gate} {
     variable models
     check $gate
@@ -102,6 +150,7 @@ proc mim::gates::spice {gate} {
     foreach port [dict get $mim::gates::inputs $type] net $inputs {
         dict set map $port $net
     }
+    set areas [diffusion $type $length $w_n $w_p]
     set lines {}
     for {set copy 0} {$copy < $count} {incr copy} {
         set index 0
@@ -115,12 +164,14 @@ proc mim::gates::spice {gate} {
                     lappend nodes ${name}_$node[expr {$count > 1 ? "_$copy" : ""}]
                 }
             }
+            lassign [lindex $areas $index] ad pd as ps
+            set junctions [format "ad=%s pd=%s as=%s ps=%s" [Area $ad] [Area $pd] [Area $as] [Area $ps]]
             incr index
             set suffix [expr {$count > 1 ? "_$copy" : ""}]
             if {$kind eq "n"} {
-                lappend lines "X${name}_n$index$suffix [join $nodes] VGND $model_n w=$w_n l=$length"
+                lappend lines "X${name}_n$index$suffix [join $nodes] VGND $model_n w=$w_n l=$length $junctions"
             } else {
-                lappend lines "X${name}_p$index$suffix [join $nodes] VPWR $model_p w=$w_p l=$length"
+                lappend lines "X${name}_p$index$suffix [join $nodes] VPWR $model_p w=$w_p l=$length $junctions"
             }
         }
     }

@@ -11,10 +11,12 @@ namespace eval mim::leaf {
         replica     {k detector_n_w detector_p_w detector_l nand_n_w nand_p_w driver_n_w driver_p_w length}
         control     {ck1_n ck1_p lclk_n lclk_p predecode_n predecode_p pulse_n pulse_p wlen_n wlen_p
                      rwl_n rwl_p pch_n pch_p restore_n restore_p pi_n pi_p wenn_n wenn_p wen_n wen_p
-                     read_n read_p saen_n saen_p sae_n sae_p iso_n iso_p finish_n finish_p latch_n latch_p
-                     end_n end_p restore_l write_delay_stages write_delay_l length}
+                     read_n read_p rdp_n rdp_p saen_n saen_p sae_n sae_p iso_n iso_p finish_n finish_p
+                     latch_n latch_p end_n end_p pclkn_n pclkn_p pclk_n pclk_p address_n address_p restore_l
+                     write_delay_stages write_delay_l length}
     }
     variable words {style}
+    variable counts {write_delay_stages}   ;# whole numbers that may be 0
     variable sources {replicabot replica decoder replica}   ;# leaves that read another leaf's sizes file
     variable folder ""              ;# sizes folder, "" for the project's sizes/
     variable directions {input output inout}
@@ -36,6 +38,7 @@ proc mim::leaf::sizes_path {name} {
 proc mim::leaf::sizes {name} {
     variable keys
     variable words
+    variable counts
     variable sources
     if {[dict exists $sources $name]} {
         set name [dict get $sources $name]
@@ -58,7 +61,11 @@ proc mim::leaf::sizes {name} {
             fail KEY "sizes file $path lacks the key $key"
         }
         set value [dict get $sizes $key]
-        if {$key ni $words && (![string is double -strict $value] || $value <= 0)} {
+        if {$key in $counts} {
+            if {![string is integer -strict $value] || $value < 0} {
+                fail NUMBER "sizes file $path: $key is '$value', not a count of 0 or more"
+            }
+        } elseif {$key ni $words && (![string is double -strict $value] || $value <= 0)} {
             fail NUMBER "sizes file $path: $key is '$value', not a positive number"
         }
     }

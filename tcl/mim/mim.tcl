@@ -16,7 +16,7 @@ proc mim::progress {text} {
     flush $progress
 }
 
-foreach module {draw options snm spice search model bitcell latch senseamp margin writedriver replica gates route leaf tile rows control macro pattern offset commands} {
+foreach module {draw options snm spice search model bitcell latch senseamp margin writedriver replica gates route leaf tile rows control macro pattern stages offset commands} {
     set path [file join $mim::home $module.tcl]
     if {[file exists $path]} {
         source $path

@@ -466,6 +466,45 @@ proc mim::pattern::splits {waves cycles options vdd} {
     return [list $found $missing]
 }
 
+# The time from the selected word line's fall to CLK's fall in each read
+# and write, as {cycle margin} in ns, positive when the word line falls
+# first, and the accesses whose word line does not rise, or does not fall
+# after its rise, before the next rising edge.
+proc mim::pattern::wl_end_margins {waves cycles options vdd} {
+    set times [vector $waves time]
+    set clock [vector $waves clk]
+    set half [expr {$vdd / 2.0}]
+    set found {}
+    set missing {}
+    foreach cycle $cycles index [lsearch -all $cycles *] {
+        if {[dict get $cycle kind] ni {read write}} {
+            continue
+        }
+        set from [expr {1e-9 * [rising $options $index]}]
+        set to [expr {1e-9 * [rising $options [expr {$index + 1}]]}]
+        set falls [crossings $times $clock $half fall $from $to]
+        if {![llength $falls]} {
+            fail CLOCK "CLK does not fall in cycle $index"
+        }
+        set line [vector $waves xdut.wl[dict get $cycle address]]
+        set rises [crossings $times $line $half rise $from $to]
+        if {![llength $rises]} {
+            lappend missing $index
+            continue
+        }
+        set ends [crossings $times $line $half fall [lindex $rises 0] $to]
+        if {![llength $ends]} {
+            lappend missing $index
+            continue
+        }
+        lappend found [list $index [expr {1e9 * ([lindex $falls 0] - [lindex $ends 0])}]]
+    }
+    if {![llength $found] && ![llength $missing]} {
+        fail EMPTY "the pattern has no read or write"
+    }
+    return [list $found $missing]
+}
+
 # The read chain of one read, stage by stage: the first crossing of each node
 # after the one before, from CLK's rise to the Q bit's last crossing before
 # the sample. Returns {name delay} pairs in ns.
@@ -546,6 +585,22 @@ proc mim::pattern::post {data pattern vdd args} {
         lappend lines "least split in the read of cycle $index, column $bit"
     } else {
         lappend lines "bl_split_mv is not printed: SAE rises in no read"
+    }
+
+    lassign [wl_end_margins $waves $cycles $options $vdd] found missing
+    if {[llength $found]} {
+        lassign [extreme $found 1 least] index margin
+        lappend lines [format "wl_end_margin_seen_ns = %.4f" $margin]
+    }
+    if {[llength $missing] == 1} {
+        lappend lines "wl_end_margin_ns is not printed: the word line of cycle $missing does not fall within its cycle"
+    } elseif {[llength $missing]} {
+        lappend lines "wl_end_margin_ns is not printed: the word lines of cycles [join $missing {, }] do not fall within their cycles"
+    } else {
+        lappend lines [format "wl_end_margin_ns = %.4f" $margin]
+    }
+    if {[llength $found]} {
+        lappend lines "least word line margin in the [dict get [lindex $cycles $index] kind] of cycle $index"
     }
     return [join $lines \n]
 }

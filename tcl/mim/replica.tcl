@@ -2,6 +2,7 @@ namespace eval mim::replica {
     variable defaults {
         vdd 1.2 corners {tt ss ff sf fs} temp {0 85} kit sky130 split {150 250} k auto wl_rise 0.5
         models tests/cases/models extracted build/extracted/colslice.spice
+        rows_extracted build/extracted/rowslice.spice macro_extracted build/extracted/colbuf16x12.spice
         out sizes/replica.tcl work build/mimsize/replica jobs 0 steps 8 force 0
     }
     variable help {
@@ -14,6 +15,8 @@ namespace eval mim::replica {
         wl_rise     {ns     "longest word line rise, 10 to 90 %"}
         models      {folder "model tables of mimsize model"}
         extracted   {file   "extracted colslice netlist (signoff extract)"}
+        rows_extracted {file "extracted rowslice netlist (signoff extract)"}
+        macro_extracted {file "extracted macro netlist (signoff extract), whose wiring the split deck takes, or \"\" for the slices"}
         out         {file   "sizes written"}
         work        {folder "one run folder for each ngspice run"}
         jobs        {count  "ngspice runs at once, 0 for one a core"}
@@ -23,7 +26,7 @@ namespace eval mim::replica {
     variable coverage {corners temp}
     variable shown {vdd corners temp split}
     variable keys {k detector_n_w detector_p_w detector_l nand_n_w nand_p_w driver_n_w driver_p_w length}
-    variable fixed {detector_l 0.35 nand_n_w 0.84 nand_p_w 0.42 driver_n_w 0.84 length 0.35}
+    variable fixed {detector_l 0.35 nand_n_w 0.84 nand_p_w 0.84 driver_n_w 0.84 length 0.35}
     variable rows 16
     variable columns 12
     variable length 0.35                ;# lvt length of the word line and SAE paths
@@ -32,10 +35,11 @@ namespace eval mim::replica {
     variable junction 1.0e-15           ;# F/um of width of a drain
     variable narrowest 0.42
     # Detector pmos widths tried in turn when no k fits the window, from a
-    # low switching point to a high one.
+    # low switching point to a high one. replicabot holds two pmos fingers
+    # of 0.84 um, and two of 1.0 um break the poly spacing there.
     variable detectors {
         {1.26 0.42} {0.84 0.42} {0.42 0.42} {0.42 0.63} {0.42 0.74} {0.42 0.84}
-        {0.42 0.92} {0.42 1.0} {0.42 1.26} {0.42 1.68} {0.42 2.52}
+        {0.42 0.92} {0.42 1.0} {0.42 1.26} {0.42 1.68}
     }
     variable widest 4.0                 ;# widest word line driver pmos searched
     variable reach 0.2                  ;# um, first bracket around the hand driver width
@@ -219,7 +223,7 @@ proc mim::replica::sae_load {sizes wires} {
 # stage of the write delay, as one subcircuit for a read (rd_l high, WEL low).
 proc mim::replica::sae_gates {control} {
     mim::leaf::load_script control
-    set rename {rd_l VPWR p VPWR WEL VGND done_d VGND}
+    set rename {rd_l VPWR p VPWR rdp VPWR WEL VGND done_d VGND}
     set lines [list ".subckt saegates DONE SAE ISO VPWR VGND"]
     foreach gate [::leaf::control::gates $control] {
         if {[dict get $gate name] ni {saen sae iso fin wd1}} {
@@ -291,9 +295,10 @@ proc mim::replica::hand {fits sizes detector k corner temp vdd wires} {
         + $junction * ([dict get $detector detector_n_w] + [dict get $detector detector_p_w])}]
     set p_det [mim::model::fit pfet_01v8_lvt [dict get $detector detector_l] $corner $temp $fits]
     set t_det [expr {$c_done * $half / [mim::model::current $p_det [dict get $detector detector_p_w] $vdd $vdd]}]
+    set stack [llength [dict get [mim::control::gate_of $control saen] inputs]]
     set c_buffer [expr {[mim::control::own_load $control sae_b]
-        + $junction * ([dict get $control saen_n] + 3 * [dict get $control saen_p])}]
-    set t_buffer [expr {$c_buffer * $half / ([mim::model::current $fit(nfet_01v8_lvt) [dict get $control saen_n] $vdd $vdd] / 3.0)
+        + $junction * ([dict get $control saen_n] + $stack * [dict get $control saen_p])}]
+    set t_buffer [expr {$c_buffer * $half / ([mim::model::current $fit(nfet_01v8_lvt) [dict get $control saen_n] $vdd $vdd] / $stack)
         + $sae * $half / [mim::model::current $fit(pfet_01v8_lvt) [dict get $control sae_p] $vdd $vdd]}]
     set t_sae [expr {$t_rbl + $t_det + $t_buffer}]
 
@@ -525,13 +530,18 @@ proc mim::replica::splits {sizes candidate points options wires} {
     set detector [dict create detector_n_w $detector_n_w detector_p_w $detector_p_w \
         detector_l [dict get $sizes replica detector_l]]
     set tag k${k}_n${detector_n_w}_p$detector_p_w
+    set candidate_sizes [dict set sizes replica [dict merge [dict get $sizes replica] $detector [dict create k $k]]]
     set jobs {}
     foreach point $points {
         lassign $point corner temp
         if {![info exists measured([list {*}$key {*}$point])]} {
+            if {[dict exists $wires control]} {
+                set deck [mim::control::read_deck $candidate_sizes [dict get $wires control] $corner $temp [dict get $options vdd]]
+            } else {
+                set deck [deck $sizes $detector $k $corner $temp [dict get $options vdd] $wires]
+            }
             lappend jobs [dict create name ${corner}_$temp \
-                folder [file join [dict get $options work] $tag ${corner}_$temp] \
-                deck [deck $sizes $detector $k $corner $temp [dict get $options vdd] $wires]]
+                folder [file join [dict get $options work] $tag ${corner}_$temp] deck $deck]
         }
     }
     if {[llength $jobs]} {
@@ -763,6 +773,19 @@ proc mim::replica::size {args} {
     array unset measured
     set runs 0
     set wires [wiring [dict get $options extracted]]
+
+    # The split runs on the slice deck of the control block, rowslice and one
+    # column, with the extracted macro's wiring, so that PCH_B, WLEN and RWL
+    # come from the control block's own gates as in the macro.
+    if {[dict get $options macro_extracted] ne ""} {
+        try {
+            dict set wires control [mim::control::wiring [mim::control::options [list \
+                -extracted [dict get $options extracted] -rows_extracted [dict get $options rows_extracted] \
+                -macro_extracted [dict get $options macro_extracted]]]]
+        } trap {MIM CONTROL} {message} {
+            fail EXTRACTED [regsub {^mimsize control: } $message {}]
+        }
+    }
     set sizes [leaf_sizes]
     dict set sizes replica [dict merge [dict get $sizes replica] $fixed]
     try {

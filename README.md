@@ -13,7 +13,7 @@ On a fresh machine with the tools below:
 
 `make` writes the model tables and sizes under build/, where signoff holds them to the committed ones in tests/cases/models and sizes/. `make sizes` rewrites the committed ones. `make test` builds what it needs first.
 
-The pattern bench (bench/pattern.sp) is written from tests/cases/patterns/main.pat by `make decks`. `make offset-budget` is the latch fault's own check, and `make offset-record` writes the figures of the last full signoff run that it holds the offset to (doc/readwrite.md). The comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
+The pattern bench (bench/pattern.sp) is written from tests/cases/patterns/main.pat by `make decks`. `make stages` prints the stage table of the extracted macro at tt 27 C, ss 85 C and fs 0 C (doc/control.md), and `make fixpoint` sizes the replica and the control block, draws and extracts the macro, and sizes again until no width moves by more than one grid step. `make offset-budget` is the latch fault's own check, and `make offset-record` writes the figures of the last full signoff run that it holds the offset to (doc/readwrite.md). The comparator and the views join `make` as they are built. CI runs `.ci/run`, which installs missing apt packages, checks every tool, runs both commands and prints the time of each step.
 
 ## Using the tool
 
@@ -40,13 +40,13 @@ The shell wrappers in bin/ take the same arguments (`bin/mimsize bitcell -help`)
 | `mimsize senseamp` | `mimsize senseamp -style latch -vdd 1.2 -swing_min 6sigma -mc 40 -seed 7` |
 | `mimsize writedriver` | `mimsize writedriver -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 27 85}` |
 | `mimtile leaf` | `mimtile leaf outlatch -out build/leaf` |
-| `mimsize replica` | `mimsize replica -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 85} -split {150 250}` |
-| `mimsize control` | `mimsize control -vdd 1.2 -corner ss -temp 85` |
+| `mimsize replica` | `mimsize replica -vdd 1.2 -corners {tt ss ff sf fs} -temp {0 85} -split {150 250} -k 2` |
+| `mimsize control` | `mimsize control -vdd 1.2 -corner ss -temp 85 -macro_extracted ""` |
 | `mimtile column` | `mimtile column -rows 16 -tap_every 8 -leaves build/leaf -out build/colslice` |
 | `mimtile rows` | `mimtile rows -rows 16 -tap_every 8 -leaves build/leaf -out build/rowslice` |
 | `mimtile macro` | `mimtile macro -words 16 -bits 12 -leaves leaf/ -out build/colbuf16x12` |
 
-A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first). `mimsize control` also reads the extracted rowslice. `mimtile macro` reads the leaf plans from the scripts under `-leaves` and places the drawn leaves, colslice and rowslice from build/ (`-cells`). `mimsize comparator` and `mimviews` are not built yet and say so.
+A sizing over fewer corners, temperatures or samples than the full set does not replace a committed sizes file unless `-out` names a file or `-force` is given. When a sizes file is replaced, each size that changed is printed with its old and new value, and the file's first line records every option that bears on the result. `mimsize replica` reads the bitline wiring from the extracted colslice, which `signoff extract signoff/colbuf16x12.toml colslice` writes to build/extracted (`make` does this first), and runs its split on a slice deck with the wiring of the extracted macro. `mimsize control` also reads the extracted rowslice, and the extracted macro unless `-macro_extracted ""` is given. `mimtile macro` reads the leaf plans from the scripts under `-leaves` and places the drawn leaves, colslice and rowslice from build/ (`-cells`). `mimsize comparator` and `mimviews` are not built yet and say so.
 
 ## Tools
 

@@ -4,7 +4,7 @@
 
 ## Floorplan
 
-The macro is W + 38.82 um wide and 67.86 um tall, where W is the width of the control leaf. The control leaf takes the width that its gate rows need at the committed sizes, at least the 19.41 um of the six input latches, and with the sizes of sizes/control.tcl it is 29.51 um, so the macro is 68.33 by 67.86 um.
+The macro is W + 38.82 um wide and 67.86 um tall, where W is the width of the control leaf. The control leaf takes the width that its gate rows need at the committed sizes, at least the 19.41 um of the six input latches, and with the sizes of sizes/control.tcl it is 38.31 um, so the macro is 77.13 by 67.86 um (68.33 um wide before issue 15 added the pulse clock, rdp and the address inverters' sizes).
 
 | part | x (um) | y (um) | size (um) |
 |---|---|---|---|
@@ -53,9 +53,9 @@ tests/macro.test holds the first and last column, rowslice, the latches, CLK, A3
 |---|---|---|---|---|
 | colslice with its data latch | 12 | 219.53 | 2634.3 | 2620 |
 | rowslice: bus, 16 decoder slices, replica column and replicabot | 1 | 622.77 | 622.8 | 466 |
-| control leaf | 1 | 756.93 | 756.9 | 600, with the input latches |
+| control leaf | 1 | 982.65 | 982.7 | 600, with the input latches |
 | input latches | 6 | 13.22 | 79.3 | |
-| empty space and routing | | | 543.6 | 400 |
-| macro | | | 4636.9 | 4090 |
+| empty space and routing | | | 915.0 | 400 |
+| macro | | | 5234.0 | 4090 |
 
-The macro takes 24.2 um2 per bit against the plan's 21, and 23 percent of the specification's 20000 um2 (`colbuf16x12.area_um2` in signoff, the macro_area row). The columns came out at the plan's figure. The control block is 836 um2 against 600, because its drivers are sized from their counted loads (Control block, section Sizing), and rowslice is 623 um2 against 466, because of its bus (Row side). The empty space is the price of keeping the control leaf a rectangle under rowslice. A control leaf that filled the space left of rowslice would save most of it.
+The macro takes 27.3 um2 per bit against the plan's 21, and 26 percent of the specification's 20000 um2 (`colbuf16x12.area_um2` in signoff, the macro_area row, run W of the Run budget note). The columns came out at the plan's figure. The control block is 1062 um2 against 600, because its drivers are sized from their counted loads (Control block, section Sizing), and rowslice is 623 um2 against 466, because of its bus (Row side). The empty space is the price of keeping the control leaf a rectangle under rowslice. A control leaf that filled the space left of rowslice would save most of it.

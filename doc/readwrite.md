@@ -30,12 +30,14 @@ ngspice keeps only CLK, Q, the sense amplifier nodes and the read chain (LCLK, p
 | `clk_to_q_stages_ns` | the same read timed stage by stage: LCLK rising, p_b falling, WLEN rising, the selected word line rising, DONE rising, SAE rising, each the first crossing after the one before, and Q's last crossing |
 | `bl_split_mv` | the least of SAO minus SAOB when SAE rises through 50 %, over every read and column, signed so that it is positive when it points to the word read. It is left out when SAE does not rise in some read |
 | `reads_without_sae`, `bl_split_seen_mv` | the count of such reads, and the least split of the others |
+| `wl_end_margin_ns` | the least time from the selected word line falling through 50 % to CLK falling through 50 % in the same cycle, over every read and write, positive when the word line falls first. It is left out when a word line does not rise and fall within its cycle |
+| `wl_end_margin_seen_ns` | the least margin of the accesses whose word line did fall |
 
 The two CLK to Q figures come from the same crossings by two routes, and the post refuses a run in which they differ by more than 1 ps, so a wrong edge or window in either shows. tests/pattern.test runs the post on waveforms drawn with known edges, and holds each figure to the drawn value.
 
 ## Results
 
-From run P (section Cost) on the extracted macro. A figure in parentheses is the `_seen` figure of a run whose own figure is left out.
+From run P (section Cost) on the extracted macro of commit 9587dcb. A figure in parentheses is the `_seen` figure of a run whose own figure is left out. Issue 15 changed the control block and the replica, and the same pattern now gives no wrong bit at seven corner temperatures and 11, 80 and 128 wrong bits at ss 0 C, ss 85 C and sf 0 C (run W of the Run budget note, Control block note, section Stage tables). The rest of this section is the design of 9587dcb.
 
 | corner, temperature | bit errors | CLK to Q (ns) | late Q changes | least split (mV) | reads without SAE |
 |---|---|---|---|---|---|

@@ -25,6 +25,9 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | Q | `ngspice -b` on the pattern decks of run P at ss 85 C and ff 0 C, each once, pinned to one core with `taskset -c 2` and `-c 3` while run S used cores 0 and 1 | one core each, 2026-12-20 |
 | R | `signoff sim signoff/colbuf16x12.toml saoffset --corner tt --samples 40 -j 2` on a copy with the latch fault planted | two jobs on the eight-core machine, 2026-12-20 |
 | S | `.ci/run` on a clean clone with an empty HOME, as run A, at commit de15b8f | two cores (`taskset -c 0,1`), 2026-12-20 |
+| T, U, V | `signoff sim signoff/colbuf16x12.toml pattern -j 7` (T with `-j 8`) on the working trees of steps 1, 2 and 3 of issue 15 (Control block note, section Stage tables), beside routing jobs | eight cores, 2026-12-20 |
+| W | `signoff run signoff/colbuf16x12.toml -j 7` on the final tree of issue 15, beside three `make stages` jobs | eight cores, 2026-12-20 |
+| X | `taskset -c 0,1 make fixpoint` on the final tree of issue 15, one pass, with the leaves and the macro drawn and extracted again first | two cores, 2026-12-20 |
 
 ## Drawn sizes
 
@@ -80,6 +83,11 @@ The macro's own checks are quick. In run O, drc, lvs and pex of the macro alone 
 | `mimsize replica` from the committed sizes, 24 rise runs and 20 split runs, two cores | 97 (172 s of CPU) | run M |
 | `mimsize control` from the committed sizes, three write runs and one operating point, two cores | 24 to 47 | Control block note |
 | routing of the control leaf, from the committed net order / from the list order (30 orders) | 18 / 516 | tclsh, one core, commit c5bd050 |
+| routing of the control leaf of issue 15 from the list order, 56 orders / 150 orders that fail | about 840 / 360 to 600 | Magic, one core each, several at once on the eight-core machine |
+| `mimsize replica` on the slice deck, 35 runs, eight jobs | 56 | final tree of issue 15 |
+| one pass of `make fixpoint`: leaves, colslice, rowslice and the macro drawn and extracted, `mimsize replica` (35 runs), `mimsize control` (5 runs) | 283 | run X |
+| `make stages`, three corner temperatures, three jobs | about 150 | final tree of issue 15 |
+| run W, every signoff step | 828 | run W |
 | one pattern run on the extracted macro, 303.8 ns, ss 85 C / ff 0 C | 240 / 260 | run Q |
 | the same ten runs of the spec step, eight at a time beside other jobs | 223 to 334 each | run P |
 | 40 saoffset samples on the planted latch fault, two jobs | 236 | run R |
@@ -104,5 +112,7 @@ The plan assumed about 8 s of library loading per ngspice run, which is what a `
 All the runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes, and run L 23.3. In run L, `make` grew by about 110 s over run K. Most of it is `mimsize replica`, which `make` repeats for the [[rebuilt]] check (97 s alone on two cores in run M), and the rest the extraction of colslice, four more leaves and rowslice. Its search starts from the committed detector at the hand's k, so when nothing has changed it runs the committed candidate and one neighbour. rowslice's drc, lvs, pex and lef add a few seconds to signoff. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
 
 Run N takes 16 of its 60 minutes. `make` now also sizes the control block, routes its leaf and tiles the macro, and still came in under run L, because the sizings reran from committed sizes that had not moved. The spec and fault steps took about half of run L's time, with the same benches, and we did not work out why. Run L shared the machine with two other ngspice jobs. tcltest grew by the tests of the port tables, the gates and router, the control block and the macro plan.
+
+The iterated sizing of issue 15 costs one pass of run X, 4.7 minutes on two cores, for each step of the fixed point. The committed sizes came back unchanged in the first pass, so `make fixpoint` stops there. `make` itself repeats `mimsize replica` and `mimsize control` for the [[rebuilt]] check and now also extracts the macro and the control leaf, and the replica's 35 split runs on the slice deck cost about three times the CPU of the old deck's runs.
 
 Run S takes 34 of its 60 minutes. The spec step now runs the pattern bench at ten corner temperatures on the extracted macro, and those ten runs of about 4 minutes each on one core (run Q) take about 20 of its 24 minutes. The latch fault's check fails before it runs any sample while the last full run has no least split (Read and write note), so the fault step did not grow. Once the split is measured, the fault step will run 40 saoffset samples on the clean copy and 40 on the planted one, about 4 minutes each on two cores (run R), and the whole run will come to about 42 minutes.
