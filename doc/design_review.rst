@@ -21,7 +21,7 @@ We keep one row for each finding of the design review of the column buffer plan.
      - At ss and 85 C the bitlines fall 1.1 mV per ps, so 0.4 ns of detector and SAE buffer add about 450 mV to the split whatever k is.
      - high
      - The replica word line starts with the pulse, ahead of the decoder, so its lead cancels the buffer delay. ``mimsize`` counts both delays at every corner and aims for a split of 150 to 250 mV.
-     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` runs its split on the slice deck, where PCH_B, WLEN, RWL, SAE and ISO come from the control block's own gates and every line carries the extracted macro's wiring. At k = 2 with its strongest drawable detector (0.42 by 1.68 um) it gives 286.5 to 452.8 mV over the ten corner temperatures, and more cells on RWL only slow RWL, so the window is missed (Row side, section Timing replica). The hand split, which still assumes ideal control edges, is a listed miss against the ideal-edge deck (0.61 at ss and 85 C). ``bl_split_mv`` of the pattern bench on the extracted macro is 285.6 to 420.9 mV at the seven corner temperatures that read right in run W of the Run budget note, -15.0 mV at ss 0 C and -455.7 mV at sf 0 C, where the address comes late, and has no value at ss 85 C, where SAE does not fire in every read (Control block, section Stage tables). The window is not met (DR-15, DR-25).
+     - Partly built. RWL is driven from the pulse start by the control block, and ``mimsize replica`` runs its split on the slice deck, where PCH_B, WLEN, RWL, SAE and ISO come from the control block's own gates and every line carries the extracted macro's wiring. At k = 2 with its strongest drawable detector (0.42 by 1.68 um) it gives 286.5 to 452.8 mV over the ten corner temperatures, and more cells on RWL only slow RWL, so the window is missed (Row side, section Timing replica). The hand split, which still assumes ideal control edges, is 0.36 to 0.44 of the slice deck's, and 0.73 of the ideal-edge deck's at ss and 85 C, where tests/replica.test holds it. ``bl_split_mv`` of the pattern bench on the extracted macro is 285.6 to 420.9 mV at the seven corner temperatures that read right in run W of the Run budget note, -15.0 mV at ss 0 C and -455.7 mV at sf 0 C, where the address comes late, and has no value at ss 85 C, where SAE does not fire in every read (Control block, section Stage tables). The window is not met (DR-15, DR-25).
    * - DR-3
      - signoff plants faults against checks and binding rows only, so the narrowed latch input cannot be planted against the goal of row 5.
      - high

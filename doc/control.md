@@ -4,7 +4,7 @@
 
 The control block turns the clock and the latched inputs into the timed lines of one access. The six input latches below it (datalatch leaves, transparent while CLK is low) hand it CSL, WEL and AL0 to AL3. Its gate list is leaf/control.tcl, and every width comes from sizes/control.tcl.
 
-The pulse clock pclk (CLK ANDed with the latched CS), the end latch's complement end_b and fin_b make the pulse p_b (active low). WLEN, RWL and PCH_B follow the pulse, and WEN is the pulse ANDed with WEL. fin_b falls once DONE from the replica has risen on a read, or once DONE has passed the write delay on a write, and it ends the pulse through pg directly. The end latch, set by fin_b and cleared while LCLK is low, holds the pulse off after DONE falls again. SAE is DONE ANDed with rdp, the latched read ANDed with the pulse, and ISO is SAE OR WEL, so a write never reaches the sense amplifiers (DR-1). SAE waits for the pulse because a pulse that ends late leaves DONE high into the low phase, where WEL may already have turned to a read (First transistor-level run, below).
+The pulse clock pclk (CLK ANDed with the latched CS), the end latch's complement end_b and fin_b make the pulse p_b (active low). WLEN, RWL and PCH_B follow the pulse, and WEN is the pulse ANDed with WEL. fin_b falls once DONE from the replica has risen, and it ends the pulse through pg directly. The committed write delay has no stages, so a write ends as a read does (Write delay, below). The end latch, set by fin_b and cleared while LCLK is low, holds the pulse off after DONE falls again. SAE is DONE ANDed with rdp, the latched read ANDed with the pulse, and ISO is SAE OR WEL, so a write never reaches the sense amplifiers (DR-1). SAE waits for the pulse because a pulse that ends late leaves DONE high into the low phase, where WEL may already have turned to a read (First transistor-level run, below).
 
 | gate | type | flavour | role |
 |---|---|---|---|
@@ -21,8 +21,8 @@ The pulse clock pclk (CLK ANDed with the latched CS), the end latch's complement
 | rp | NOR2 | std | rdp, the latched read ANDed with the pulse |
 | saen, sae | NAND2, inverter | lvt | SAE, DONE ANDed with rdp |
 | iso | NAND2 | lvt | ISO, SAE OR WEL |
-| wd1, wd2 | inverters | std, L write_delay_l | write delay, DONE to done_d |
-| fin | AOI22 | lvt | fin_b, low after DONE on a read or done_d on a write, ends the pulse |
+| wd1, wd2 | inverters | std, L write_delay_l | write delay, DONE to done_d, none in the committed sizes |
+| fin | inverter, or AOI22 with a write delay | lvt | fin_b, which ends the pulse, DONE's complement, or with a write delay low after DONE on a read or done_d on a write |
 | el1, el2 | NAND2 | lvt | end latch, set by fin_b and cleared by LCLK low |
 
 ## Sizing
@@ -111,6 +111,8 @@ We changed the circuit in three steps, each judged by the stage table and by the
 - Step 2. The write delay went to no stages, so fin is DONE's inverter, and the restore delay's length from 0.5 to 0.3 um. The replica was sized on the slice deck (Row side note), at k = 2, with a 2.0 um detector.
 - Step 3. The address inverters ia0 to ia3 are sized at effort 4 (class address), and the restore class went from effort 12 to 6, which widens pch's nmos from 2.52 to 4.98 um.
 - Committed. Step 3 with the detector back at 1.68 um, because two fingers of 1.0 um break the poly spacing rule in replicabot (signoff drc on the tree of step 3).
+
+The before column is the design of commit df0bd32, and each other column the stage run on the tree of its step.
 
 Read at ss 85 C, after CLK (ns)
 
@@ -270,7 +272,11 @@ WEN rises through 50 % 0.23 ns before the word line on the same deck (1.559 agai
 
 The standby leakage of the control block alone, from an operating point of its schematic at fs and 85 C with CLK low and DONE low, is printed by `bin/mimsize control` with the sizes. It came down from 24.08 to 21.52 uA with every input low, and from 18.43 to 16.80 uA with CSL, WEL and AL0 to AL3 high (commits a590b6a and 3337de4). Nearly all of it is lvt pmos that rests off at about 0.58 uA per um: ck2 (6.36 um), wlen (4.8 um), pch (13.8 um), sae (4.59 um), iso (9.7 um) and el1 (2.6 um). These are the read edge's pull-ups, kept at effort 4, and el1, whose pmos ends the pulse. The drop comes from the smaller pre-drivers and rd, since the off-edge devices that were shrunk are mostly nmos that rest on. PCH_B's release has about 0.5 ns of slack to the word line's rise at ss and 85 C, so its pmos are the next candidates for a larger effort, L = 0.5 um or standard Vt (DR-9, DR-14). The last two need the gate list to allow them.
 
+With the gates and sizes of issue 15 the same operating point gives 25.83 uA with every input low and 20.47 uA with the latched inputs high (the last `make fixpoint` pass, run X of the Run budget note). The pulse clock, rdp, the address inverters and the wider drivers added 4.3 uA to the 21.52 uA of the sizes before (commit 3337de4).
+
 ## Replica with the control block's gates
+
+Since issue 15 the replica's split runs on this block's slice deck with the extracted macro's wiring (Row side note, section Sizing). The rest of this section is the ideal-edge deck that came before it.
 
 The replica sizing deck now takes SAE and ISO from the control block's own saen, sae and iso gates of sizes/control.tcl, and also carries fin and wd1, so that DONE sees its full load. SAE and ISO are separate lines, each with the wiring of eleven more columns. Before, one stand-in NAND2 and inverter drove SAE and ISO together.
 

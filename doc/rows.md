@@ -76,7 +76,7 @@ The table is the output of `bin/mimsize replica -vdd 1.2 -corners 'tt ss ff sf f
 | fs | 0 | 126.3 | 346.0 | 1.762 | 0.351 | 1.772 | 2.307 |
 | fs | 85 | 113.0 | 286.5 (least) | 1.992 | 0.410 | 1.946 | 2.538 |
 
-The split misses the window by 36.5 mV at the least and 202.8 mV at the greatest. A 2.0 um detector (two fingers of 1.0 um) gave 264.2 to 419.0 mV, but it breaks the poly spacing rule (poly.2) in replicabot, so the search no longer offers it. The hand split, which still assumes ideal control edges, is 0.36 to 0.44 of these figures, and tests/replica.test holds it only against the ideal-edge deck, where it is now a listed miss at 0.61 (tests/known_misses).
+The split misses the window by 36.5 mV at the least and 202.8 mV at the greatest. A 2.0 um detector (two fingers of 1.0 um) gave 264.2 to 419.0 mV, but it breaks the poly spacing rule (poly.2) in replicabot, so the search no longer offers it. The hand split, which still assumes ideal control edges, is 0.36 to 0.44 of these figures. tests/replica.test holds it against the ideal-edge deck, where it is 0.73 of the run at ss and 85 C.
 
 tests/replica.test holds the hand DONE and SAE times against the ideal-edge deck and the hand word line rise and delay against one run of the rise deck, each within a factor of 1.5 either way.
 

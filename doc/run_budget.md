@@ -28,6 +28,7 @@ CI must end within 60 minutes on two cores. We replace the plan's estimates with
 | T, U, V | `signoff sim signoff/colbuf16x12.toml pattern -j 7` (T with `-j 8`) on the working trees of steps 1, 2 and 3 of issue 15 (Control block note, section Stage tables), beside routing jobs | eight cores, 2026-12-20 |
 | W | `signoff run signoff/colbuf16x12.toml -j 7` on the final tree of issue 15, beside three `make stages` jobs | eight cores, 2026-12-20 |
 | X | `taskset -c 0,1 make fixpoint` on the final tree of issue 15, one pass, with the leaves and the macro drawn and extracted again first | two cores, 2026-12-20 |
+| Y | `.ci/run` on a clean clone with an empty HOME, as run A, at commit ebe6221 | two cores (`taskset -c 0,1`), 2026-12-20 |
 
 ## Drawn sizes
 
@@ -98,16 +99,16 @@ The plan assumed about 8 s of library loading per ngspice run, which is what a `
 
 ## CI
 
-| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) | run N, commit c5bd050 (s) | run S, commit de15b8f (s) |
-|---|---|---|---|---|---|
-| install packages and check tools | 1 | 1 | 0 | 0 | 0 |
-| make (model tables, the sizings, leaves, colslice, and in runs L and N the colslice extraction, the replica and rowslice, and in run N the control sizing and leaf and the macro) | 387 | 147 | 259 | 222 | 209 |
-| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) | 154 (505 cases) | 175 (562 cases) |
-| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L, and the control leaf and the macro in run N) | | | 19 | 41 | 34 |
-| make test, signoff spec | 590 | 604 | 547 | 305 | 1425 |
-| make test, signoff faults (5 faults, 6 in run S) | 528 | 499 | 451 | 278 | 225 |
-| make test, whole | 1188 | 1234 | 1140 | 738 | 1827 |
-| whole `.ci/run` | 1576 | 1382 | 1399 | 960 | 2036 |
+| step | run A, commit cfb5bb0 (s) | run K, commit 588e575 (s) | run L, commit 26a28e0 (s) | run N, commit c5bd050 (s) | run S, commit de15b8f (s) | run Y, commit ebe6221 (s) |
+|---|---|---|---|---|---|---|
+| install packages and check tools | 1 | 1 | 0 | 0 | 0 | 0 |
+| make (model tables, the sizings, leaves, colslice, and in runs L and N the colslice extraction, the replica and rowslice, and in run N the control sizing and leaf and the macro) | 387 | 147 | 259 | 222 | 209 | 336 |
+| make test, tcltest | 69 (188 cases) | 129 (317 cases) | 123 by difference (359 cases) | 154 (505 cases) | 175 (562 cases) | 282 (610 cases) |
+| make test, signoff drc, lvs, pex and lef (colslice, and rowslice in run L, and the control leaf and the macro in run N) | | | 19 | 41 | 34 | 28 |
+| make test, signoff spec | 590 | 604 | 547 | 305 | 1425 | 1492 |
+| make test, signoff faults (5 faults, 6 in runs S and Y) | 528 | 499 | 451 | 278 | 225 | 286 |
+| make test, whole | 1188 | 1234 | 1140 | 738 | 1827 | 2061 |
+| whole `.ci/run` | 1576 | 1382 | 1399 | 960 | 2036 | 2397 |
 
 All the runs used two cores with `taskset -c 0,1`. Run K takes 23 of its 60 minutes, and run L 23.3. In run L, `make` grew by about 110 s over run K. Most of it is `mimsize replica`, which `make` repeats for the [[rebuilt]] check (97 s alone on two cores in run M), and the rest the extraction of colslice, four more leaves and rowslice. Its search starts from the committed detector at the hand's k, so when nothing has changed it runs the committed candidate and one neighbour. rowslice's drc, lvs, pex and lef add a few seconds to signoff. The 40 saoffset samples take most of the spec step, and the fault step repeats the butterfly and writetrip benches for the planted copies. The saoffset bisection now stops after 11 steps instead of 14, but the spec step did not come down measurably (604 s against 590 s). The tcltest step grew by the new tests of the tool at a prompt and of the cell's Monte Carlo.
 
@@ -116,3 +117,6 @@ Run N takes 16 of its 60 minutes. `make` now also sizes the control block, route
 The iterated sizing of issue 15 costs one pass of run X, 4.7 minutes on two cores, for each step of the fixed point. The committed sizes came back unchanged in the first pass, so `make fixpoint` stops there. `make` itself repeats `mimsize replica` and `mimsize control` for the [[rebuilt]] check and now also extracts the macro and the control leaf, and the replica's 35 split runs on the slice deck cost about three times the CPU of the old deck's runs.
 
 Run S takes 34 of its 60 minutes. The spec step now runs the pattern bench at ten corner temperatures on the extracted macro, and those ten runs of about 4 minutes each on one core (run Q) take about 20 of its 24 minutes. The latch fault's check fails before it runs any sample while the last full run has no least split (Read and write note), so the fault step did not grow. Once the split is measured, the fault step will run 40 saoffset samples on the clean copy and 40 on the planted one, about 4 minutes each on two cores (run R), and the whole run will come to about 42 minutes.
+
+Run Y takes 40 of its 60 minutes. `make` grew by 127 s over run S, mostly the replica's 35 split runs on the slice deck and the extraction of the macro and the control leaf, which `make` now does before sizing. tcltest grew by 107 s with test control-10.12, which runs a stage deck on the extracted macro at ss and 85 C, and the new tests of the stage table and the fixed point.
+
