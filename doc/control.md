@@ -210,7 +210,7 @@ Pulse end of the write of cycle 4, 50 % crossings in ns
 | PCH_B | 2.992 | 0.363 | 5.020 | 1.619 | 3.403 | 0.770 |
 | DONE | 4.015 | 1.023 | 6.358 | 1.339 | 4.445 | 1.042 |
 
-At tt and 27 C PCH_B now falls 0.46 ns before the word line, so precharge returns while the cell is still on the bitline. That is the restore race of DR-16, which issue 16 measures. It gives no wrong bit in any run here.
+At tt and 27 C PCH_B now falls 0.46 ns before the word line, so precharge returns while the cell is still on the bitline. That is the restore race of DR-16, for which no bench gives a margin figure yet. It gives no wrong bit in any run here.
 
 | corner temperature | step 1 bits | step 2 bits | step 3 bits | committed bits | committed clock to Q (ns) | committed word line margin (ns) |
 |---|---|---|---|---|---|---|
@@ -227,7 +227,7 @@ At tt and 27 C PCH_B now falls 0.46 ns before the word line, so precharge return
 
 The committed column is the spec step of run W (signoff run on the final tree), and the step columns are runs T, U and V. Before issue 15 the same pattern gave 71 to 137 wrong bits at seven corner temperatures (Read and write note). Seven corner temperatures now read and write every word right, with the word line down before CLK falls. Three still fail, for two reasons that the stage table of the read path does not show.
 
-- At ss and sf, 0 C, the latched address reaches the decoder late. The input latches are standard-Vt leaves at 0.42 um. In a run of step 2 at ss and 0 C (writes and reads of words 0 and 1, nodes AL0, al0_b and PA0 to PA1 saved), AL0 (30.5 fF, two predecoder inputs, ia0 and 16.8 fF of wire) rises over about 3 ns from the latch opening and is at 0.74 V only 0.26 ns before CLK rises. PA1 then rises 2.35 ns after CLK, after WLEN, and the word line of address 1 comes 0.8 ns after DONE, so SAE samples a split of the wrong sign (-15.0 mV at ss 0 C and -455.7 mV at sf 0 C in run W). At sf and 0 C it is ia's nmos pulling al_b down that is late, and sizing ia at effort 4 in step 3 did not cure it. A stronger input latch or an lvt buffer after it is the next change (issue 16 measures this race).
+- At ss and sf, 0 C, the latched address reaches the decoder late. The input latches are standard-Vt leaves at 0.42 um. In a run of step 2 at ss and 0 C (writes and reads of words 0 and 1, nodes AL0, al0_b and PA0 to PA1 saved), AL0 (30.5 fF, two predecoder inputs, ia0 and 16.8 fF of wire) rises over about 3 ns from the latch opening and is at 0.74 V only 0.26 ns before CLK rises. PA1 then rises 2.35 ns after CLK, after WLEN, and the word line of address 1 comes 0.8 ns after DONE, so SAE samples a split of the wrong sign (-15.0 mV at ss 0 C and -455.7 mV at sf 0 C in run W). At sf and 0 C it is ia's nmos pulling al_b down that is late, and sizing ia at effort 4 in step 3 did not cure it. A stronger input latch or an lvt buffer after it is the next change. No bench gives a margin figure for this race yet (Macro floorplan note, section Pins).
 - At ss and 85 C the restore of the replica bitline ends too close to the next edge when accesses follow each other. DONE falls 1.19 ns before the next rising edge after an isolated read (table above), but in the pattern 7 of the 19 reads find DONE still high and fire no pulse, and 80 bits come out wrong. With the 2.0 um detector of step 3, whose lower switching point lets DONE fall sooner, only one read was lost. The restore's last stage is the replica bitline's 1.0 um precharge against the detector's high switching point (Row side note).
 
 Clock to Q at ss and 85 C is 5.4628 ns in run W, counted over the reads that fire. On an isolated read the stage table gives 4.389 ns, of which CLK to the word line takes 2.396 ns (two clock stages, pg, wlen, the decoder) and SAE to Q 1.090 ns. Every lvt stage at effort 4 takes 0.42 to 0.50 ns at ss and 85 C on the extracted loads, so the 13 stages of the path do not fit 3.5 ns without fewer stages from CLK to the word line and in the output path. The row stays open with these figures.

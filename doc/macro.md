@@ -45,6 +45,8 @@ Every pin is at the bottom edge, in the order of the pin table from left to righ
 | VPWR | metal2 | column 11's VPWR track |
 | VGND | metal3 | the end of the VGND strap at the right edge |
 
+Every input (CS, WE, A0 to A3, D0 to D11) must change just after CLK falls and stay stable until CLK falls again, with CLK high for half the cycle. All our benches of the whole macro drive this timing and no other. Setup and hold times are not characterised yet. The input latches are transparent while LCLK is low, and LCLK rises 0.525 ns after CLK at tt and 27 C and 0.657 ns after it at ss and 85 C (Control block note, section Stage tables). The replica starts with the pulse whether the address has arrived or not. An input that changes shortly before CLK rises can therefore reach the decoder after the pulse has started, and one that changes shortly after CLK rises passes the still open latch into the running access. Either can give wrong data at any corner.
+
 tests/macro.test holds the first and last column, rowslice, the latches, CLK, A3, D0, Q11 and VPWR to a hand calculation at control widths of 19.41 and 25.41 um, and the pins to the order of the pin table.
 
 ## Area
